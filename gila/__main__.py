@@ -1,0 +1,5 @@
+import sys
+
+from gila.cli import main
+
+sys.exit(main())

@@ -1,0 +1,50 @@
+import json
+from pathlib import Path
+
+from gila.errors import GilaError
+
+MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+GRID = 0.005  # um, the kit's manufacturing grid
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def load(path):
+    """A design point, or GilaError naming the key that is missing or wrong."""
+    path = Path(path)
+    try:
+        point = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise GilaError(f"{path}: no such design point; run make size") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise GilaError(f"{path}: not JSON ({error})") from None
+    if not isinstance(point, dict):
+        raise GilaError(f"{path}: a design point is a JSON object")
+    for key in ("cell", "devices"):
+        if key not in point:
+            raise GilaError(f"{path}: key {key} is missing")
+    if not isinstance(point["devices"], dict) or not point["devices"]:
+        raise GilaError(f"{path}: devices must map device names to sizes")
+    for name, device in point["devices"].items():
+        where = f"{path}: devices.{name}"
+        if not isinstance(device, dict):
+            raise GilaError(f"{where} must hold model, w, l and nf")
+        for key in ("model", "w", "l", "nf"):
+            if key not in device:
+                raise GilaError(f"{where}.{key} is missing")
+        if device["model"] not in MODELS:
+            raise GilaError(f"{where}.model = {device['model']!r} is not one of {', '.join(MODELS)}")
+        for key in ("w", "l"):
+            value = device[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.15 <= value <= 100 or not on_grid(value):
+                raise GilaError(f"{where}.{key} = {value!r} must be 0.15 to 100 um on the {GRID} um grid")
+        if isinstance(device["nf"], bool) or not isinstance(device["nf"], int) or not 1 <= device["nf"] <= 32:
+            raise GilaError(f"{where}.nf = {device['nf']!r} must be a whole number from 1 to 32")
+    return point
+
+
+def save(path, point):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(point, indent=2) + "\n")

@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import jinja2
+
+from gila import design
+from gila.errors import GilaError
+
+TEMPLATES = Path(__file__).parent / "templates"
+CELLS = {"gila_schmitt": ("design/gila_schmitt.json", "cells/gila_schmitt.spice")}
+DIFFUSION = 0.29  # um, drain and source extension used for the junction estimates
+
+
+def device_card(device):
+    """Model and sizes of one kit device, with diffusion areas as a schematic estimates them."""
+    w, l, nf = device["w"], device["l"], device["nf"]
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    return (f"{device['model']} L={l:g} W={w:g} nf={nf} "
+            f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
+            f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g} "
+            f"nrd={DIFFUSION / w:.6g} nrs={DIFFUSION / w:.6g} sa=0 sb=0 sd=0")
+
+
+def render(cell, root="."):
+    """Write cells/CELL.spice from its design point; returns the path."""
+    if cell not in CELLS:
+        raise GilaError(f"no template for cell {cell}; there are {', '.join(CELLS)}")
+    source, target = (Path(root, name) for name in CELLS[cell])
+    point = design.load(source)
+    devices = point["devices"]
+    used = set()
+
+    def device(name):
+        if name not in devices:
+            raise GilaError(f"{source}: devices.{name} is missing")
+        used.add(name)
+        return device_card(devices[name])
+
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    text = environment.get_template(f"{cell}.spice.j2").render(device=device)
+    if extra := sorted(set(devices) - used):
+        raise GilaError(f"{source}: devices {', '.join(extra)} are not in the template of {cell}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def add_arguments(parser):
+    parser.add_argument("--cell", action="append", help="cell to render (default: every cell)")
+
+
+def run(args):
+    for cell in args.cell or CELLS:
+        print(f"rendered {render(cell)}")

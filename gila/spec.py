@@ -1,0 +1,78 @@
+import tomllib
+from pathlib import Path
+
+from gila import kit
+from gila.errors import GilaError
+
+# SCHEMA
+# key: (kind, low, high, unit); kind "list" holds numbers, "names" holds strings
+TOP = {
+    "kit": ("kit", None, None, ""),
+    "corners": ("names", None, None, ""),
+    "temperatures": ("list", -55.0, 150.0, "C"),
+    "vdd": ("number", 1.62, 1.98, "V"),
+}
+SCHMITT = {
+    "hysteresis_min_mv": ("number", 10.0, 1000.0, "mV"),
+    "hysteresis_margin": ("number", 1.0, 3.0, ""),
+    "sigma_max_mv": ("number", 1.0, 100.0, "mV"),
+    "length_um": ("number", 0.15, 4.0, "um"),
+    "width_min_um": ("number", 0.42, 20.0, "um"),
+    "widths_um": ("list", 0.42, 20.0, "um"),
+}
+SECTIONS = {"": TOP, "schmitt": SCHMITT}
+
+
+def _check(where, key, value, rule):
+    kind, low, high, unit = rule
+    name = f"{where}{key}"
+    if kind == "kit":
+        if not isinstance(value, str):
+            raise GilaError(f"{name} must be a kit name, not {value!r}")
+        kit.library(value)
+        return
+    if kind == "names":
+        known = kit.CORNERS
+        if not isinstance(value, list) or not value or any(item not in known for item in value):
+            raise GilaError(f"{name} = {value!r} must be a list of corners from {', '.join(known)}")
+        return
+    values = value if kind == "list" else [value]
+    if kind == "list" and (not isinstance(value, list) or not value):
+        raise GilaError(f"{name} = {value!r} must be a non-empty list of numbers")
+    for item in values:
+        if isinstance(item, bool) or not isinstance(item, (int, float)):
+            raise GilaError(f"{name} = {value!r} must be a number")
+        if not low <= item <= high:
+            raise GilaError(f"{name} = {item} is out of range {low:g} to {high:g} {unit}".rstrip())
+
+
+def load(path):
+    """The specification as a dict, or GilaError naming the key that is wrong."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise GilaError(f"{path}: no such specification") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise GilaError(f"{path}: not TOML ({error})") from None
+
+    for section, rules in SECTIONS.items():
+        where = f"{section}." if section else ""
+        block = table.get(section, None) if section else table
+        if not isinstance(block, dict):
+            raise GilaError(f"{path}: section [{section}] is missing")
+        for key in block:
+            if key not in rules and not (not section and key in SECTIONS):
+                raise GilaError(f"{path}: unknown key {where}{key}")
+        for key, rule in rules.items():
+            if key not in block:
+                raise GilaError(f"{path}: {where}{key} is missing")
+            try:
+                _check(where, key, block[key], rule)
+            except GilaError as error:
+                raise GilaError(f"{path}: {error}") from None
+
+    schmitt = table["schmitt"]
+    if min(schmitt["widths_um"]) < schmitt["width_min_um"]:
+        raise GilaError(f"{path}: schmitt.widths_um holds a width below schmitt.width_min_um = {schmitt['width_min_um']}")
+    return table

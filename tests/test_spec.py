@@ -1,0 +1,85 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gila import design, spec
+from gila.errors import GilaError
+
+ROOT = Path(__file__).parent.parent
+DEFAULT = ROOT / "specs/default.toml"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    return path
+
+
+def test_default_loads():
+    table = spec.load(DEFAULT)
+    assert table["kit"] == "sky130" and table["schmitt"]["sigma_max_mv"] == 15
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("vdd = 1.8", "vdd = 2.5", "vdd"),
+    ("vdd = 1.8", "vdd = \"high\"", "vdd"),
+    ("sigma_max_mv = 15", "sigma_max_mv = 0.5", "schmitt.sigma_max_mv"),
+    ("length_um = 0.5", "length_um = 0.1", "schmitt.length_um"),
+    ("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"xx\"]", "corners"),
+    ("temperatures = [-40, 27, 125]", "temperatures = []", "temperatures"),
+    ("widths_um = [1.0, 2.0, 4.0]", "widths_um = [0.5, 1.0]", "widths_um"),
+    ("hysteresis_margin = 1.5", "hysteresis_margin = 1.5\nextra = 1", "schmitt.extra"),
+    ("kit = \"sky130\"", "kit = \"nokit\"", "nokit"),
+])
+def test_garbled_key_is_named(tmp_path, old, new, key):
+    text = DEFAULT.read_text()
+    assert old in text
+    with pytest.raises(GilaError, match=key.replace(".", r"\.")):
+        spec.load(write(tmp_path, text.replace(old, new)))
+
+
+def test_missing_key_is_named(tmp_path):
+    text = "\n".join(line for line in DEFAULT.read_text().splitlines() if not line.startswith("sigma_max_mv"))
+    with pytest.raises(GilaError, match="schmitt.sigma_max_mv is missing"):
+        spec.load(write(tmp_path, text))
+
+
+def test_not_toml(tmp_path):
+    with pytest.raises(GilaError, match="not TOML"):
+        spec.load(write(tmp_path, "kit = sky130 [[["))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(GilaError, match="no such specification"):
+        spec.load(tmp_path / "absent.toml")
+
+
+# DESIGN POINTS
+def point():
+    return json.loads((ROOT / "design/gila_schmitt.json").read_text())
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda p: p["devices"]["MN1"].pop("w"), "devices.MN1.w is missing"),
+    (lambda p: p["devices"]["MN1"].update(w=0.001), "devices.MN1.w"),
+    (lambda p: p["devices"]["MN1"].update(w=1.0003), "devices.MN1.w"),
+    (lambda p: p["devices"]["MP2"].update(nf=0), "devices.MP2.nf"),
+    (lambda p: p["devices"]["MP2"].update(model="nokit_nfet"), "devices.MP2.model"),
+    (lambda p: p.pop("devices"), "key devices is missing"),
+])
+def test_garbled_design_point_is_named(tmp_path, change, key):
+    changed = point()
+    change(changed)
+    path = tmp_path / "gila_schmitt.json"
+    path.write_text(json.dumps(changed))
+    with pytest.raises(GilaError, match=key.replace(".", r"\.")):
+        design.load(path)
+
+
+def test_design_point_not_json(tmp_path):
+    path = tmp_path / "gila_schmitt.json"
+    path.write_text("{\"cell\": ")
+    with pytest.raises(GilaError, match="not JSON"):
+        design.load(path)

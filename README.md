@@ -1,0 +1,43 @@
+# GILA
+
+GILA sizes, draws and signs off the front end of a Geiger-mode (SPAD) pixel on SKY130. The front end senses the SPAD's anode through an NMOS voltage-controlled resistor, quenches the avalanche actively to 3.3 V, recharges the anode to ground, and passes each detection through level shifters to a 1.8 V Schmitt trigger and the control logic. A designer states the targets in a specification file, and GILA fits the kit's devices in ngspice, sizes every transistor from equations, renders the netlists from Jinja2 templates, draws the layout through Magic and hands the result to `signoff`.
+
+The first cell through the whole flow is the Schmitt trigger `gila_schmitt`, a six-transistor CMOS trigger in thin oxide at 1.8 V.
+
+| Port | Direction | Use |
+|---|---|---|
+| IN | input | from the down level shifter |
+| OUT | output | inverted, with hysteresis |
+| VDD | supply | 1.8 V |
+| VSS | supply | ground and substrate |
+
+Its sizes, predicted thresholds and sign-off figures are in `doc/schmitt.md`. The design review and what covers each finding are in `doc/design_review.rst`.
+
+## Use
+
+On a fresh clone:
+
+```
+make         # virtual environment, fit, size, render, layout, then signoff
+make test    # the unit tests (pytest)
+```
+
+The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout` and `make signoff`. Each wraps a verb of `python -m gila`.
+
+| Path | Contents |
+|---|---|
+| `specs/` | GILA's input specifications |
+| `design/` | design points written by `make size` (committed) |
+| `cells/` | netlists rendered by `make render` (committed) |
+| `benches/` | ngspice testbenches that `signoff` runs |
+| `signoff/` | the sign-off configuration, the specification table and the pending list |
+| `gila/` | the Python package |
+| `tests/` | unit tests, with `cases/`, `fixtures/` and planted `faults/` |
+
+## Tools
+
+GILA needs ngspice, Magic, Netgen and KLayout on the PATH, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, sympy, jinja2 and spicelib (installed into `.venv` by `make`). Sign-off is the command `signoff`, which must be installed on the machine. It checks DRC, LVS and extraction and re-simulates every row of the specification on the extracted netlists. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints in full.
+
+## Specification
+
+`signoff/gila.limits.toml` is the specification table, an exact copy of the locked one, and `signoff/gila.toml` includes it. Its limits never change.
