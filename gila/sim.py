@@ -19,7 +19,7 @@ TIMEOUT = 1200.0  # seconds; only a hung run reaches it
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+)\s.*\bfailed!", re.IGNORECASE | re.MULTILINE)
 TROUBLE = re.compile(r"^[ \t]*(Error\b[^\n]*:[ \t]*\n[^\n]*|Error\b[^\n]*|[^\n]*Timestep too small[^\n]*"
-                     r"|[^\n]*vector \S+ is not available[^\n]*)$", re.MULTILINE)
+                     r"|[^\n]*vector \S+ is not available[^\n]*|[^\n]*is not a valid [^\n]* line, ignored[^\n]*)$", re.MULTILINE)
 
 # The runner logs a missing -r raw file for every control-section deck; check() reports what matters.
 logging.getLogger("spicelib.RunTask").setLevel(logging.CRITICAL)

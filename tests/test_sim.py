@@ -44,6 +44,7 @@ def test_runs_are_limited_by_count():
     ("nomodel", DEVICE.replace("M1 d g 0 0 nm", "M1 d g 0 0 nomodel") + ".control\nop\n.endc\n.end\n",
      "exit code"),
     ("novector", deck("print i(vnone)"), "i\\(vnone\\) is not available"),
+    ("badline", DEVICE + "R1 d\n.control\nop\nprint v(d)\n.endc\n.end\n", "line, ignored"),
     ("timestep", "* stiff\nVg g 0 pulse(0 1 0 1p 1p 1n 2n)\nD1 g 0 dd\n.model dd d is=1e-30 n=0.01\n"
                  ".control\ntran 1p 10n\n.endc\n.end\n", "Timestep too small"),
 ])
