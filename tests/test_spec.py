@@ -83,3 +83,23 @@ def test_design_point_not_json(tmp_path):
     path.write_text("{\"cell\": ")
     with pytest.raises(GilaError, match="not JSON"):
         design.load(path)
+
+
+# NOTHING WRITTEN ON A BAD SPECIFICATION
+def test_size_writes_nothing_on_bad_spec(tmp_path, capsys):
+    from gila.cli import main
+
+    bad = write(tmp_path, DEFAULT.read_text().replace("vdd = 1.8", "vdd = 5.0"))
+    out = tmp_path / "design"
+    assert main(["size", str(bad), "--fits", str(tmp_path / "fits"), "--out", str(out)]) == 1
+    assert "vdd = 5.0 is out of range" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_writes_nothing_without_fits(tmp_path, capsys):
+    from gila.cli import main
+
+    out = tmp_path / "design"
+    assert main(["size", str(DEFAULT), "--fits", str(tmp_path / "fits"), "--out", str(out)]) == 1
+    assert "fit" in capsys.readouterr().err
+    assert not out.exists()
