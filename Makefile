@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 SPEC ?= specs/default.toml
 CONFIG := signoff/gila.toml
 
-.PHONY: all venv test build fit size render layout signoff clean
+.PHONY: all venv test build fit size render layout signoff predict crosscheck mc500 clean
 
 all: build signoff
 
@@ -35,6 +35,12 @@ layout: venv
 
 signoff:
 	signoff run $(CONFIG)
+
+predict: venv
+	$(PY) -m gila predict
+
+crosscheck: venv
+	$(PY) -m gila crosscheck
 
 clean:
 	rm -rf build

@@ -9,17 +9,26 @@ VERBS = {
     "size": ("gila.size", "size the cells from the specification and the fits"),
     "render": ("gila.render", "render the cell netlists from the design points"),
     "layout": ("gila.layout", "draw the cells in Magic"),
+    "predict": ("gila.predict", "compare GILA's predictions with ngspice"),
+    "crosscheck": ("gila.crosscheck", "check the hysteresis bench against an independent sweep"),
 }
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m gila")
-    verbs = parser.add_subparsers(dest="verb", required=True)
-    for verb, (module, about) in VERBS.items():
-        importlib.import_module(module).add_arguments(verbs.add_parser(verb, help=about))
-    args = parser.parse_args(argv)
+    parser.add_argument("verb", choices=VERBS, help=", ".join(f"{verb}: {about}" for verb, (_, about) in VERBS.items()))
+    if not argv or argv[0] not in VERBS:
+        parser.parse_args(argv[:1])
+
+    # Only the chosen verb's module is imported
+    module = importlib.import_module(VERBS[argv[0]][0])
+    verb = argparse.ArgumentParser(prog=f"python -m gila {argv[0]}", description=VERBS[argv[0]][1])
+    module.add_arguments(verb)
+    args = verb.parse_args(argv[1:])
+    args.verb = argv[0]
     try:
-        return importlib.import_module(VERBS[args.verb][0]).run(args) or 0
+        return module.run(args) or 0
     except GilaError as error:
         print(f"gila {args.verb}: {error}", file=sys.stderr)
         return 1
