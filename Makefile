@@ -42,5 +42,8 @@ predict: venv
 crosscheck: venv
 	$(PY) -m gila crosscheck
 
+mc500: venv
+	$(PY) -m gila mc500 --cores $(shell nproc)
+
 clean:
 	rm -rf build

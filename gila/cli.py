@@ -11,6 +11,7 @@ VERBS = {
     "layout": ("gila.layout", "draw the cells in Magic"),
     "predict": ("gila.predict", "compare GILA's predictions with ngspice"),
     "crosscheck": ("gila.crosscheck", "check the hysteresis bench against an independent sweep"),
+    "mc500": ("gila.mc500", "threshold statistics over 500 mismatch samples"),
 }
 
 
