@@ -31,7 +31,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The cross-check read figures from a sign-off run in progress, which ``signoff`` empties first, so the threshold_swap fault could not be judged.
      - serious
      - ``make crosscheck`` runs ``signoff extract`` and ``signoff sim`` itself on the tree it runs in.
-     - Not built: ``todo:crosscheck/thresholds``, ``todo:fault/threshold_swap``
+     - ``make crosscheck`` in CI, and fault threshold_swap in ``signoff run``
    * - R5
      - The dead-time sweep took the first spacing at which a second event is counted, 17 to 24 % before the specification's ready instant.
      - serious
@@ -41,7 +41,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The threshold-sigma budget took 18 mV of sigma VT for a 0.5 x 0.15 um nfet_01v8, where the kit gives 45 to 48 mV, so sigma of V_HL came to about 41 mV.
      - serious
      - ``gila fit`` fits sigma VT for each device type and size from the ``tt_mm`` section. The trigger uses L = 0.5 um and W of 1 um or more, and is sized for 15 mV.
-     - ``make fit`` (``build/fit/mismatch.json``); rows v_hl_sigma and v_lh_sigma in ``signoff run``
+     - ``make fit`` (``build/fit/mismatch.json``), ``make predict``, and rows v_hl_sigma and v_lh_sigma in ``signoff run``
    * - R7
      - The LDO's PSRR was predicted from the loop gain alone. With the gate drive referred to ground the supply reaches the output with a gain of 4.6 at 1 MHz.
      - serious

@@ -13,7 +13,7 @@ from gila.errors import GilaError
 GENERATED = "python -m gila fit"
 TEMPS = (-40, 27, 125)
 VDS_LIN = 0.05  # V
-GATE_STEPS = 180  # 10 mV at 1.8 V
+GATE_STEPS = 180  # 10 mV at 1.8 V, 18.3 mV at 3.3 V
 BODY_STEPS = 4
 HALF_WINDOW = 2  # sweep points each side of the transconductance peak
 FLAT = 1e-3  # relative spread of a flat transconductance top
@@ -40,6 +40,7 @@ class Device:
     lengths: tuple  # um
     mismatch_widths: tuple  # um
     mismatch_lengths: tuple  # um
+    design_lengths: tuple = ()  # um, tabulated for the design note
 
     @property
     def sign(self):
@@ -51,11 +52,21 @@ class Device:
         return 2.0 * BOLTZMANN * (TNOM + 273.15) * math.log(self.ndep / NI)
 
 
+# The thick devices run at 3.3 V. Their shortest bin starts at L = 0.5 um, and their body sweep
+# stops at two thirds of the supply, as the thin devices' does.
 DEVICES = (
     Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2, ndep=1.7e17,
-           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0)),
+           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0),
+           design_lengths=(0.5,)),
     Device(name="pfet_01v8", model="sky130_fd_pr__pfet_01v8", polarity="p", vdd=1.8, vsb=1.2, ndep=1.7e17,
-           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0)),
+           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0),
+           design_lengths=(0.5,)),
+    Device(name="nfet_g5v0d10v5", model="sky130_fd_pr__nfet_g5v0d10v5", polarity="n", vdd=3.3, vsb=2.2, ndep=1.7e17,
+           width=1.0, lengths=(0.5, 1.0), mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0),
+           design_lengths=(0.5, 1.0)),
+    Device(name="pfet_g5v0d10v5", model="sky130_fd_pr__pfet_g5v0d10v5", polarity="p", vdd=3.3, vsb=2.2, ndep=1.7e17,
+           width=1.0, lengths=(0.5, 1.0), mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0),
+           design_lengths=(0.5, 1.0)),
 )
 
 
@@ -351,25 +362,62 @@ def run(args):
     write(out / "mismatch.json", {"generated": GENERATED, "kit": args.kit, "section": MISMATCH_SECTION,
                                   "seed": SEED, "samples": SAMPLES, "devices": mismatch})
 
+    # Tables from the written files, with their rounded values
+    written = {corner: load_corner(out, corner) for corner in kit.CORNERS}
+    (out / "tables.md").write_text(markdown(written, load_mismatch(out), DEVICES))
+
     print(table(corners, mismatch, correlation, time.monotonic() - start))
 
 
 def table(corners, mismatch, correlation, seconds):
-    lines = ["corner device     l/um   vt/V at -40/27/125 C  ucox  vt_lin  ucox_lin  gamma  ioff/A/um at 27/125 C",
-             "                                          uA/V2    V     uA/V2"]
+    lines = ["corner device         l/um   vt/V at -40/27/125 C  ucox  vt_lin  ucox_lin  gamma  ioff/A/um at 27/125 C",
+             "                                              uA/V2    V     uA/V2"]
     for corner, devices in corners.items():
         for name, device in devices.items():
             for size in device["sizes"]:
                 temps = size["temps"]
                 room = temps["27"]
-                lines.append(f"{corner:6} {name:10} {size['l']:4.2f}  "
+                lines.append(f"{corner:6} {name:14} {size['l']:4.2f}  "
                              + " ".join(f"{temps[str(temp)]['vt']:6.3f}" for temp in TEMPS)
                              + f"  {room['ucox'] * 1e6:6.1f} {room['vt_lin']:6.3f} {room['ucox_lin'] * 1e6:8.1f}"
                              f"  {room['gamma']:5.3f}  {room['ioff_per_um']:8.2e} {temps['125']['ioff_per_um']:8.2e}")
     lines.append(f"sigma_vt/mV at {MISMATCH_SECTION}, {SAMPLES} draws, seed {SEED}, "
                  f"largest |r| between groups {correlation:.2f}")
     for name, sizes in mismatch.items():
-        lines.append(f"{name:10} " + "  ".join(f"{size['w']:g}x{size['l']:g} {size['sigma_vt'] * 1e3:.1f}"
+        lines.append(f"{name:14} " + "  ".join(f"{size['w']:g}x{size['l']:g} {size['sigma_vt'] * 1e3:.1f}"
                                                  for size in sizes))
     lines.append(f"fit took {seconds:.0f} s")
     return "\n".join(lines)
+
+
+# DESIGN NOTE TABLES
+
+def significant(value):
+    return f"{value:.0f}" if value >= 100 else f"{value:#.3g}"
+
+
+def markdown(corners, mismatch, devices):
+    """Markdown tables of the fit at each device's design lengths and of the sigma VT grid."""
+    lines = []
+    for device in devices:
+        lines += [f"### {device.name}", "",
+                  "| Corner | Temp (C) | L (um) | VT (V) | uCox (uA/V2) | Gamma (V^0.5) | Ioff (pA/um) |",
+                  "|---|---|---|---|---|---|---|"]
+        for length in device.design_lengths:
+            for corner, data in corners.items():
+                for temp in TEMPS:
+                    point = lookup(data, device.name, device.width, length, temp)
+                    lines.append(f"| {corner} | {temp} | {length:g} | {point['vt']:.3f} | {point['ucox'] * 1e6:.1f} "
+                                 f"| {point['gamma']:.3f} | {significant(point['ioff_per_um'] * 1e12)} |")
+        lines.append("")
+
+    lengths = sorted({length for device in devices for length in device.mismatch_lengths})
+    lines += ["### Sigma VT", "",
+              "| Device | W (um) | " + " | ".join(f"L = {length:g} um (mV)" for length in lengths) + " |",
+              "|---|---|" + "---|" * len(lengths)]
+    for device in devices:
+        for width in device.mismatch_widths:
+            cells = [f"{sigma_vt(mismatch, device.name, width, length) * 1e3:.1f}"
+                     if length in device.mismatch_lengths else "" for length in lengths]
+            lines.append(f"| {device.name} | {width:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"

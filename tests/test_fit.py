@@ -188,3 +188,43 @@ def test_extraction_reads_a_level_one_device():
     assert [fitted[key] for key in ("vt", "ucox", "vt_lin", "ucox_lin")] == pytest.approx([0.5, 200e-6, 0.5, 200e-6],
                                                                                        rel=1e-6)
     assert fitted["gamma"] == pytest.approx(0.4, rel=1e-4)
+
+
+# THICK DEVICES AGAINST AN OPERATING POINT
+
+def test_thick_square_law_matches_an_operating_point():
+    # One session fits both thick devices at tt and then solves an operating point at |VGS| = 1.2 V, |VDS| = 3.3 V.
+    # The bias stays within about 0.5 V of VT because the law is fitted at the transconductance peak.
+    thick = [device for device in fit.DEVICES if device.name.endswith("g5v0d10v5")]
+    checks = []
+    for device in thick:
+        sign = device.sign
+        checks += [f"Vcheck_{device.name} dc_{device.name} 0 {sign * 3.3:g}",
+                   f"Vcheck_gate_{device.name} gc_{device.name} 0 {sign * 1.2:g}",
+                   f"Xcheck_{device.name} dc_{device.name} gc_{device.name} 0 0 {device.model} w=1 l=0.5",
+                   f".save i(vcheck_{device.name})"]
+    point = ["option temp=27", "op"] + [f"let check_{device.name} = abs(i(vcheck_{device.name}))" for device in thick]
+    point += [f"print check_{device.name}" for device in thick]
+    text = fit.corner_deck(kit.library(), kit.section("tt"), thick)
+    text = text.replace("\n.control\n", "\n" + "\n".join(checks) + "\n.control\n")
+    text = text.replace("\n.endc\n", "\n" + "\n".join(point) + "\n.endc\n")
+
+    runs = sim.run({"thick": text}, RUNS)
+    fitted = {"corner": "tt", "devices": fit.fit_corner(runs["thick"], thick)}
+    simulated = runs["thick"].values([f"check_{device.name}" for device in thick])
+    for device in thick:
+        room = fit.lookup(fitted, device.name, 1.0, 0.5, 27)
+        predicted = room["ucox"] / 2 * 1.0 / 0.5 * (1.2 - room["vt"]) ** 2
+        assert predicted == pytest.approx(simulated[f"check_{device.name}"], rel=0.15), device.name
+
+
+# DESIGN NOTE TABLES
+
+def test_tables_are_read_from_the_fit_files(tmp_path):
+    corner_file(tmp_path)
+    device = fit.Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2,
+                        ndep=1.7e17, width=1.0, lengths=(0.5,), mismatch_widths=(0.5,), mismatch_lengths=(0.15,),
+                        design_lengths=(0.5,))
+    text = fit.markdown({"tt": fit.load_corner(tmp_path, "tt")}, fit.load_mismatch(tmp_path), [device])
+    assert "| tt | 125 | 0.5 | 0.607 | 209.0 | 0.410 | 0.130 |" in text
+    assert "| nfet_01v8 | 0.5 | 46.0 |" in text

@@ -24,6 +24,14 @@ make test    # the unit tests (pytest)
 
 The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout` and `make signoff`. Each wraps a verb of `python -m gila`.
 
+Three checks of our own go beyond `signoff`, and run after a build:
+
+| Target | What it does |
+|---|---|
+| `make predict` | compares every figure that GILA predicts with ngspice on the schematic at each corner and temperature, writes `doc/predictions.md`, and fails when a miss over 20 % has no `miss:predict/` row on `signoff/pending`, or such a row names a figure that agrees |
+| `make crosscheck` | extracts `gila_schmitt`, runs the hysteresis bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C; it fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
+| `make mc500` | runs the hysteresis bench over 500 mismatch samples at every corner (about half an hour on eight cores) and writes `doc/mc500.md`; it is not part of CI |
+
 | Path | Contents |
 |---|---|
 | `specs/` | GILA's input specifications |
