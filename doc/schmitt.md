@@ -48,6 +48,6 @@ Every row of this cell is met with wide margin. The worst hysteresis is 554 mV a
 
 ## Open points
 
-- The predicted hysteresis is 11 to 24 % above the simulated one, because the model takes the trip point where the middle device reaches its extrapolated VT. We expect the real loop to close earlier, in weak inversion, but have not simulated that apart. Where it is above 20 % it stands as a `miss:` row on `signoff/pending`.
-- The predicted sigma of V_LH is 27 to 71 % above the simulated one, because the fitted sigma VT of the 1 x 0.5 um pfet_01v8 (9.3 mV from 40 draws) is high against the other sizes. It also stands as a `miss:` row.
+- The predicted hysteresis is 11 to 24 % above the simulated one, because the model takes the trip point where the middle device reaches its extrapolated VT. We expect the real loop to close earlier, in weak inversion, but have not simulated that apart. Where it is above 20 % it stands as a `miss:` row on `signoff/pending`, and so does V_LH, up to 22 % low at -40 C. `doc/predictions.md` holds the full comparison with ngspice on the schematic.
+- The predicted sigma of V_LH is 27 to 71 % above the simulated one. The fitted sigma VT of the 1 x 0.5 um pfet_01v8 is 9.3 mV from 40 draws, while the simulated sigma of V_LH implies about 6.1 mV through the trip-point sensitivities, and we have not found why. It also stands as a `miss:` row.
 - The bench reads the thresholds on 20 us ramps. The regeneration near the trip point is slow. On the schematic at tt and 27 C, a 10 us ramp read V_HL 25 mV and a 40 us ramp 12 mV above a DC sweep run without `hsa`. A DC sweep was tried first, but under ngspice's `hsa` behaviour it lost the branch and gave swapped thresholds.
