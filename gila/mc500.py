@@ -4,12 +4,12 @@ import subprocess
 from collections import defaultdict
 from pathlib import Path
 
+from gila import sim
 from gila.errors import GilaError
 from gila.predict import revision
 
 FIGURES = ("v_hl_mv", "v_lh_mv", "hysteresis_mv")
 RUN = re.compile(r"^(?P<point>.+)_sample_(?P<sample>\d+)$")
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 def read_samples(folder, samples):
@@ -23,15 +23,7 @@ def read_samples(folder, samples):
         log = run / "run.log"
         if not match or not log.is_file():
             raise GilaError(f"{run}: no run.log")
-        values = {}
-        for line in log.read_text(errors="replace").splitlines():
-            if (hit := VALUE.match(line)) and hit[1].lower() in FIGURES:
-                try:
-                    values[hit[1].lower()] = float(hit[2])
-                except ValueError:
-                    raise GilaError(f"{log}: {hit[1]} has a garbled value {hit[2]!r}") from None
-        if missing := [figure for figure in FIGURES if figure not in values]:
-            raise GilaError(f"{log}: no {', '.join(missing)}")
+        values = sim.read_values(log.read_text(errors="replace"), FIGURES, log)
         for figure in FIGURES:
             found[match["point"]][figure].append(values[figure])
     for point, table in found.items():

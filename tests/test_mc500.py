@@ -26,7 +26,7 @@ def test_statistics_by_point(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("v_hl_mv = 1100\nv_lh_mv = 500\n", "no hysteresis_mv"),
+    ("v_hl_mv = 1100\nv_lh_mv = 500\n", "hysteresis_mv is missing"),
     ("v_hl_mv = 1100\nv_lh_mv = failed\nhysteresis_mv = 600\n", "garbled"),
 ])
 def test_incomplete_or_garbled_run_fails(tmp_path, text, message):
