@@ -6,25 +6,30 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+from scipy.optimize import least_squares
 
-from gila import kit, sim
+from gila import kit, model, render, sim
 from gila.errors import GilaError
 
 GENERATED = "python -m gila fit"
 TEMPS = (-40, 27, 125)
 VDS_LIN = 0.05  # V
+DRAIN_FRACTIONS = (1 / 6, 1 / 3, 1 / 2, 2 / 3, 1.0)  # of the supply, the drain levels after VDS_LIN
 GATE_STEPS = 180  # 10 mV at 1.8 V, 18.3 mV at 3.3 V
 BODY_STEPS = 4
 HALF_WINDOW = 2  # sweep points each side of the transconductance peak
 FLAT = 1e-3  # relative spread of a flat transconductance top
-SEED = 1301
-SAMPLES = 40
+FIT_BELOW_VT = 0.3  # V, the model is fitted from this far below VT up to the supply
+RANGE_BELOW_VT = 0.2  # V, and its error reported from this far below VT up
+EVALUATIONS = 4000  # per fit, a count rather than a time
+SEED = 1301  # of the first mismatch deck; each further deck takes the next
+SAMPLES = 200  # draws per size, so that a sigma scatters by 5 % rather than the 11 % of 40
 MISMATCH_SECTION = "tt_mm"
+MISMATCH_CORNER = "tt"  # its nominal fit holds every parameter but VT and uCox of each draw
 MISMATCH_TEMP = 27
-BOLTZMANN = 8.617333e-5  # eV/K
 NI = 1.45e10  # cm^-3, silicon at 300 K as BSIM takes it
 TNOM = 27.0  # C
-KEYS = ("vt", "ucox", "vt_lin", "ucox_lin", "gamma", "phi", "ioff_per_um")
+KEYS = model.PARAMETERS + ("phi", "ioff_per_um", "worst_error", "worst_error_body")
 WORST_CORRELATION = 0.8  # between the draws of two instance groups
 
 
@@ -49,7 +54,7 @@ class Device:
     @property
     def phi(self):
         # 2phiF at TNOM for every temperature, as the models hold their surface potential fixed at TNOM.
-        return 2.0 * BOLTZMANN * (TNOM + 273.15) * math.log(self.ndep / NI)
+        return 2.0 * model.thermal_voltage(TNOM) * math.log(self.ndep / NI)
 
 
 # The thick devices run at 3.3 V. Their shortest bin starts at L = 0.5 um, and their body sweep
@@ -86,6 +91,8 @@ def fit_triode(vgs, ids, vds, w, l):
 
 def peak_window(vgs, response, what):
     gain = numpy.gradient(response, vgs)
+    if not numpy.isfinite(gain).all() or gain.max() <= 0:
+        raise GilaError(f"{what}: the current does not rise with the gate")
     # Centre on the middle of a flat top: an ideal square law has one and argmax would take its first point.
     top = numpy.flatnonzero(gain >= gain.max() * (1 - FLAT))
     peak = int(top[len(top) // 2])
@@ -115,8 +122,9 @@ def fit_gamma(vsb, vt, phi):
 # DECKS
 
 def instance(prefix, device, drain, gate, bulk, w, l):
+    # Drain and source junctions as the schematic draws them, so the off current carries the drain leakage
     return [f"V{prefix} {drain} d{prefix} 0",
-            f"X{prefix} d{prefix} {gate} 0 {bulk} {device.model} w={w:g} l={l:g}",
+            f"X{prefix} d{prefix} {gate} 0 {bulk} {device.model} w={w:g} l={l:g} {render.junctions(w)}",
             f".save i(v{prefix})"]
 
 
@@ -128,8 +136,8 @@ def sources(device):
             f"Vd_{device.name} d_{device.name} 0 {device.sign * device.vdd:g}"]
 
 
-def drains(devices, triode):
-    return [f"alter vd_{device.name} dc={device.sign * (VDS_LIN if triode else device.vdd):g}" for device in devices]
+def drain_levels(device):
+    return (VDS_LIN,) + tuple(fraction * device.vdd for fraction in DRAIN_FRACTIONS)
 
 
 def temp_label(temp):
@@ -149,12 +157,10 @@ def corner_deck(library, corner, devices):
 
     lines.append(".control")
     for temp in TEMPS:
-        label = temp_label(temp)
         lines.append(f"option temp={temp}")
-        lines += drains(devices, triode=True)
-        lines += [f"dc vgate 0 {GATE_STEPS} 1", f"write lin_{label}.raw"]
-        lines += drains(devices, triode=False)
-        lines += [f"dc vgate 0 {GATE_STEPS} 1 vbody 0 {BODY_STEPS} 1", f"write sat_{label}.raw"]
+        for level in range(len(DRAIN_FRACTIONS) + 1):
+            lines += [f"alter vd_{device.name} dc={device.sign * drain_levels(device)[level]:.9g}" for device in devices]
+            lines += [f"dc vgate 0 {GATE_STEPS} 1 vbody 0 {BODY_STEPS} 1", f"write iv_{temp_label(temp)}_{level}.raw"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -163,22 +169,105 @@ def mismatch_groups(devices):
             for w, l in itertools.product(device.mismatch_widths, device.mismatch_lengths)]
 
 
-def mismatch_deck(library, devices):
-    lines = ["* gila fit mismatch", f".lib {library} {kit.section(MISMATCH_SECTION)}", f".option seed={SEED}",
-             "Vgate gate 0 0", "Vbody body 0 0"]
-    for device in devices:
-        lines.append(f"* {device.name}")
-        lines += sources(device)
+def mismatch_decks(library, devices):
+    """One deck for each instance group, so that each raw file stays small; each deck draws from its own seed."""
+    decks = {}
     for group, (device, w, l) in enumerate(mismatch_groups(devices)):
+        lines = [f"* gila fit mismatch {device.name} w={w:g} l={l:g}", f".lib {library} {kit.section(MISMATCH_SECTION)}",
+                 f".option seed={SEED + group}", "Vgate gate 0 0", "Vbody body 0 0"]
+        lines += sources(device)
         for sample in range(SAMPLES):
             lines += instance(f"{device.name}_{group}_{sample}", device, f"d_{device.name}", f"g_{device.name}",
                               f"b_{device.name}", w, l)
-    lines += [".control", f"option temp={MISMATCH_TEMP}", f"dc vgate 0 {GATE_STEPS} 1", "write sat.raw",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+        lines += [".control", f"option temp={MISMATCH_TEMP}", f"dc vgate 0 {GATE_STEPS} 1", "write sat.raw",
+                  ".endc", ".end", ""]
+        decks[f"mismatch_{group}"] = "\n".join(lines)
+    return decks
 
 
-# EXTRACTION
+# MODEL FIT
+
+@dataclass
+class Curves:
+    """Drain current magnitudes of one device over the gate, drain and body sweeps."""
+    vgs: numpy.ndarray
+    vds: numpy.ndarray
+    vsb: numpy.ndarray
+    ids: numpy.ndarray
+
+    def select(self, keep):
+        return Curves(self.vgs[keep], self.vds[keep], self.vsb[keep], self.ids[keep])
+
+
+def seed(device, curves, w, l, what):
+    """Square-law starting values: VT and uCox in triode, gamma and DIBL from the saturation VTs."""
+    gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+    grid = curves.ids.reshape(len(DRAIN_FRACTIONS) + 1, BODY_STEPS + 1, GATE_STEPS + 1)
+    vt_lin, ucox_lin = extract_triode(gate, grid[0, 0], VDS_LIN, w, l, what)
+    vt_body = [extract_saturation(gate, ids, w, l, what)[0] for ids in grid[-1]]
+    vsb = numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
+    return {"vt": vt_lin, "n": 1.3, "ucox": ucox_lin, "theta": 0.1, "theta_vds": 0.1,
+            "gamma": max(fit_gamma(vsb, vt_body, device.phi), 0.0), "phi": device.phi,
+            "dibl": min(max((vt_lin - vt_body[0]) / device.vdd, 0.0), 0.2), "clm": 0.05}
+
+
+# Fitted as log(uCox); every bound is wide of the kit's devices.
+LOWER = {"vt": -0.5, "n": 1.0, "ucox": math.log(1e-7), "theta": 0.0, "theta_vds": -3.0, "gamma": 0.0, "dibl": -0.1,
+         "clm": 0.0}
+UPPER = {"vt": 2.0, "n": 4.0, "ucox": math.log(1e-2), "theta": 5.0, "theta_vds": 5.0, "gamma": 2.0, "dibl": 0.5,
+         "clm": 2.0}
+
+
+def relative_errors(device, curves, w, l, temp):
+    return model.channel(device, curves.vgs, curves.vds, curves.vsb, w, l, temp) / curves.ids - 1
+
+
+def in_range(device, curves, below):
+    return curves.vgs >= model.threshold(device, 0.0, curves.vsb) - below
+
+
+def fit_model(curves, start, free, w, l, temp, what):
+    """Least squares of log current over the points from FIT_BELOW_VT under VT up; returns the device."""
+    points = curves.select(in_range(start, curves, FIT_BELOW_VT) & (curves.ids > 0))
+    if points.ids.size < 2 * len(free):
+        raise GilaError(f"{what}: {points.ids.size} points above the fit floor, too few to fit")
+    fixed = dict(start)
+
+    def device_of(values):
+        device = dict(fixed)
+        device.update(zip(free, values))
+        device["ucox"] = math.exp(device["ucox"])
+        return device
+
+    def residual(values):
+        with numpy.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            predicted = model.channel(device_of(values), points.vgs, points.vds, points.vsb, w, l, temp)
+            return numpy.log(numpy.maximum(predicted, 1e-30)) - numpy.log(points.ids)
+
+    initial = [math.log(start["ucox"]) if name == "ucox" else start[name] for name in free]
+    initial = numpy.clip(initial, [LOWER[name] for name in free], [UPPER[name] for name in free])
+    try:
+        result = least_squares(residual, initial, bounds=([LOWER[name] for name in free], [UPPER[name] for name in free]),
+                               x_scale="jac", max_nfev=EVALUATIONS)
+    except ValueError as error:
+        raise GilaError(f"{what}: the model fit failed: {error}") from error
+    if result.status <= 0 or not numpy.isfinite(result.x).all() or not numpy.isfinite(result.fun).all():
+        raise GilaError(f"{what}: the model fit did not converge ({result.message})")
+    return device_of(result.x)
+
+
+def curves_of(device, sweeps, prefix, deck):
+    """The sweeps of one instance at one temperature, flattened, with the bias of each point."""
+    gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+    body = numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
+    points = (BODY_STEPS + 1) * (GATE_STEPS + 1)
+    parts = []
+    for level, sweep in enumerate(sweeps):
+        ids = current(sweep, prefix, deck, points)
+        vsb, vgs = numpy.meshgrid(body, gate, indexing="ij")
+        parts.append((vgs.ravel(), numpy.full(points, drain_levels(device)[level]), vsb.ravel(), ids))
+    return Curves(*(numpy.concatenate(column) for column in zip(*parts)))
+
 
 def current(sweep, prefix, deck, points):
     trace = f"i(v{prefix})"
@@ -190,44 +279,46 @@ def current(sweep, prefix, deck, points):
 
 
 def fit_corner(run, devices):
-    triode = {temp: run.sweep(f"lin_{temp_label(temp)}") for temp in TEMPS}
-    saturation = {temp: run.sweep(f"sat_{temp_label(temp)}") for temp in TEMPS}
+    levels = range(len(DRAIN_FRACTIONS) + 1)
+    sweeps = {temp: [run.sweep(f"iv_{temp_label(temp)}_{level}") for level in levels] for temp in TEMPS}
     fitted = {}
     for device in devices:
-        vgs = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
-        vsb = numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
         sizes = []
         for index, length in enumerate(device.lengths):
-            prefix = f"{device.name}_{index}"
             temps = {}
             for temp in TEMPS:
-                what = f"{run.deck} {device.name} l={length:g} {temp} C"
-                lin = current(triode[temp], prefix, run.deck, GATE_STEPS + 1)
-                vt_lin, ucox_lin = extract_triode(vgs, lin, VDS_LIN, device.width, length, what)
-
-                sat = current(saturation[temp], prefix, run.deck, (BODY_STEPS + 1) * (GATE_STEPS + 1))
-                sat = sat.reshape(BODY_STEPS + 1, GATE_STEPS + 1)
-                vt, ucox = extract_saturation(vgs, sat[0], device.width, length, what)
-                vt_body = [extract_saturation(vgs, ids, device.width, length, what)[0] for ids in sat]
-
-                temps[str(temp)] = {"vt": vt, "ucox": ucox, "vt_lin": vt_lin, "ucox_lin": ucox_lin,
-                                    "gamma": fit_gamma(vsb, vt_body, device.phi), "phi": device.phi,
-                                    "ioff_per_um": float(sat[0][0] / device.width)}
+                what = f"{device.name} l={length:g} at {run.deck} {temp} C"
+                curves = curves_of(device, sweeps[temp], f"{device.name}_{index}", run.deck)
+                start = seed(device, curves, device.width, length, what)
+                fitted_device = fit_model(curves, start, model.PARAMETERS, device.width, length, temp, what)
+                near = curves.select(in_range(fitted_device, curves, RANGE_BELOW_VT))
+                errors = numpy.abs(relative_errors(fitted_device, near, device.width, length, temp))
+                off = (curves.vds == curves.vds.max()) & (curves.vsb == 0) & (curves.vgs == 0)
+                temps[str(temp)] = fitted_device | {
+                    "ioff_per_um": float(curves.ids[off][0] / device.width),
+                    "worst_error": float(errors[near.vsb == 0].max()),
+                    "worst_error_body": float(errors.max())}
             sizes.append({"w": device.width, "l": length, "temps": temps})
         fitted[device.name] = {"model": device.model, "polarity": device.polarity, "sizes": sizes}
     return fitted
 
 
-def fit_mismatch(run, devices):
-    sweep = run.sweep("sat")
+def fit_mismatch(runs, devices, nominal):
+    """Sigma of the model's VT over the draws, each draw fitted in VT and uCox with the rest held at the
+    nominal fit of its length."""
     draws = {}
     for group, (device, w, l) in enumerate(mismatch_groups(devices)):
-        vgs = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+        run = runs[f"mismatch_{group}"]
+        sweep = run.sweep("sat")
+        gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+        start = lookup(nominal, device.name, device.width, l, MISMATCH_TEMP)
+        start = {name: start[name] for name in model.PARAMETERS + ("phi",)}
         vts = []
         for sample in range(SAMPLES):
             ids = current(sweep, f"{device.name}_{group}_{sample}", run.deck, GATE_STEPS + 1)
-            what = f"{run.deck} {device.name} w={w:g} l={l:g} draw {sample}"
-            vts.append(extract_saturation(vgs, ids, w, l, what)[0])
+            curves = Curves(gate, numpy.full(gate.size, device.vdd), numpy.zeros(gate.size), ids)
+            what = f"{device.name} w={w:g} l={l:g} draw {sample} at {MISMATCH_SECTION}"
+            vts.append(fit_model(curves, start, ("vt", "ucox"), w, l, MISMATCH_TEMP, what)["vt"])
         draws[device.name, w, l] = numpy.array(vts)
     correlation = independence(draws)
     fitted = {device.name: [{"w": w, "l": l, "sigma_vt": float(numpy.std(draws[device.name, w, l], ddof=1))}
@@ -350,15 +441,17 @@ def run(args):
     library = kit.library(args.kit)
     out = Path(args.out)
     decks = {corner: corner_deck(library, kit.section(corner), DEVICES) for corner in kit.CORNERS}
-    decks["mismatch"] = mismatch_deck(library, DEVICES)
+    decks |= mismatch_decks(library, DEVICES)
     runs = sim.run(decks, out / "runs", parallel=args.parallel)
 
-    corners = {}
+    # Every fit before any file, so a failed fit leaves the old files whole
+    corners = {corner: fit_corner(runs[corner], DEVICES) for corner in kit.CORNERS}
+    nominal = {"corner": MISMATCH_CORNER, "devices": corners[MISMATCH_CORNER]}
+    mismatch, correlation = fit_mismatch(runs, DEVICES, nominal)
+
     for corner in kit.CORNERS:
-        corners[corner] = fit_corner(runs[corner], DEVICES)
         write(out / f"{corner}.json", {"generated": GENERATED, "kit": args.kit, "corner": corner,
                                        "devices": corners[corner]})
-    mismatch, correlation = fit_mismatch(runs["mismatch"], DEVICES)
     write(out / "mismatch.json", {"generated": GENERATED, "kit": args.kit, "section": MISMATCH_SECTION,
                                   "seed": SEED, "samples": SAMPLES, "devices": mismatch})
 
@@ -370,8 +463,8 @@ def run(args):
 
 
 def table(corners, mismatch, correlation, seconds):
-    lines = ["corner device         l/um   vt/V at -40/27/125 C  ucox  vt_lin  ucox_lin  gamma  ioff/A/um at 27/125 C",
-             "                                              uA/V2    V     uA/V2"]
+    lines = ["corner device         l/um  vt/V at -40/27/125 C   n    ucox   theta  dibl  worst error  ioff/A/um",
+             "                                                        uA/V2   1/V         at 27 C      at 125 C"]
     for corner, devices in corners.items():
         for name, device in devices.items():
             for size in device["sizes"]:
@@ -379,8 +472,9 @@ def table(corners, mismatch, correlation, seconds):
                 room = temps["27"]
                 lines.append(f"{corner:6} {name:14} {size['l']:4.2f}  "
                              + " ".join(f"{temps[str(temp)]['vt']:6.3f}" for temp in TEMPS)
-                             + f"  {room['ucox'] * 1e6:6.1f} {room['vt_lin']:6.3f} {room['ucox_lin'] * 1e6:8.1f}"
-                             f"  {room['gamma']:5.3f}  {room['ioff_per_um']:8.2e} {temps['125']['ioff_per_um']:8.2e}")
+                             + f"  {room['n']:4.2f} {room['ucox'] * 1e6:6.1f} {room['theta']:6.3f} {room['dibl']:5.3f}"
+                             f"  {max(temps[str(temp)]['worst_error'] for temp in TEMPS):6.1%}"
+                             f"      {temps['125']['ioff_per_um']:8.2e}")
     lines.append(f"sigma_vt/mV at {MISMATCH_SECTION}, {SAMPLES} draws, seed {SEED}, "
                  f"largest |r| between groups {correlation:.2f}")
     for name, sizes in mismatch.items():
@@ -401,14 +495,18 @@ def markdown(corners, mismatch, devices):
     lines = []
     for device in devices:
         lines += [f"### {device.name}", "",
-                  "| Corner | Temp (C) | L (um) | VT (V) | uCox (uA/V2) | Gamma (V^0.5) | Ioff (pA/um) |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| Corner | Temp (C) | L (um) | VT (V) | n | uCox (uA/V2) | Theta (1/V) | Theta VDS (1/V) "
+                  "| Gamma (V^0.5) | DIBL | CLM (1/V) | Ioff (pA/um) | Worst error | With body |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for length in device.design_lengths:
             for corner, data in corners.items():
                 for temp in TEMPS:
                     point = lookup(data, device.name, device.width, length, temp)
-                    lines.append(f"| {corner} | {temp} | {length:g} | {point['vt']:.3f} | {point['ucox'] * 1e6:.1f} "
-                                 f"| {point['gamma']:.3f} | {significant(point['ioff_per_um'] * 1e12)} |")
+                    lines.append(f"| {corner} | {temp} | {length:g} | {point['vt']:.3f} | {point['n']:.2f} "
+                                 f"| {point['ucox'] * 1e6:.1f} | {point['theta']:.3f} | {point['theta_vds']:.3f} "
+                                 f"| {point['gamma']:.3f} | {point['dibl']:.3f} | {point['clm']:.3f} "
+                                 f"| {significant(point['ioff_per_um'] * 1e12)} | {point['worst_error']:.1%} "
+                                 f"| {point['worst_error_body']:.1%} |")
         lines.append("")
 
     lengths = sorted({length for device in devices for length in device.mismatch_lengths})

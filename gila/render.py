@@ -10,14 +10,18 @@ CELLS = {"gila_schmitt": ("design/gila_schmitt.json", "cells/gila_schmitt.spice"
 DIFFUSION = 0.29  # um, drain and source extension used for the junction estimates
 
 
+def junctions(w, nf=1):
+    """Drain and source areas and perimeters, as a schematic estimates the drawn device."""
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    return (f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
+            f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g}")
+
+
 def device_card(device):
     """Model and sizes of one kit device, with diffusion areas as a schematic estimates them."""
     w, l, nf = device["w"], device["l"], device["nf"]
-    finger = w / nf
-    drains, sources = (nf + 1) // 2, (nf + 2) // 2
-    return (f"{device['model']} L={l:g} W={w:g} nf={nf} "
-            f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
-            f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g} "
+    return (f"{device['model']} L={l:g} W={w:g} nf={nf} {junctions(w, nf)} "
             f"nrd={DIFFUSION / w:.6g} nrs={DIFFUSION / w:.6g} sa=0 sb=0 sd=0")
 
 
@@ -26,7 +30,11 @@ def render(cell, root="."):
     if cell not in CELLS:
         raise GilaError(f"no template for cell {cell}; there are {', '.join(CELLS)}")
     source, target = (Path(root, name) for name in CELLS[cell])
-    point = design.load(source)
+    return write(cell, design.load(source), source, target)
+
+
+def write(cell, point, source, target):
+    """Render one design point into a netlist at target; source names the point in errors."""
     devices = point["devices"]
     used = set()
 
@@ -41,6 +49,7 @@ def render(cell, root="."):
     text = environment.get_template(f"{cell}.spice.j2").render(device=device)
     if extra := sorted(set(devices) - used):
         raise GilaError(f"{source}: devices {', '.join(extra)} are not in the template of {cell}")
+    target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return target

@@ -1,5 +1,6 @@
 import logging
 import math
+import os
 import re
 import shutil
 from dataclasses import dataclass
@@ -13,7 +14,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 from gila.errors import GilaError
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-PARALLEL = 2
+PARALLEL = len(os.sched_getaffinity(0))  # one ngspice run per core that this process may use
 TIMEOUT = 1200.0  # seconds; only a hung run reaches it
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")

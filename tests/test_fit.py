@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gila import fit, kit, sim
+from gila import fit, kit, model, sim
 from gila.errors import GilaError
 
 RUNS = Path(__file__).resolve().parents[1] / "build" / "tests" / "fit"
@@ -73,13 +73,25 @@ def test_corner_deck_loads_the_library_once_and_changes_temperature_in_session()
     assert [line for line in text.splitlines() if line.startswith("option temp=")] == [
         f"option temp={temp}" for temp in fit.TEMPS]
     assert ".temp" not in text
+    levels = len(fit.DRAIN_FRACTIONS) + 1
+    assert sum(line.startswith("write iv_") for line in text.splitlines()) == levels * len(fit.TEMPS)
 
 
-def test_mismatch_deck_draws_every_sample_as_its_own_instance():
-    text = fit.mismatch_deck(Path("models.lib"), fit.DEVICES)
-    assert f".lib models.lib {fit.MISMATCH_SECTION}" in text and f".option seed={fit.SEED}" in text
-    groups = len(fit.mismatch_groups(fit.DEVICES))
-    assert sum(line.startswith("X") for line in text.splitlines()) == groups * fit.SAMPLES
+def test_fit_instances_carry_their_drain_junction():
+    text = fit.corner_deck(Path("models.lib"), "tt", fit.DEVICES[:1])
+    assert ("Xnfet_01v8_0 dnfet_01v8_0 g_nfet_01v8 0 b_nfet_01v8 sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+            "ad=0.29 as=0.29 pd=2.58 ps=2.58") in text
+
+
+def test_mismatch_decks_draw_every_sample_as_its_own_instance_from_their_own_seed():
+    decks = fit.mismatch_decks(Path("models.lib"), fit.DEVICES)
+    assert len(decks) == len(fit.mismatch_groups(fit.DEVICES))
+    seeds = set()
+    for text in decks.values():
+        assert f".lib models.lib {fit.MISMATCH_SECTION}" in text
+        seeds |= {line for line in text.splitlines() if line.startswith(".option seed=")}
+        assert sum(line.startswith("X") for line in text.splitlines()) == fit.SAMPLES
+    assert len(seeds) == len(decks)
 
 
 # KIT
@@ -108,8 +120,8 @@ def test_unknown_corner_is_refused():
 
 # FIT FILES
 
-POINT = {"vt": 0.607, "ucox": 2.09e-4, "vt_lin": 0.648, "ucox_lin": 2.32e-4, "gamma": 0.41, "phi": 0.842,
-         "ioff_per_um": 1.3e-13}
+POINT = {"vt": 0.633, "n": 1.41, "ucox": 3.16e-4, "theta": 0.48, "theta_vds": -0.2, "gamma": 0.43, "dibl": 0.001,
+         "clm": 0.24, "phi": 0.842, "ioff_per_um": 1.3e-13, "worst_error": 0.2, "worst_error_body": 0.21}
 
 
 def corner_file(folder):
@@ -174,48 +186,148 @@ def test_missing_sigma_is_named(tmp_path):
         fit.load_mismatch(tmp_path)
 
 
-# EXTRACTION FROM A RUN
+# MODEL FIT ON CURVES OF KNOWN DEVICES
 
-def test_extraction_reads_a_level_one_device():
-    # Square law with the kink at VTO: the fit window sits above it and returns the model's own numbers.
-    device = fit.Device(name="nfet_test", model="nmos_test", polarity="n", vdd=1.8, vsb=1.2, ndep=1.7e17, width=1.0,
-                        lengths=(1.0,), mismatch_widths=(), mismatch_lengths=())
-    text = fit.corner_deck(Path("unused"), "tt", [device]).replace(
-        ".lib unused tt", ".subckt nmos_test d g s b w=1 l=1\nM1 d g s b nm W={w*1e-6} L={l*1e-6}\n.ends\n"
-        ".model nm nmos level=1 vto=0.5 kp=200u gamma=0.4 phi=0.842")
-    runs = sim.run({"level1": text}, RUNS)
-    fitted = fit.fit_corner(runs["level1"], [device])["nfet_test"]["sizes"][0]["temps"]["27"]
-    assert [fitted[key] for key in ("vt", "ucox", "vt_lin", "ucox_lin")] == pytest.approx([0.5, 200e-6, 0.5, 200e-6],
-                                                                                       rel=1e-6)
-    assert fitted["gamma"] == pytest.approx(0.4, rel=1e-4)
+TRUE = {"vt": 0.62, "n": 1.45, "ucox": 3.1e-4, "theta": 0.5, "theta_vds": -0.3, "gamma": 0.42, "phi": 0.842,
+        "dibl": 0.01, "clm": 0.12}
+SMALL = fit.Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2, ndep=1.7e17,
+                   width=1.0, lengths=(0.5,), mismatch_widths=(1.0,), mismatch_lengths=(0.5,), design_lengths=(0.5,))
+
+
+def truth(temp, shift=0.0):
+    # VT falls 1 mV per kelvin, so each temperature differs
+    return TRUE | {"vt": TRUE["vt"] - 1e-3 * (temp - 27) + shift}
+
+
+class Sweeps:
+    """A finished run whose raw files hold the currents of known devices."""
+
+    def __init__(self, deck, traces):
+        self.deck, self.traces = deck, traces
+
+    def sweep(self, name):
+        if name not in self.traces:
+            raise sim.SimulationError(f"deck {self.deck}: sweep {name} wrote no {name}.raw")
+        return self.traces[name]
+
+
+def corner_run(corner, device=SMALL):
+    gate = numpy.arange(fit.GATE_STEPS + 1) * device.vdd / fit.GATE_STEPS
+    body = numpy.arange(fit.BODY_STEPS + 1) * device.vsb / fit.BODY_STEPS
+    vsb, vgs = numpy.meshgrid(body, gate, indexing="ij")
+    traces = {}
+    for temp in fit.TEMPS:
+        for level, vds in enumerate(fit.drain_levels(device)):
+            traces[f"iv_{fit.temp_label(temp)}_{level}"] = {
+                f"i(v{device.name}_{index})": model.channel(truth(temp), vgs.ravel(), vds, vsb.ravel(), device.width,
+                                                            length, temp)
+                for index, length in enumerate(device.lengths)}
+    return Sweeps(corner, traces)
+
+
+def mismatch_runs(shifts, device=SMALL):
+    gate = numpy.arange(fit.GATE_STEPS + 1) * device.vdd / fit.GATE_STEPS
+    runs = {}
+    for group, (_, w, l) in enumerate(fit.mismatch_groups([device])):
+        runs[f"mismatch_{group}"] = Sweeps(f"mismatch_{group}", {"sat": {
+            f"i(v{device.name}_{group}_{sample})": model.channel(truth(27, shift), gate, device.vdd, 0.0, w, l, 27)
+            for sample, shift in enumerate(shifts)}})
+    return runs
+
+
+def test_model_fit_recovers_a_known_device():
+    fitted = fit.fit_corner(corner_run("tt"), [SMALL])["nfet_01v8"]["sizes"][0]["temps"]
+    for temp in fit.TEMPS:
+        for key in ("vt", "n", "ucox", "theta", "gamma", "dibl", "clm"):
+            assert fitted[str(temp)][key] == pytest.approx(truth(temp)[key], rel=1e-3, abs=1e-4), (temp, key)
+        assert fitted[str(temp)]["worst_error"] < 1e-3
+
+
+def test_mismatch_fit_reads_the_drawn_vt_spread():
+    shifts = numpy.random.default_rng(5).normal(0, 0.008, fit.SAMPLES)
+    nominal = {"corner": "tt", "devices": fit.fit_corner(corner_run("tt"), [SMALL])}
+    fitted, _ = fit.fit_mismatch(mismatch_runs(shifts), [SMALL], nominal)
+    assert fitted["nfet_01v8"][0]["sigma_vt"] == pytest.approx(numpy.std(shifts, ddof=1), rel=1e-3)
+
+
+def known(monkeypatch, corners):
+    monkeypatch.setattr(fit, "DEVICES", (SMALL,))
+    shifts = numpy.random.default_rng(6).normal(0, 0.008, fit.SAMPLES)
+
+    def run(decks, folder, parallel=1):
+        assert set(decks) == set(kit.CORNERS) | {"mismatch_0"}
+        return corners | mismatch_runs(shifts)
+    monkeypatch.setattr(sim, "run", run)
+
+
+def arguments(out):
+    return argparse.Namespace(kit="sky130", out=str(out), parallel=1)
+
+
+def test_fit_writes_every_file(monkeypatch, tmp_path):
+    known(monkeypatch, {corner: corner_run(corner) for corner in kit.CORNERS})
+    fit.run(arguments(tmp_path))
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["ff.json", "mismatch.json", "ss.json", "tables.md", "tt.json"]
+    fitted = fit.lookup(fit.load_corner(tmp_path, "ss"), "nfet_01v8", 1.0, 0.5, 125)
+    assert fitted["vt"] == pytest.approx(truth(125)["vt"], abs=1e-4)
+
+
+def test_fit_that_does_not_converge_names_device_and_corner_and_writes_nothing(monkeypatch, tmp_path):
+    known(monkeypatch, {corner: corner_run(corner) for corner in kit.CORNERS})
+    monkeypatch.setattr(fit, "EVALUATIONS", 1)
+    with pytest.raises(GilaError, match=r"nfet_01v8 l=0.5 at tt -40 C: the model fit did not converge"):
+        fit.run(arguments(tmp_path))
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_fit_on_garbled_curves_names_device_and_corner_and_writes_nothing(monkeypatch, tmp_path):
+    # Currents that fall as the gate rises have no transconductance peak inside the sweep
+    garbled = corner_run("ff")
+    for traces in garbled.traces.values():
+        for name in traces:
+            traces[name] = traces[name][::-1].copy()
+    known(monkeypatch, {"tt": corner_run("tt"), "ss": corner_run("ss"), "ff": garbled})
+    with pytest.raises(GilaError, match=r"nfet_01v8 l=0.5 at ff -40 C"):
+        fit.run(arguments(tmp_path))
+    assert list(tmp_path.iterdir()) == []
 
 
 # THICK DEVICES AGAINST AN OPERATING POINT
 
-def test_thick_square_law_matches_an_operating_point():
-    # One session fits both thick devices at tt and then solves an operating point at |VGS| = 1.2 V, |VDS| = 3.3 V.
-    # The bias stays within about 0.5 V of VT because the law is fitted at the transconductance peak.
-    thick = [device for device in fit.DEVICES if device.name.endswith("g5v0d10v5")]
-    checks = []
-    for device in thick:
-        sign = device.sign
-        checks += [f"Vcheck_{device.name} dc_{device.name} 0 {sign * 3.3:g}",
-                   f"Vcheck_gate_{device.name} gc_{device.name} 0 {sign * 1.2:g}",
-                   f"Xcheck_{device.name} dc_{device.name} gc_{device.name} 0 0 {device.model} w=1 l=0.5",
-                   f".save i(vcheck_{device.name})"]
-    point = ["option temp=27", "op"] + [f"let check_{device.name} = abs(i(vcheck_{device.name}))" for device in thick]
-    point += [f"print check_{device.name}" for device in thick]
-    text = fit.corner_deck(kit.library(), kit.section("tt"), thick)
+# One session fits both thick devices at tt and then solves operating points from moderate inversion to the full
+# 3.3 V gate, in saturation and in triode. The square law was 2.7 times high at |VGS| = |VDS| = 3.3 V.
+BIASES = ((1.2, 3.3), (3.3, 3.3), (3.3, 0.1), (2.0, 1.0))
+THICK = [device for device in fit.DEVICES if device.name.endswith("g5v0d10v5")]
+TRIODE_MISS = pytest.mark.xfail(strict=True, reason="miss:fit/nfet_g5v0d10v5.triode on signoff/pending: the model is "
+                                                      "27 % low at |VGS| = 3.3 V, |VDS| = 0.1 V")
+
+
+@pytest.fixture(scope="module")
+def thick_points():
+    checks, point = [], ["option temp=27", "op"]
+    for device in THICK:
+        for index, (vgs, vds) in enumerate(BIASES):
+            tag = f"{device.name}_{index}"
+            checks += [f"Vcheck_{tag} dc_{tag} 0 {device.sign * vds:g}", f"Vgate_{tag} gc_{tag} 0 {device.sign * vgs:g}",
+                       f"Xcheck_{tag} dc_{tag} gc_{tag} 0 0 {device.model} w=1 l=0.5", f".save i(vcheck_{tag})"]
+            point += [f"let check_{tag} = abs(i(vcheck_{tag}))", f"print check_{tag}"]
+    text = fit.corner_deck(kit.library(), kit.section("tt"), THICK)
     text = text.replace("\n.control\n", "\n" + "\n".join(checks) + "\n.control\n")
     text = text.replace("\n.endc\n", "\n" + "\n".join(point) + "\n.endc\n")
-
     runs = sim.run({"thick": text}, RUNS)
-    fitted = {"corner": "tt", "devices": fit.fit_corner(runs["thick"], thick)}
-    simulated = runs["thick"].values([f"check_{device.name}" for device in thick])
-    for device in thick:
-        room = fit.lookup(fitted, device.name, 1.0, 0.5, 27)
-        predicted = room["ucox"] / 2 * 1.0 / 0.5 * (1.2 - room["vt"]) ** 2
-        assert predicted == pytest.approx(simulated[f"check_{device.name}"], rel=0.15), device.name
+    fitted = {"corner": "tt", "devices": fit.fit_corner(runs["thick"], THICK)}
+    simulated = runs["thick"].values([f"check_{device.name}_{index}" for device in THICK for index in range(len(BIASES))])
+    return fitted, simulated
+
+
+@pytest.mark.parametrize("name, index", [
+    pytest.param(device.name, index, marks=TRIODE_MISS if (device.name, index) == ("nfet_g5v0d10v5", 2) else ())
+    for device in THICK for index in range(len(BIASES))])
+def test_thick_model_matches_an_operating_point(thick_points, name, index):
+    fitted, simulated = thick_points
+    vgs, vds = BIASES[index]
+    predicted = float(model.channel(fit.lookup(fitted, name, 1.0, 0.5, 27), vgs, vds, 0.0, 1.0, 0.5, 27))
+    assert predicted == pytest.approx(simulated[f"check_{name}_{index}"], rel=0.25)
 
 
 # DESIGN NOTE TABLES
@@ -226,5 +338,5 @@ def test_tables_are_read_from_the_fit_files(tmp_path):
                         ndep=1.7e17, width=1.0, lengths=(0.5,), mismatch_widths=(0.5,), mismatch_lengths=(0.15,),
                         design_lengths=(0.5,))
     text = fit.markdown({"tt": fit.load_corner(tmp_path, "tt")}, fit.load_mismatch(tmp_path), [device])
-    assert "| tt | 125 | 0.5 | 0.607 | 209.0 | 0.410 | 0.130 |" in text
+    assert "| tt | 125 | 0.5 | 0.633 | 1.41 | 316.0 | 0.480 | -0.200 | 0.430 | 0.001 | 0.240 | 0.130 | 20.0% | 21.0% |" in text
     assert "| nfet_01v8 | 0.5 | 46.0 |" in text

@@ -1,48 +1,86 @@
-import math
-
+import numpy
 import pytest
+from scipy.optimize import brentq, minimize_scalar
 
+from gila import model
 from gila.equations import schmitt
 from gila.errors import GilaError
 
-FLAT = {"vt": 0.45, "gamma": 0.0, "phi": 0.8}
-PFLAT = {"vt": 0.60, "gamma": 0.0, "phi": 0.8}
-WIDTHS = {"MN1": 4.0, "MN2": 4.0, "MN3": 1.0, "MP1": 1.0, "MP2": 1.0, "MP3": 1.0}
-SIGMAS = {name: 0.010 for name in WIDTHS}
+NMOS = {"vt": 0.63, "n": 1.41, "ucox": 3.3e-4, "theta": 0.8, "theta_vds": -0.5, "gamma": 0.43, "phi": 0.842,
+        "dibl": 0.005, "clm": 0.1}
+PMOS = {"vt": 0.90, "n": 1.80, "ucox": 8.6e-5, "theta": 0.6, "theta_vds": -1.4, "gamma": 0.42, "phi": 0.842,
+        "dibl": 0.0, "clm": 0.14}
+EVEN = {name: 1.0 for name in schmitt.NAMES}
+WIDE = {"MN1": 2.0, "MN2": 2.0, "MN3": 1.0, "MP1": 1.0, "MP2": 1.0, "MP3": 2.0}
+SIGMAS = {name: 0.010 for name in schmitt.NAMES}
 
 
-# HAND CALCULATION
-# Saturated form with k = sqrt(beta1 / beta3): V_HL = (VDD + k VT1 + VT2 - VT3) / (1 + k).
-# N side k = 2: (1.8 + 0.9) / 3 = 0.900 V. P side k = 1: V_LH = 1.8 - (1.8 + 0.6) / 2 = 0.600 V.
-def test_thresholds_match_hand_calculation():
-    figures = schmitt.predict(1.8, FLAT, PFLAT, WIDTHS, 0.5, SIGMAS)
-    assert figures["v_hl_mv"] == pytest.approx(900.0, abs=0.5)
-    assert figures["v_lh_mv"] == pytest.approx(600.0, abs=0.5)
-    assert figures["hysteresis_mv"] == pytest.approx(300.0, abs=1.0)
+# SECOND CALCULATION
+# An independent solve of the same netlist, written out node by node: for each output level, nested bisection
+# for VIN with nmid and pmid in equilibrium, and the folds found by a bounded search near each rail.
+
+def by_hand(nmos, pmos, widths, vout, temp=27.0, vdd=1.8):
+    def n(name, gate, drain, source):
+        return float(model.current(nmos, gate, drain, source, widths[name], 0.5, temp))
+
+    def p(name, gate, drain, source):
+        return -float(model.current(pmos, vdd - gate, vdd - drain, vdd - source, widths[name], 0.5, temp))
+
+    def out_current(vin):
+        nmid = brentq(lambda x: n("MN2", vin, vout, x) + n("MN3", vout, vdd, x) - n("MN1", vin, x, 0.0), 0.0, vdd,
+                      xtol=1e-13)
+        pmid = brentq(lambda x: p("MP2", vin, vout, x) + p("MP3", vout, 0.0, x) - p("MP1", vin, x, vdd), 0.0, vdd,
+                      xtol=1e-13)
+        return -p("MP2", vin, vout, pmid) - n("MN2", vin, vout, nmid)
+
+    return brentq(out_current, 0.0, vdd, xtol=1e-12)
 
 
-def test_closed_form_agrees_with_solver():
-    assert schmitt.saturated(1.8, 0.45, 0.45, 0.45, 2.0) == pytest.approx(0.9)
-    assert schmitt.threshold(1.8, FLAT, 4.0) == pytest.approx(0.9, abs=1e-4)
+@pytest.mark.parametrize("widths", [EVEN, WIDE])
+def test_thresholds_match_a_second_calculation(widths):
+    figures = schmitt.predict(1.8, NMOS, PMOS, widths, 0.5, 27.0, SIGMAS)
+    high = -minimize_scalar(lambda vout: -by_hand(NMOS, PMOS, widths, vout), bounds=(1.70, 1.7999), method="bounded",
+                            options={"xatol": 1e-7}).fun
+    low = minimize_scalar(lambda vout: by_hand(NMOS, PMOS, widths, vout), bounds=(0.0001, 0.10), method="bounded",
+                          options={"xatol": 1e-7}).fun
+    assert figures["v_hl_mv"] == pytest.approx(1e3 * high, abs=0.3)
+    assert figures["v_lh_mv"] == pytest.approx(1e3 * low, abs=0.3)
+    assert figures["hysteresis_mv"] == pytest.approx(1e3 * (high - low), abs=0.5)
+    assert figures["v_hl_mv"] > figures["v_lh_mv"]
 
 
-# Sensitivities k/(1+k), 1/(1+k), -1/(1+k): at k = 2 sigma = 10 mV * sqrt(4 + 1 + 1) / 3.
-def test_sigma_matches_hand_calculation():
-    figures = schmitt.predict(1.8, FLAT, PFLAT, WIDTHS, 0.5, SIGMAS)
-    assert figures["sigma_v_hl_mv"] == pytest.approx(10.0 * math.sqrt(6) / 3, rel=0.02)
-    assert figures["sigma_v_lh_mv"] == pytest.approx(10.0 * math.sqrt(3) / 2, rel=0.02)
+# A trigger whose PMOS mirror its NMOS switches symmetrically: V_HL + V_LH = VDD, and both sigmas agree.
+def test_mirror_trigger_is_symmetric():
+    figures = schmitt.predict(1.8, NMOS, NMOS, WIDE | {"MP1": 2.0, "MP2": 2.0, "MP3": 1.0}, 0.5, 27.0, SIGMAS)
+    assert figures["v_hl_mv"] + figures["v_lh_mv"] == pytest.approx(1800.0, abs=0.05)
+    assert figures["sigma_v_hl_mv"] == pytest.approx(figures["sigma_v_lh_mv"], rel=1e-3)
 
 
-# Only VT2 - VT3 enters, so equal shifts of the middle and feedback devices cancel.
-def test_middle_and_feedback_shifts_cancel():
-    plain = schmitt.threshold(1.8, FLAT, 4.0)
-    assert schmitt.threshold(1.8, FLAT, 4.0, (0.0, 0.02, 0.02)) == pytest.approx(plain, abs=5e-4)
-    assert schmitt.threshold(1.8, FLAT, 4.0, (0.0, 0.02, 0.0)) == pytest.approx(plain + 0.02 / 3, abs=5e-4)
+# The sigma of each threshold is the root sum of squares of each device's slope times its sigma VT.
+def test_sigma_sums_the_device_slopes():
+    plain = schmitt.predict(1.8, NMOS, PMOS, EVEN, 0.5, 27.0, SIGMAS)
+    squares_hl = squares_lh = 0.0
+    for name in schmitt.NAMES:
+        alone = schmitt.predict(1.8, NMOS, PMOS, EVEN, 0.5, 27.0, {other: 0.010 * (other == name) for other in SIGMAS})
+        squares_hl += alone["sigma_v_hl_mv"] ** 2
+        squares_lh += alone["sigma_v_lh_mv"] ** 2
+    assert plain["sigma_v_hl_mv"] == pytest.approx(squares_hl ** 0.5, rel=1e-6)
+    assert plain["sigma_v_lh_mv"] == pytest.approx(squares_lh ** 0.5, rel=1e-6)
+
+
+# A higher VT of the input device MN1 raises V_HL, and one of the feedback device MN3 lowers it.
+def test_threshold_slopes_have_the_right_sense():
+    def v_hl(offsets):
+        trigger = schmitt.Trigger(1.8, NMOS, PMOS, EVEN, 0.5, 27.0, offsets)
+        return schmitt.thresholds(trigger, schmitt.folds(trigger, ["27 C"]))[0][0]
+    plain = v_hl({})
+    assert v_hl({"MN1": 0.01}) > plain + 0.002
+    assert v_hl({"MN3": 0.01}) < plain - 0.002
 
 
 def test_no_switching_point_is_an_error():
-    with pytest.raises(GilaError, match="no switching point"):
-        schmitt.threshold(1.8, dict(FLAT, vt=1.9), 1.0)
+    with pytest.raises(GilaError, match="no switching point at 27 C"):
+        schmitt.predict(1.8, NMOS, PMOS, EVEN | {"MN3": 1e-4, "MP3": 1e-4}, 0.5, 27.0, SIGMAS)
 
 
 # SIZING
@@ -51,10 +89,10 @@ SPEC = {"vdd": 1.8, "corners": ["tt", "ss"], "temperatures": [27],
                     "length_um": 0.5, "width_min_um": 1.0, "widths_um": [1.0, 2.0]}}
 
 
-def devices(nmos_vt=0.45, pmos_vt=0.60):
+def devices(shift=0.0):
     def device_at(kind, corner, temp, length):
-        vt = nmos_vt if kind.startswith("n") else pmos_vt
-        return {"vt": vt + (0.05 if corner == "ss" else 0.0), "gamma": 0.0, "phi": 0.8}
+        fitted = NMOS if kind.startswith("n") else PMOS
+        return fitted | {"vt": fitted["vt"] + shift + (0.02 if corner == "ss" else 0.0)}
     return device_at
 
 
@@ -62,28 +100,46 @@ def sigma_table(values):
     return lambda kind, width, length: values[width]
 
 
+def worst(table, key):
+    return max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in table.values()) if key == "sigma" else \
+        min(row["hysteresis_mv"] for row in table.values())
+
+
 def test_sizing_takes_smallest_feasible():
     widths, table = schmitt.size(SPEC, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))
-    assert widths == {"MN1": 1.0, "MN2": 1.0, "MN3": 1.0, "MP1": 1.0, "MP2": 1.0, "MP3": 1.0}
+    assert widths == EVEN
     assert set(table) == {("tt", 27), ("ss", 27)}
 
 
-# At k = 1 sigma is sqrt(3)/2 sigma VT: 17.3 mV at 1 um is just past 15 mV, 14.7 mV at 2 um just inside.
 def test_sizing_rejects_sigma_just_past_target():
-    widths, table = schmitt.size(SPEC, devices(), sigma_table({1.0: 0.0200, 2.0: 0.0170}))
-    assert max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in table.values()) <= 15
-    assert widths["MN1"] == 2.0 and widths["MP1"] == 2.0
+    # Find the all-1 um sigma, then ask for just under and just over it
+    _, table = schmitt.size(SPEC, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))
+    sigma = worst(table, "sigma")
+    over = dict(SPEC, schmitt=dict(SPEC["schmitt"], sigma_max_mv=sigma * 1.001))
+    under = dict(SPEC, schmitt=dict(SPEC["schmitt"], sigma_max_mv=sigma * 0.999))
+    assert schmitt.size(over, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))[0] == EVEN
+    widths, table = schmitt.size(under, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))
+    assert widths != EVEN and worst(table, "sigma") <= sigma * 0.999
 
 
-def test_sizing_fails_when_nothing_holds():
-    with pytest.raises(GilaError, match="no trigger"):
-        schmitt.size(SPEC, devices(), sigma_table({1.0: 0.030, 2.0: 0.025}))
-
-
-# Hysteresis at k = 1 is (VTn + VTp) / 2: 224 mV at the worst point is just under 1.5 x 150 mV.
 def test_sizing_rejects_hysteresis_just_under_floor():
-    spec = dict(SPEC, corners=["tt"], schmitt=dict(SPEC["schmitt"], widths_um=[1.0]))
-    with pytest.raises(GilaError, match="no trigger"):
-        schmitt.size(spec, devices(0.224, 0.224), sigma_table({1.0: 0.001}))
-    widths, _ = schmitt.size(spec, devices(0.226, 0.226), sigma_table({1.0: 0.001}))
-    assert widths["MN1"] == 1.0
+    _, table = schmitt.size(SPEC, devices(), sigma_table({1.0: 0.001, 2.0: 0.001}))
+    floor = worst(table, "hysteresis") / 1.5
+    inside = dict(SPEC, schmitt=dict(SPEC["schmitt"], widths_um=[1.0], hysteresis_min_mv=floor * 0.999))
+    outside = dict(SPEC, schmitt=dict(SPEC["schmitt"], widths_um=[1.0], hysteresis_min_mv=floor * 1.001))
+    assert schmitt.size(inside, devices(), sigma_table({1.0: 0.001}))[0] == EVEN
+    with pytest.raises(GilaError, match=r"holds \d+ mV of hysteresis \(schmitt.hysteresis_min_mv"):
+        schmitt.size(outside, devices(), sigma_table({1.0: 0.001}))
+
+
+def test_refusal_names_the_sigma_target_when_hysteresis_holds():
+    spec = dict(SPEC, schmitt=dict(SPEC["schmitt"], widths_um=[1.0]))
+    with pytest.raises(GilaError, match=r"holds the hysteresis also holds 15 mV of sigma \(schmitt.sigma_max_mv\)"):
+        schmitt.size(spec, devices(), sigma_table({1.0: 0.030}))
+
+
+@pytest.mark.parametrize("order", [[1.0, 2.0], [2.0, 1.0]])
+def test_least_area_wins_in_either_order(order):
+    spec = dict(SPEC, schmitt=dict(SPEC["schmitt"], widths_um=order))
+    widths, _ = schmitt.size(spec, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))
+    assert widths == EVEN

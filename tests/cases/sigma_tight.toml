@@ -1,0 +1,13 @@
+# A tighter threshold sigma than the default, which needs wider devices
+kit = "sky130"
+corners = ["tt", "ss", "ff"]
+temperatures = [-40, 27, 125]
+vdd = 1.8
+
+[schmitt]
+hysteresis_min_mv = 150
+hysteresis_margin = 1.5
+sigma_max_mv = 3
+length_um = 0.5
+width_min_um = 1.0
+widths_um = [1.0, 2.0, 4.0]
