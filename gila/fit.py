@@ -509,6 +509,19 @@ def markdown(corners, mismatch, devices):
                                  f"| {point['worst_error_body']:.1%} |")
         lines.append("")
 
+    lines += ["### Worst current error", "",
+              "Over the three temperatures, at VSB = 0 and, in brackets, over the body sweep as well.", "",
+              "| Device | L (um) | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for device in devices:
+        for length in device.lengths:
+            cells = []
+            for data in corners.values():
+                points = [lookup(data, device.name, device.width, length, temp) for temp in TEMPS]
+                cells.append(f"{max(point['worst_error'] for point in points):.1%} "
+                             f"({max(point['worst_error_body'] for point in points):.1%})")
+            lines.append(f"| {device.name} | {length:g} | " + " | ".join(cells) + " |")
+    lines.append("")
+
     lengths = sorted({length for device in devices for length in device.mismatch_lengths})
     lines += ["### Sigma VT", "",
               "| Device | W (um) | " + " | ".join(f"L = {length:g} um (mV)" for length in lengths) + " |",

@@ -13,25 +13,25 @@ MN1 and MN2 form the input stack to VSS, with the middle node `nmid`, and MP1 an
 
 ## Sizing
 
-`make size` solves the switching point of each side in the square law, with the input device in triode or saturation and body effect on the middle and feedback devices, at every corner and temperature from the fits of `make fit`. The closed form with both devices saturated, V_HL = (VDD + k VT1 + VT2 - VT3) / (1 + k) with k = sqrt(beta1 / beta3), seeds it and is what the unit tests check by hand. Sigma of each threshold comes from the sensitivities to VT1, VT2 and VT3 and the fitted sigma VT of each size.
+`make size` finds each threshold as a fold of the trigger's static transfer curve. For each output level it solves the input level at which all six devices, in the EKV model of `doc/fit.md`, are in equilibrium with both middle nodes settled, and V_HL and V_LH are the extremes of that curve near each rail. Sigma of each threshold is the root sum of squares of each device's sensitivity times its fitted sigma VT, over all six devices, because the opposite stack still conducts weakly at each trip point. The fold and its sensitivities agree with static DC sweeps of the schematic in ngspice within 11 mV and 0.02 at tt.
 
-The sizing takes the smallest trigger that holds 1.5 times the 150 mV row at the worst point and a sigma of 15 mV, from widths of 1, 2 and 4 um at L = 0.5 um. L = 0.5 um keeps the leakage low, because MP1 and MN3 are off at rest, and cuts sigma VT to about 6 mV for a 1 um nfet_01v8. The smallest case already holds both targets, so every device is 1 x 0.5 um (`design/gila_schmitt.json`).
+The sizing takes the smallest trigger that holds 1.5 times the 150 mV row at the worst point and a sigma of 15 mV, from widths of 1, 2 and 4 um at L = 0.5 um. L = 0.5 um keeps the leakage low, because MP1 and MN3 are off at rest, and cuts sigma VT to about 7 mV for a 1 um nfet_01v8. The smallest case already holds both targets, so every device is 1 x 0.5 um (`design/gila_schmitt.json`).
 
 ## Results
 
-Predictions are from `design/gila_schmitt.json`. The simulated figures are from `signoff run signoff/gila.toml` at commit 38b14fa, on the extracted netlist, with the hysteresis bench `benches/hyst.sp` (20 us ramps up and down, 5 fF load). The drawn cell is 4.21 x 4.10 um (17.3 um2), clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS.
+Predictions are from `design/gila_schmitt.json` as sized from the fits of `doc/fit.md`. The simulated figures are from `signoff run signoff/gila.toml` at commit 38b14fa, on the extracted netlist, with the hysteresis bench `benches/hyst.sp` (20 us ramps up and down, 5 fF load). The drawn cell is 4.21 x 4.10 um (17.3 um2), clean in the kit's KLayout deck and in Magic's full rules, and matches its schematic in LVS.
 
 | Corner | Temp (C) | V_HL predicted (mV) | V_HL simulated (mV) | V_LH predicted (mV) | V_LH simulated (mV) | Hysteresis predicted (mV) | Hysteresis simulated (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1234 | 1150 | 394 | 473 | 840 | 677 |
-| tt | 27 | 1208 | 1122 | 454 | 515 | 754 | 607 |
-| tt | 125 | 1177 | 1116 | 542 | 559 | 635 | 557 |
-| ss | -40 | 1245 | 1159 | 386 | 468 | 859 | 691 |
-| ss | 27 | 1218 | 1131 | 446 | 516 | 772 | 615 |
-| ss | 125 | 1187 | 1121 | 534 | 561 | 653 | 560 |
-| ff | -40 | 1223 | 1140 | 402 | 476 | 821 | 665 |
-| ff | 27 | 1197 | 1115 | 462 | 514 | 735 | 601 |
-| ff | 125 | 1167 | 1111 | 551 | 557 | 616 | 554 |
+| tt | -40 | 1080 | 1150 | 506 | 473 | 574 | 677 |
+| tt | 27 | 1089 | 1122 | 528 | 515 | 561 | 607 |
+| tt | 125 | 1105 | 1116 | 562 | 559 | 543 | 557 |
+| ss | -40 | 1084 | 1159 | 511 | 468 | 573 | 691 |
+| ss | 27 | 1092 | 1131 | 532 | 516 | 560 | 615 |
+| ss | 125 | 1108 | 1121 | 566 | 561 | 543 | 560 |
+| ff | -40 | 1077 | 1140 | 502 | 476 | 575 | 665 |
+| ff | 27 | 1086 | 1115 | 524 | 514 | 561 | 601 |
+| ff | 125 | 1102 | 1111 | 559 | 557 | 543 | 554 |
 
 | Corner | Temp (C) | Sigma V_HL simulated (mV) | Sigma V_LH simulated (mV) |
 |---|---|---|---|
@@ -48,6 +48,6 @@ Every row of this cell is met with wide margin. The worst hysteresis is 554 mV a
 
 ## Open points
 
-- The predicted hysteresis is 11 to 24 % above the simulated one, because the model takes the trip point where the middle device reaches its extrapolated VT. We expect the real loop to close earlier, in weak inversion, but have not simulated that apart. Where it is above 20 % it stands as a `miss:` row on `signoff/pending`, and so does V_LH, up to 22 % low at -40 C. `doc/predictions.md` holds the full comparison with ngspice on the schematic.
-- The predicted sigma of V_LH is 27 to 71 % above the simulated one. The fitted sigma VT of the 1 x 0.5 um pfet_01v8 is 9.3 mV from 40 draws, while the simulated sigma of V_LH implies about 6.1 mV through the trip-point sensitivities, and we have not found why. It also stands as a `miss:` row.
-- The bench reads the thresholds on 20 us ramps. The regeneration near the trip point is slow. On the schematic at tt and 27 C, a 10 us ramp read V_HL 25 mV and a 40 us ramp 12 mV above a DC sweep run without `hsa`. A DC sweep was tried first, but under ngspice's `hsa` behaviour it lost the branch and gave swapped thresholds.
+- Thresholds and hysteresis are now predicted within 20 % of ngspice at every point (`doc/predictions.md`). The fold is static, while the bench reads the thresholds on a 20 us ramp, and at -40 C the ramp reads V_HL 35 to 55 mV above the static fold, because the weak PMOS then holds the output with only tens of picoamperes and the output's 10 fF must be discharged by the NMOS stack within the ramp.
+- The same ramp raises the sensitivity of V_HL to the NMOS stack, from a root sum of squares of 0.65 static to 0.80 on a 20 or 100 us ramp at -40 C, so the predicted sigma of V_HL is 20 to 35 % below ngspice. These misses stand as `miss:predict/` rows on `signoff/pending`, and the attempts are recorded in `doc/predictions.md`.
+- A DC sweep was tried first for the bench, but under ngspice's `hsa` behaviour it lost the branch and gave swapped thresholds. Without `hsa`, with 0.02 mV steps and abstol 1e-15 A, a DC sweep follows the branch to the fold.
