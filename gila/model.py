@@ -1,5 +1,3 @@
-import math
-
 import numpy
 
 BOLTZMANN = 8.617333e-5  # eV/K
