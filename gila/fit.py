@@ -136,6 +136,14 @@ def sources(device):
             f"Vd_{device.name} d_{device.name} 0 {device.sign * device.vdd:g}"]
 
 
+def gate_levels(device):
+    return numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+
+
+def body_levels(device):
+    return numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
+
+
 def drain_levels(device):
     return (VDS_LIN,) + tuple(fraction * device.vdd for fraction in DRAIN_FRACTIONS)
 
@@ -201,13 +209,12 @@ class Curves:
 
 def seed(device, curves, w, l, what):
     """Square-law starting values: VT and uCox in triode, gamma and DIBL from the saturation VTs."""
-    gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+    gate = gate_levels(device)
     grid = curves.ids.reshape(len(DRAIN_FRACTIONS) + 1, BODY_STEPS + 1, GATE_STEPS + 1)
     vt_lin, ucox_lin = extract_triode(gate, grid[0, 0], VDS_LIN, w, l, what)
     vt_body = [extract_saturation(gate, ids, w, l, what)[0] for ids in grid[-1]]
-    vsb = numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
     return {"vt": vt_lin, "n": 1.3, "ucox": ucox_lin, "theta": 0.1, "theta_vds": 0.1,
-            "gamma": max(fit_gamma(vsb, vt_body, device.phi), 0.0), "phi": device.phi,
+            "gamma": max(fit_gamma(body_levels(device), vt_body, device.phi), 0.0), "phi": device.phi,
             "dibl": min(max((vt_lin - vt_body[0]) / device.vdd, 0.0), 0.2), "clm": 0.05}
 
 
@@ -258,13 +265,11 @@ def fit_model(curves, start, free, w, l, temp, what):
 
 def curves_of(device, sweeps, prefix, deck):
     """The sweeps of one instance at one temperature, flattened, with the bias of each point."""
-    gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
-    body = numpy.arange(BODY_STEPS + 1) * device.vsb / BODY_STEPS
     points = (BODY_STEPS + 1) * (GATE_STEPS + 1)
+    vsb, vgs = numpy.meshgrid(body_levels(device), gate_levels(device), indexing="ij")
     parts = []
     for level, sweep in enumerate(sweeps):
         ids = current(sweep, prefix, deck, points)
-        vsb, vgs = numpy.meshgrid(body, gate, indexing="ij")
         parts.append((vgs.ravel(), numpy.full(points, drain_levels(device)[level]), vsb.ravel(), ids))
     return Curves(*(numpy.concatenate(column) for column in zip(*parts)))
 
@@ -310,7 +315,7 @@ def fit_mismatch(runs, devices, nominal):
     for group, (device, w, l) in enumerate(mismatch_groups(devices)):
         run = runs[f"mismatch_{group}"]
         sweep = run.sweep("sat")
-        gate = numpy.arange(GATE_STEPS + 1) * device.vdd / GATE_STEPS
+        gate = gate_levels(device)
         start = lookup(nominal, device.name, device.width, l, MISMATCH_TEMP)
         start = {name: start[name] for name in model.PARAMETERS + ("phi",)}
         vts = []

@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from gila import design, fit, kit, render, sim, size, spec
+from gila.equations import schmitt
 from gila.errors import GilaError
 
 LIMIT = 0.20  # relative miss
@@ -78,15 +79,14 @@ def accounts(missed):
 
 def claims(study, table, simulated):
     """The sizer's own targets against ngspice: [(figure, target, worst simulated, holds)]."""
-    schmitt = table["schmitt"]
-    floor = schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"]
+    floor, sigma_max = schmitt.targets(table)
     hysteresis = [value for (figure, _), value in simulated.items() if figure == f"{study}/schmitt.hysteresis_mv"]
     sigmas = [value for (figure, _), value in simulated.items()
               if figure in (f"{study}/schmitt.sigma_v_hl_mv", f"{study}/schmitt.sigma_v_lh_mv")]
     if not hysteresis or not sigmas:
         raise GilaError(f"ngspice gave no hysteresis or sigma for {study}")
     return [(f"{study}/sized.hysteresis_mv", floor, min(hysteresis), min(hysteresis) >= floor),
-            (f"{study}/sized.sigma_mv", schmitt["sigma_max_mv"], max(sigmas), max(sigmas) <= schmitt["sigma_max_mv"])]
+            (f"{study}/sized.sigma_mv", sigma_max, max(sigmas), max(sigmas) <= sigma_max)]
 
 
 # SIMULATION
@@ -198,13 +198,13 @@ def report(found, rows, missed, checked, problems, run, written=""):
              f"corner's mismatch section. A prediction more than {LIMIT:.0%} from ngspice is a miss, and so is a "
              f"specification whose simulated worst hysteresis or sigma misses the target that it was sized for.", ""]
     for study, table, point, _ in found:
-        schmitt = table["schmitt"]
+        asked = table["schmitt"]
         widths = ", ".join(f"{name} {device['w']:g}" for name, device in sorted(point["devices"].items()))
         source = "specs/default.toml" if study == DEFAULT else f"{CASES}/{study}.toml"
         lines += [f"## {study}", "",
-                  f"Sized from `{source}` for {schmitt['hysteresis_min_mv']:g} mV x {schmitt['hysteresis_margin']:g} "
-                  f"of hysteresis and {schmitt['sigma_max_mv']:g} mV of sigma, from widths "
-                  f"{', '.join(f'{width:g}' for width in schmitt['widths_um'])} um at L = {schmitt['length_um']:g} um. "
+                  f"Sized from `{source}` for {asked['hysteresis_min_mv']:g} mV x {asked['hysteresis_margin']:g} "
+                  f"of hysteresis and {asked['sigma_max_mv']:g} mV of sigma, from widths "
+                  f"{', '.join(f'{width:g}' for width in asked['widths_um'])} um at L = {asked['length_um']:g} um. "
                   f"Widths (um): {widths}.", "",
                   "| Figure | Corner and temperature | Predicted | ngspice | Error |", "|---|---|---|---|---|"]
         lines += [f"| {figure.split('/', 1)[1]} | {where} C | {value:.1f} | {simulated:.1f} | {relative:+.1%} |"

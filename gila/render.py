@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import jinja2
@@ -8,6 +9,22 @@ from gila.errors import GilaError
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = {"gila_schmitt": ("design/gila_schmitt.json", "cells/gila_schmitt.spice")}
 DIFFUSION = 0.29  # um, drain and source extension used for the junction estimates
+DEVICE_LINE = re.compile(r'^X(\S+) (\S+) (\S+) (\S+) (\S+) \{\{ device\("(\S+)"\) \}\}\s*$', re.MULTILINE)
+
+
+def nets(cell):
+    """{device: {"d", "g", "s", "b": net}} of each kit device in a cell's template."""
+    path = TEMPLATES / f"{cell}.spice.j2"
+    if not path.is_file():
+        raise GilaError(f"no template for cell {cell} at {path}")
+    found = {}
+    for instance, drain, gate, source, bulk, name in DEVICE_LINE.findall(path.read_text()):
+        if instance != name:
+            raise GilaError(f"{path}: instance X{instance} renders device {name}")
+        found[name] = {"d": drain, "g": gate, "s": source, "b": bulk}
+    if not found:
+        raise GilaError(f"{path}: no device lines")
+    return found
 
 
 def junctions(w, nf=1):

@@ -55,3 +55,25 @@ def test_committed_netlist_is_rendered():
     cards = sizes((ROOT / "cells/gila_schmitt.spice").read_text())
     for name, device in point["devices"].items():
         assert float(cards[f"X{name}"]["W"]) == device["w"] and float(cards[f"X{name}"]["L"]) == device["l"]
+
+
+# TERMINAL NETS FROM THE TEMPLATE
+
+def test_template_nets_are_read():
+    found = render.nets("gila_schmitt")
+    assert found["MN3"] == {"d": "VDD", "g": "OUT", "s": "nmid", "b": "VSS"}
+    assert found["MP1"] == {"d": "pmid", "g": "IN", "s": "VDD", "b": "VDD"}
+    assert {terminals["b"] for name, terminals in found.items() if name.startswith("MN")} == {"VSS"}
+    assert {terminals["b"] for name, terminals in found.items() if name.startswith("MP")} == {"VDD"}
+
+
+def test_template_nets_refuse_a_wrong_or_missing_template(monkeypatch, tmp_path):
+    monkeypatch.setattr(render, "TEMPLATES", tmp_path)
+    with pytest.raises(GilaError, match="no template for cell no_such_cell"):
+        render.nets("no_such_cell")
+    (tmp_path / "mixed.spice.j2").write_text('XMN1 a b c d {{ device("MN2") }}\n')
+    with pytest.raises(GilaError, match="instance XMN1 renders device MN2"):
+        render.nets("mixed")
+    (tmp_path / "empty.spice.j2").write_text("* nothing\n")
+    with pytest.raises(GilaError, match="no device lines"):
+        render.nets("empty")

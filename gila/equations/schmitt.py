@@ -2,7 +2,7 @@ import itertools
 
 import numpy
 
-from gila import model
+from gila import model, render
 from gila.errors import GilaError
 
 STEP = 1e-3  # V, VT offset for the threshold sensitivities
@@ -12,16 +12,9 @@ ITERATIONS = 80  # per root, a count rather than a time
 TOLERANCE = 1e-10  # V
 FLOOR = 1e-30  # A, keeps the logarithm of an empty sum finite
 
-# Drain, gate and source of each device; the NMOS bulk is VSS and the PMOS bulk VDD
-DEVICES = {
-    "MN1": ("nmid", "in", "vss"),
-    "MN2": ("out", "in", "nmid"),
-    "MN3": ("vdd", "out", "nmid"),
-    "MP1": ("pmid", "in", "vdd"),
-    "MP2": ("out", "in", "pmid"),
-    "MP3": ("vss", "out", "pmid"),
-}
-NAMES = tuple(DEVICES)
+# Drain, gate and source of each device, from the cell's template; the NMOS bulk is VSS and the PMOS bulk VDD
+DEVICES = {name: tuple(terminals[key].lower() for key in "dgs") for name, terminals in render.nets("gila_schmitt").items()}
+NAMES = tuple(sorted(DEVICES))
 
 
 # ROOTS
@@ -194,6 +187,12 @@ def predict(vdd, nmos, pmos, widths, length, temp, sigmas):
 
 # SIZING
 
+def targets(spec):
+    """The worst hysteresis and the greatest sigma in mV that the trigger is sized for."""
+    schmitt = spec["schmitt"]
+    return schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"], schmitt["sigma_max_mv"]
+
+
 def size(spec, device_at, sigma_of):
     """Smallest trigger that holds the hysteresis and sigma targets at every point.
 
@@ -203,7 +202,7 @@ def size(spec, device_at, sigma_of):
     """
     schmitt, vdd = spec["schmitt"], spec["vdd"]
     length = schmitt["length_um"]
-    floor = schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"]
+    floor, sigma_max = targets(spec)
     keys = [(corner, temp) for corner in spec["corners"] for temp in spec["temperatures"]]
     points = [(f"{corner} {temp:g} C", device_at("nfet_01v8", corner, temp, length),
                device_at("pfet_01v8", corner, temp, length), temp) for corner, temp in keys]
@@ -220,7 +219,7 @@ def size(spec, device_at, sigma_of):
             break
         sigmas = {name: sigma_of("nfet_01v8" if name[1] == "N" else "pfet_01v8", width, length)
                   for name, width in widths.items()}
-        rows, missed = assess(vdd, points, widths, length, sigmas, floor, schmitt["sigma_max_mv"])
+        rows, missed = assess(vdd, points, widths, length, sigmas, floor, sigma_max)
         hysteresis_held |= missed != "hysteresis"
         if missed:
             continue
