@@ -1,12 +1,13 @@
 GILA hysteresis bench: gila_schmitt with its input swept up and then down
 .param vdd=1.8
 .param ramp=20u
+.param load=5f
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vin in 0 PWL(0 0 {ramp} {vdd} {1.1*ramp} {vdd} {2.1*ramp} 0)
 Xdut in out vdd vss gila_schmitt
-Cload out vss 5f
+Cload out vss {load}
 
 .tran 5n {2.1*ramp}
 

@@ -1,21 +1,23 @@
 from pathlib import Path
 
-from gila import design, fit, spec
+from gila import bench, design, fit, spec
 from gila.equations import schmitt
 from gila.errors import GilaError
 
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
 FIT_WIDTH = 1.0  # um, the width at which VT, uCox and gamma are fitted
+BENCH = Path("benches/hyst.sp")  # its ramp and load set the thresholds that the trigger is sized for
 
 
-def size_schmitt(table, fits, mismatch):
+def size_schmitt(table, fits, mismatch, bench_path=BENCH):
     def device_at(kind, corner, temp, length):
         return fit.lookup(fits[corner], kind, FIT_WIDTH, length, temp)
 
     def sigma_of(kind, width, length):
         return fit.sigma_vt(mismatch, kind, width, length)
 
-    widths, predictions = schmitt.size(table, device_at, sigma_of)
+    conditions = bench.parameters(bench_path, ["ramp", "load"])
+    widths, predictions = schmitt.size(table, device_at, sigma_of, (conditions["ramp"], conditions["load"]))
     length = table["schmitt"]["length_um"]
     return {
         "generated": "make size (python -m gila size); do not edit by hand",

@@ -12,7 +12,7 @@ SPECS = sorted((ROOT / "tests" / "cases").glob("*.toml")) + [ROOT / "specs" / "d
 
 def size_of(table):
     fits = {corner: fit.load_corner(FITS, corner) for corner in table["corners"]}
-    return size.size_schmitt(table, fits, fit.load_mismatch(FITS))
+    return size.size_schmitt(table, fits, fit.load_mismatch(FITS), ROOT / "benches" / "hyst.sp")
 
 
 def test_three_own_cases_are_kept():
@@ -33,8 +33,8 @@ def test_each_specification_is_sized_to_its_own_targets(path):
 
 def test_unreachable_hysteresis_is_refused_naming_the_target():
     table = spec.load(ROOT / "specs" / "default.toml")
-    table["schmitt"] |= {"hysteresis_min_mv": 500, "widths_um": [1.0, 4.0]}
-    with pytest.raises(GilaError, match=r"holds 750 mV of hysteresis \(schmitt.hysteresis_min_mv"):
+    table["schmitt"] |= {"hysteresis_min_mv": 800, "widths_um": [1.0, 4.0]}
+    with pytest.raises(GilaError, match=r"holds 1200 mV of hysteresis \(schmitt.hysteresis_min_mv"):
         size_of(table)
 
 

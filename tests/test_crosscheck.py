@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gila import crosscheck
+from gila import bench, crosscheck
 from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
@@ -126,7 +126,8 @@ def test_unequal_traces_fail():
 
 def test_triangle_keeps_the_bench_slope():
     params = dict(re.findall(r"^\.param (\w+)=(\S+)$", (ROOT / "benches/hyst.sp").read_text(), re.MULTILINE))
-    assert params == {"vdd": "1.8", "ramp": "20u"}
+    assert params == {"vdd": "1.8", "ramp": "20u", "load": "5f"}
+    assert bench.parameters(ROOT / "benches/hyst.sp", ["load"])["load"] == pytest.approx(crosscheck.LOAD)
     assert "Vin in 0 PWL(0 0 2e-05 1.8 4e-05 0)\n" in crosscheck.sweep_deck(Path("kit.lib"), Path("cell.spice"))
 
 

@@ -97,10 +97,11 @@ def test_design_point_without_predictions_fails():
 
 
 def test_deck_measures_each_copy_and_temperature():
-    text = predict.deck("LIB", "tt_mm", "CELL", 1.8, 3)
+    text = predict.deck("LIB", "tt_mm", "CELL", 1.8, 3, 20e-6, 5e-15)
     assert sum(line.startswith("X") and line.endswith(" gila_schmitt") for line in text.splitlines()) == 3
     assert "meas tran v_hl_2_m40 find v(in) when v(out2)=0.9 fall=1" in text
     assert "meas tran v_lh_0_125 find v(in) when v(out0)=0.9 rise=1" in text
+    assert "C2 out2 0 5e-15" in text and "tran 5e-09 4.2e-05 0 5e-09" in text
     assert not any(line.startswith("X") and " m=" in line for line in text.splitlines())
 
 

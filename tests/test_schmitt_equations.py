@@ -1,5 +1,6 @@
 import numpy
 import pytest
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq, minimize_scalar
 
 from gila import model
@@ -143,3 +144,48 @@ def test_least_area_wins_in_either_order(order):
     spec = dict(SPEC, schmitt=dict(SPEC["schmitt"], widths_um=order))
     widths, _ = schmitt.size(spec, devices(), sigma_table({1.0: 0.010, 2.0: 0.007}))
     assert widths == EVEN
+
+
+# THRESHOLDS ON A RAMP
+# The bench ramps 0 to 1.8 V in 20 us into 5 fF. On the ramp the output lags the static fold, so V_HL rises and
+# V_LH falls, the more so the faster the ramp.
+
+def thresholds_on(ramp, widths=EVEN, temp=27.0):
+    trigger = schmitt.Trigger(1.8, NMOS, PMOS, widths, 0.5, temp)
+    where = schmitt.folds(trigger, [f"{temp:g} C"])
+    conditions = None if ramp is None else (1.8 / ramp, schmitt.output_capacitance(widths, 0.5, 5e-15))
+    return [float(value[0]) for value in schmitt.thresholds(trigger, where, conditions)]
+
+
+def test_a_faster_ramp_moves_both_thresholds_outwards():
+    static, slow, bench = thresholds_on(None), thresholds_on(1e-3), thresholds_on(20e-6)
+    assert static[0] < slow[0] < bench[0]
+    assert static[1] > slow[1] > bench[1]
+
+
+# Hand calculation: 5 fF + 2/3 x 3.9 x 8.854e-12 / 4.148e-9 F/m2 x 0.5 um x (1 + 1) um = 5 + 5.55 = 10.55 fF.
+# An AC analysis of the 1 um trigger at its V_HL fold in ngspice gave 9.5 to 11.2 fF from -40 to 125 C.
+def test_output_capacitance_matches_hand_calculation():
+    assert schmitt.output_capacitance(EVEN, 0.5, 5e-15) == pytest.approx(10.55e-15, rel=1e-3)
+
+
+# Second calculation: C dVout/dt = I(VIN(t), Vout) integrated in time by scipy's stiff solver from the static fold,
+# with VIN rising at the bench's rate, until the output falls through VDD/2.
+@pytest.mark.parametrize("temp", [-40.0, 27.0])
+def test_ramp_threshold_matches_a_time_integration(temp):
+    trigger = schmitt.Trigger(1.8, NMOS, PMOS, EVEN, 0.5, temp)
+    windows = schmitt.folds(trigger, ["C"])[1]
+    fold_in, fold_out = (float(value[0]) for value in schmitt.extreme(trigger, windows, +1))
+    rate, capacitance = 1.8 / 20e-6, schmitt.output_capacitance(EVEN, 0.5, 5e-15)
+
+    def slope(time, state):
+        vin = numpy.array([[fold_in + rate * time]])
+        return [float(schmitt.output_current(trigger, vin, numpy.array([[state[0]]]))[0, 0]) / capacitance]
+
+    def crossing(time, state):
+        return state[0] - 0.9
+    crossing.terminal = True
+    solved = solve_ivp(slope, (0.0, 20e-6), [fold_out], method="BDF", events=crossing, rtol=1e-6, atol=1e-9)
+    assert solved.t_events[0].size == 1
+    expected = fold_in + rate * solved.t_events[0][0]
+    assert thresholds_on(20e-6, temp=temp)[0] == pytest.approx(expected, abs=2e-3)

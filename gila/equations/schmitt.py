@@ -11,6 +11,11 @@ FINE = 17  # output levels across each fold
 ITERATIONS = 80  # per root, a count rather than a time
 TOLERANCE = 1e-10  # V
 FLOOR = 1e-30  # A, keeps the logarithm of an empty sum finite
+RAMP_STEPS = 12  # output steps from a fold to VDD/2, growing geometrically
+FIRST = 1e-5  # the first of them, as a fraction of the way
+RAMP_TOLERANCE = 1e-7  # V, on the input's travel in one step
+SCREEN = 0.10  # relative sigma above the target at which the static folds drop a candidate before the ramp
+OXIDE = 3.9 * 8.854e-12 / 4.148e-9  # F/m2, thin gate oxide of the kit's cards (toxe 4.148 nm)
 
 # Drain, gate and source of each device, from the cell's template; the NMOS bulk is VSS and the PMOS bulk VDD
 DEVICES = {name: tuple(terminals[key].lower() for key in "dgs") for name, terminals in render.nets("gila_schmitt").items()}
@@ -19,7 +24,7 @@ NAMES = tuple(sorted(DEVICES))
 
 # ROOTS
 
-def root(function, low, high):
+def root(function, low, high, tolerance=TOLERANCE):
     """Roots of a decreasing function on [low, high], elementwise (Illinois regula falsi)."""
     low, high = (numpy.array(value, float) for value in numpy.broadcast_arrays(low, high))
     at_low, at_high = function(low), function(high)
@@ -39,7 +44,7 @@ def root(function, low, high):
         high, at_high = numpy.where(upper, guess, high), numpy.where(upper, value, at_high)
         low, at_low = numpy.where(upper, low, guess), numpy.where(upper, at_low, value)
         side = numpy.where(upper, 1, -1)
-        if (numpy.abs(guess - previous) < TOLERANCE).all() or (value == 0).all():
+        if (numpy.abs(guess - previous) < tolerance).all() or (value == 0).all():
             return guess
     raise GilaError(f"a node did not settle within {ITERATIONS} iterations")
 
@@ -130,7 +135,8 @@ def folds(trigger, labels):
 
 
 def extreme(trigger, windows, sense):
-    """The input level at each row's fold, refined on a fine grid and a parabola through its best three points."""
+    """(input level, output level) at each row's fold: the input refined on a fine grid and a parabola through
+    its best three points, the output at the best point of the grid."""
     steps = numpy.linspace(0, 1, FINE)
     vout = windows[:, :1] + (windows[:, 1:] - windows[:, :1]) * steps
     vin = trigger.transfer(vout)
@@ -139,50 +145,95 @@ def extreme(trigger, windows, sense):
     left, middle, right = (vin[rows, best + shift] for shift in (-1, 0, 1))
     curvature = left - 2 * middle + right
     safe = numpy.where(curvature == 0, 1.0, curvature)
-    return numpy.where(curvature == 0, middle, middle - (right - left) ** 2 / (8 * safe))
+    return numpy.where(curvature == 0, middle, middle - (right - left) ** 2 / (8 * safe)), vout[rows, best]
 
 
-def thresholds(trigger, where):
-    """(V_HL, V_LH) in V for each row, from the fold windows of folds()."""
+def output_current(trigger, vin, vout):
+    """Net current into the output node, with both middle nodes settled."""
+    nodes = trigger.settle(vin, vout)
+    return -trigger.current("MP2", nodes) - trigger.current("MN2", nodes)
+
+
+def ramped(trigger, vin, vout, sense, rate, capacitance):
+    """Input level at which the output crosses VDD/2, with the input ramping at rate (V/s) from a fold.
+
+    sense is +1 for V_HL (input rising, output falling) and -1 for V_LH. Each step moves the output by dV and
+    the input on until the output current has done it in the time the ramp takes: |dVIN| I = rate C |dV|, with I
+    the logarithmic mean of the currents at both ends of the step, since the current grows about exponentially.
+    """
+    vin, vout = vin[:, None], vout[:, None]
+    levels = vout + (trigger.vdd / 2 - vout) * numpy.concatenate([[0.0], numpy.geomspace(FIRST, 1.0, RAMP_STEPS)])
+    end = trigger.vdd if sense > 0 else 0.0
+
+    def flowing(level_in, level_out):
+        return numpy.maximum(-sense * output_current(trigger, level_in, level_out), FLOOR)
+
+    before = flowing(vin, levels[:, :1])
+    for step in range(RAMP_STEPS):
+        start, level = vin, levels[:, step + 1:step + 2]
+        charge = rate * capacitance * numpy.abs(level - levels[:, step:step + 1])
+
+        def mean(after):
+            ratio = numpy.log(after / before)
+            return numpy.where(numpy.abs(ratio) > 1e-9, (after - before) / numpy.where(ratio == 0, 1.0, ratio), after)
+
+        # Falls as the input moves on, so the root is taken along the input's direction of travel
+        def lag(travel):
+            return numpy.log(charge) - numpy.log(mean(flowing(start + sense * travel, level))) - numpy.log(travel + TOLERANCE)
+
+        vin = start + sense * root(lag, numpy.zeros_like(start), sense * (end - start), RAMP_TOLERANCE)
+        before = flowing(vin, level)
+    return vin[:, 0]
+
+
+def output_capacitance(widths, length, load):
+    """Load plus two thirds of the gate area of both feedback devices, whose gates hang on the output."""
+    return load + 2 / 3 * OXIDE * length * (widths["MN3"] + widths["MP3"]) * 1e-12
+
+
+def thresholds(trigger, where, ramp=None):
+    """(V_HL, V_LH) in V for each row, from the fold windows of folds(); at the static folds, or where the
+    output crosses VDD/2 on a ramp given as (rate in V/s, output capacitance in F)."""
     low, high = where
-    return extreme(trigger, high, +1), extreme(trigger, low, -1)
+    (v_hl, out_hl), (v_lh, out_lh) = extreme(trigger, high, +1), extreme(trigger, low, -1)
+    if ramp is None:
+        return v_hl, v_lh
+    return ramped(trigger, v_hl, out_hl, +1, *ramp), ramped(trigger, v_lh, out_lh, -1, *ramp)
 
 
-def evaluate(vdd, points, widths, length, sigmas=None):
+def evaluate(vdd, points, widths, length, sigmas=None, ramp=None):
     """Figures in mV at each point, a list of (label, nmos, pmos, temp); sigmas maps MN1..MP3 to sigma VT in V.
 
-    Without sigmas only the thresholds and the hysteresis are found.
+    Without sigmas only the thresholds and the hysteresis are found. ramp is (time from 0 to VDD in s, load in F)
+    of the bench; without it the thresholds are the static folds.
     """
-    labels = [label for label, *_ in points]
-    nmos, pmos = stack([point[1] for point in points]), stack([point[2] for point in points])
-    temps = numpy.array([point[3] for point in points], float)[:, None]
-    nominal = Trigger(vdd, nmos, pmos, widths, length, temps)
-    where = folds(nominal, labels)
-    v_hl, v_lh = thresholds(nominal, where)
-    rows = [{"v_hl_mv": 1e3 * high, "v_lh_mv": 1e3 * low, "hysteresis_mv": 1e3 * (high - low)}
-            for high, low in zip(v_hl, v_lh)]
-    if sigmas is None:
-        return rows
-
-    # Every device's VT offset at once: row block k shifts device k
     count = len(points)
-    repeat = {key: numpy.tile(value, (len(NAMES), 1)) for key, value in nmos.items()}
-    repeat_p = {key: numpy.tile(value, (len(NAMES), 1)) for key, value in pmos.items()}
-    offsets = {name: numpy.repeat(numpy.eye(len(NAMES))[:, index], count)[:, None] * STEP for index, name in enumerate(NAMES)}
-    shifted = Trigger(vdd, repeat, repeat_p, widths, length, numpy.tile(temps, (len(NAMES), 1)), offsets)
-    shifted_hl, shifted_lh = thresholds(shifted, tuple(numpy.tile(window, (len(NAMES), 1)) for window in where))
-    slopes_hl = (shifted_hl.reshape(len(NAMES), count) - v_hl) / STEP
-    slopes_lh = (shifted_lh.reshape(len(NAMES), count) - v_lh) / STEP
-    spread = numpy.array([sigmas[name] for name in NAMES])[:, None]
-    for row, sigma_hl, sigma_lh in zip(rows, numpy.sqrt(((slopes_hl * spread) ** 2).sum(axis=0)),
-                                       numpy.sqrt(((slopes_lh * spread) ** 2).sum(axis=0))):
-        row |= {"sigma_v_hl_mv": 1e3 * sigma_hl, "sigma_v_lh_mv": 1e3 * sigma_lh}
+    shifts = [None] + list(NAMES) if sigmas else [None]
+
+    # Row block k shifts the VT of device k by STEP; block 0 is the nominal trigger
+    nmos = {key: numpy.tile(value, (len(shifts), 1)) for key, value in stack([point[1] for point in points]).items()}
+    pmos = {key: numpy.tile(value, (len(shifts), 1)) for key, value in stack([point[2] for point in points]).items()}
+    temps = numpy.tile(numpy.array([point[3] for point in points], float)[:, None], (len(shifts), 1))
+    offsets = {name: numpy.repeat([STEP * (shift == name) for shift in shifts], count)[:, None] for name in NAMES}
+    trigger = Trigger(vdd, nmos, pmos, widths, length, temps, offsets)
+    where = folds(trigger, [label for label, *_ in points] * len(shifts))
+    edges = None if ramp is None else (vdd / ramp[0], output_capacitance(widths, length, ramp[1]))
+    v_hl, v_lh = (values.reshape(len(shifts), count) for values in thresholds(trigger, where, edges))
+
+    rows = [{"v_hl_mv": 1e3 * high, "v_lh_mv": 1e3 * low, "hysteresis_mv": 1e3 * (high - low)}
+            for high, low in zip(v_hl[0], v_lh[0])]
+    if sigmas:
+        spread = numpy.array([sigmas[name] for name in NAMES])[:, None]
+        sigma_hl = numpy.sqrt((((v_hl[1:] - v_hl[0]) / STEP * spread) ** 2).sum(axis=0))
+        sigma_lh = numpy.sqrt((((v_lh[1:] - v_lh[0]) / STEP * spread) ** 2).sum(axis=0))
+        for row, high, low in zip(rows, sigma_hl, sigma_lh):
+            row |= {"sigma_v_hl_mv": 1e3 * high, "sigma_v_lh_mv": 1e3 * low}
     return rows
 
 
-def predict(vdd, nmos, pmos, widths, length, temp, sigmas):
+def predict(vdd, nmos, pmos, widths, length, temp, sigmas, ramp=None):
     """V_HL, V_LH, hysteresis and both sigmas in mV at one corner and temperature."""
-    return evaluate(vdd, [(f"{temp:g} C", nmos, pmos, temp)], widths, length, sigmas)[0]
+    return evaluate(vdd, [(f"{temp:g} C", nmos, pmos, temp)], widths, length, sigmas, ramp)[0]
 
 
 # SIZING
@@ -193,11 +244,12 @@ def targets(spec):
     return schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"], schmitt["sigma_max_mv"]
 
 
-def size(spec, device_at, sigma_of):
+def size(spec, device_at, sigma_of, ramp=None):
     """Smallest trigger that holds the hysteresis and sigma targets at every point.
 
     device_at(kind, corner, temp, length) gives a fitted device ("nfet_01v8" or "pfet_01v8"),
-    sigma_of(kind, width, length) its fitted sigma VT. Returns (widths, predictions).
+    sigma_of(kind, width, length) its fitted sigma VT, and ramp the bench's (ramp time, load) at which the
+    figures are predicted. Returns (widths, predictions).
     Candidates are taken by area; of those of the least area that hold, the one best centred on VDD/2.
     """
     schmitt, vdd = spec["schmitt"], spec["vdd"]
@@ -219,7 +271,7 @@ def size(spec, device_at, sigma_of):
             break
         sigmas = {name: sigma_of("nfet_01v8" if name[1] == "N" else "pfet_01v8", width, length)
                   for name, width in widths.items()}
-        rows, missed = assess(vdd, points, widths, length, sigmas, floor, sigma_max)
+        rows, missed = assess(vdd, points, widths, length, sigmas, floor, sigma_max, ramp)
         hysteresis_held |= missed != "hysteresis"
         if missed:
             continue
@@ -238,17 +290,32 @@ def size(spec, device_at, sigma_of):
     return widths, table
 
 
-def assess(vdd, points, widths, length, sigmas, floor, sigma_max):
-    """(predictions at every point, None), or (None, the target missed); hysteresis first, as it is cheaper."""
+def assess(vdd, points, widths, length, sigmas, floor, sigma_max, ramp=None):
+    """(predictions at every point, None), or (None, the target missed).
+
+    The static folds screen each candidate first, because they are cheap. On a ramp the trip comes later than
+    the fold, so a hysteresis that holds statically holds on the ramp. A candidate whose static sigma is more than
+    SCREEN above the target is dropped without the ramp; in the four specifications run, the ramp lowered a sigma
+    by 0.003 mV at most and raised it by up to 25 %.
+    """
     try:
-        rows = evaluate(vdd, points, widths, length)
+        static = evaluate(vdd, points, widths, length)
     except GilaError:
         return None, "hysteresis"
+    if min(row["hysteresis_mv"] for row in static) < floor:
+        if ramp is None or min(row["hysteresis_mv"] for row in evaluate(vdd, points, widths, length, None, ramp)) < floor:
+            return None, "hysteresis"
+
+    # Sigma at the coldest point first, where the ramp raises it most, then at every point
+    coldest = [min(points, key=lambda point: point[3])]
+    screen = sigma_max * (1 + SCREEN) if ramp is not None else sigma_max
+    stages = [(coldest, None, screen), (points, None, screen)]
+    if ramp is not None:
+        stages += [(coldest, ramp, sigma_max), (points, ramp, sigma_max)]
+    for chosen, conditions, limit in stages:
+        rows = evaluate(vdd, chosen, widths, length, sigmas, conditions)
+        if max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in rows) > limit:
+            return None, "sigma"
     if min(row["hysteresis_mv"] for row in rows) < floor:
         return None, "hysteresis"
-    # One point first: the sigmas hardly move between points, so most misses show there
-    for chosen in (points[:1], points):
-        rows = evaluate(vdd, chosen, widths, length, sigmas)
-        if max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in rows) > sigma_max:
-            return None, "sigma"
     return rows, None

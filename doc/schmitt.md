@@ -13,7 +13,9 @@ MN1 and MN2 form the input stack to VSS, with the middle node `nmid`, and MP1 an
 
 ## Sizing
 
-`make size` finds each threshold as a fold of the trigger's static transfer curve. For each output level it solves the input level at which all six devices, in the EKV model of `doc/fit.md`, are in equilibrium with both middle nodes settled, and V_HL and V_LH are the extremes of that curve near each rail. Sigma of each threshold is the root sum of squares of each device's sensitivity times its fitted sigma VT, over all six devices, because the opposite stack still conducts weakly at each trip point. The fold and its sensitivities agree with static DC sweeps of the schematic in ngspice within 11 mV and 0.02 at tt.
+`make size` finds each threshold from the trigger's static transfer curve. For each output level it solves the input level at which all six devices, in the EKV model of `doc/fit.md`, are in equilibrium with both middle nodes settled, and the extremes of that curve near each rail are the static folds. The fold and its sensitivities agree with static DC sweeps of the schematic in ngspice within 11 mV and 0.02 at tt.
+
+The bench reads the thresholds on a ramp, and on a ramp the trip comes later than the fold. At -40 C the weak PMOS holds the output with about 55 pA at the V_HL fold, so the output falls only once the NMOS stack sinks nanoamperes into its capacitance. `make size` therefore follows the output from each fold to VDD/2 while the input ramps on, at the ramp and load of `benches/hyst.sp` (20 us, 5 fF). The output's capacitance is the load plus two thirds of the gate area of both feedback devices, 10.6 fF for the 1 um trigger, against 9.5 to 11.2 fF from an AC analysis of the schematic at its V_HL fold. A time integration by scipy's stiff solver agrees with the stepped result within 2 mV (`tests/test_schmitt_equations.py`). Sigma of each threshold is the root sum of squares of each device's sensitivity on the ramp times its fitted sigma VT, over all six devices, because the opposite stack still conducts at each trip point.
 
 The sizing takes the smallest trigger that holds 1.5 times the 150 mV row at the worst point and a sigma of 15 mV, from widths of 1, 2 and 4 um at L = 0.5 um. L = 0.5 um keeps the leakage low, because MP1 and MN3 are off at rest, and cuts sigma VT to about 7 mV for a 1 um nfet_01v8. The smallest case already holds both targets, so every device is 1 x 0.5 um (`design/gila_schmitt.json`).
 
@@ -23,15 +25,15 @@ Predictions are from `design/gila_schmitt.json` as sized from the fits of `doc/f
 
 | Corner | Temp (C) | V_HL predicted (mV) | V_HL simulated (mV) | V_LH predicted (mV) | V_LH simulated (mV) | Hysteresis predicted (mV) | Hysteresis simulated (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 1080 | 1150 | 506 | 473 | 574 | 677 |
-| tt | 27 | 1089 | 1122 | 528 | 515 | 561 | 607 |
-| tt | 125 | 1105 | 1116 | 562 | 559 | 543 | 557 |
-| ss | -40 | 1084 | 1159 | 511 | 468 | 573 | 691 |
-| ss | 27 | 1092 | 1131 | 532 | 516 | 560 | 615 |
-| ss | 125 | 1108 | 1121 | 566 | 561 | 543 | 560 |
-| ff | -40 | 1077 | 1140 | 502 | 476 | 575 | 665 |
-| ff | 27 | 1086 | 1115 | 524 | 514 | 561 | 601 |
-| ff | 125 | 1102 | 1111 | 559 | 557 | 543 | 554 |
+| tt | -40 | 1137 | 1150 | 481 | 473 | 656 | 677 |
+| tt | 27 | 1109 | 1122 | 520 | 515 | 589 | 607 |
+| tt | 125 | 1110 | 1116 | 559 | 559 | 551 | 557 |
+| ss | -40 | 1148 | 1159 | 478 | 468 | 670 | 691 |
+| ss | 27 | 1116 | 1131 | 522 | 516 | 594 | 615 |
+| ss | 125 | 1114 | 1121 | 562 | 561 | 553 | 560 |
+| ff | -40 | 1127 | 1140 | 483 | 476 | 644 | 665 |
+| ff | 27 | 1102 | 1115 | 518 | 514 | 584 | 601 |
+| ff | 125 | 1106 | 1111 | 556 | 557 | 550 | 554 |
 
 | Corner | Temp (C) | Sigma V_HL simulated (mV) | Sigma V_LH simulated (mV) |
 |---|---|---|---|
@@ -48,6 +50,5 @@ Every row of this cell is met with wide margin. The worst hysteresis is 554 mV a
 
 ## Open points
 
-- Thresholds and hysteresis are now predicted within 20 % of ngspice at every point (`doc/predictions.md`). The fold is static, while the bench reads the thresholds on a 20 us ramp, and at -40 C the ramp reads V_HL 35 to 55 mV above the static fold, because the weak PMOS then holds the output with only tens of picoamperes and the output's 10 fF must be discharged by the NMOS stack within the ramp.
-- The same ramp raises the sensitivity of V_HL to the NMOS stack, from a root sum of squares of 0.65 static to 0.80 on a 20 or 100 us ramp at -40 C, so the predicted sigma of V_HL is 20 to 35 % below ngspice. These misses stand as `miss:predict/` rows on `signoff/pending`, and the attempts are recorded in `doc/predictions.md`.
+- Every predicted figure of the default and of the three specifications in `tests/cases` is within 20 % of ngspice on the schematic at every point (`doc/predictions.md`). The sigmas are still predicted 4 to 17 % low at most points, and the 40-sample sigmas that they are compared with scatter by about 11 %.
 - A DC sweep was tried first for the bench, but under ngspice's `hsa` behaviour it lost the branch and gave swapped thresholds. Without `hsa`, with 0.02 mV steps and abstol 1e-15 A, a DC sweep follows the branch to the fold.
