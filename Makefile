@@ -4,11 +4,14 @@ PY := $(VENV)/bin/python
 SPEC ?= specs/default.toml
 CONFIG := signoff/gila.toml
 
-.PHONY: all venv test build fit size render layout signoff predict crosscheck mc500 clean
+.PHONY: all help venv test build fit size render layout signoff tables predict crosscheck mc500 clean
 
-all: build signoff
+all: build signoff  ## virtual environment, fit, size, render, layout, then signoff
 
-venv: $(VENV)/.installed
+help:  ## this list
+	@sed -nE 's/^([a-z0-9]+):.*## (.*)/\1\t\2/p' $(firstword $(MAKEFILE_LIST)) | expand -t 12
+
+venv: $(VENV)/.installed  ## the virtual environment in .venv, with GILA and pytest
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -16,34 +19,38 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-test: venv
+test: venv  ## the unit tests (pytest)
 	$(PY) -m pytest -q
 
-build: fit size render layout
+build: fit size render layout  ## fit, size, render and layout
 
-fit: venv
+fit: venv  ## fit the kit's devices in ngspice into build/fit
 	$(PY) -m gila fit
 
-size: venv
+size: venv  ## size every cell from SPEC (default specs/default.toml) into design/
 	$(PY) -m gila size $(SPEC)
 
-render: venv
+render: venv  ## render the netlists in cells/ from design/
 	$(PY) -m gila render
 
-layout: venv
+layout: venv  ## draw each cell through Magic into build/gds
 	$(PY) -m gila layout
 
-signoff:
+signoff: venv  ## run signoff on signoff/gila.toml and record the commit beside its report
 	signoff run $(CONFIG)
+	$(PY) -m gila stamp
 
-predict: venv
+tables: venv  ## write the result tables of the cell documents from the last signoff
+	$(PY) -m gila tables
+
+predict: venv  ## compare the predictions with the benches; writes doc/predictions.md
 	$(PY) -m gila predict
 
-crosscheck: venv
+crosscheck: venv  ## each threshold bench against a triangle sweep at tt and 27 C
 	$(PY) -m gila crosscheck
 
-mc500: venv
+mc500: venv  ## the mismatch benches over 500 samples; writes doc/mc500.md
 	$(PY) -m gila mc500 --cores $(shell nproc)
 
-clean:
+clean:  ## remove build/
 	rm -rf build

@@ -1,6 +1,7 @@
 GILA hysteresis bench: gila_schmitt with its input swept up and then down
 .param vdd=1.8
 .param ramp=20u
+.param step=5n
 .param load=5f
 
 Vdd vdd 0 {vdd}
@@ -9,7 +10,7 @@ Vin in 0 PWL(0 0 {ramp} {vdd} {1.1*ramp} {vdd} {2.1*ramp} 0)
 Xdut in out vdd vss gila_schmitt
 Cload out vss {load}
 
-.tran 5n {2.1*ramp}
+.tran {step} {2.1*ramp}
 
 * THRESHOLDS
 * A sweep that never switches leaves its measure failed, and the figures built on it with it.

@@ -9,9 +9,11 @@ VERBS = {
     "size": ("gila.size", "size the cells from the specification and the fits"),
     "render": ("gila.render", "render the cell netlists from the design points"),
     "layout": ("gila.layout", "draw the cells in Magic"),
+    "stamp": ("gila.results", "record the commit beside signoff's last report"),
+    "tables": ("gila.tables", "write the result tables of the documents from signoff's last run"),
     "predict": ("gila.predict", "compare GILA's predictions with ngspice"),
-    "crosscheck": ("gila.crosscheck", "check the hysteresis bench against an independent sweep"),
-    "mc500": ("gila.mc500", "threshold statistics over 500 mismatch samples"),
+    "crosscheck": ("gila.crosscheck", "check each threshold bench against an independent sweep"),
+    "mc500": ("gila.mc500", "bench statistics over 500 mismatch samples"),
 }
 
 

@@ -1,9 +1,10 @@
 import json
 from pathlib import Path
 
+from gila import devices
 from gila.errors import GilaError
 
-MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+MODELS = tuple(devices.BY_MODEL)
 GRID = 0.005  # um, the kit's manufacturing grid
 
 
@@ -36,12 +37,14 @@ def load(path):
                 raise GilaError(f"{where}.{key} is missing")
         if device["model"] not in MODELS:
             raise GilaError(f"{where}.model = {device['model']!r} is not one of {', '.join(MODELS)}")
-        for key in ("w", "l"):
-            value = device[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.15 <= value <= 100 or not on_grid(value):
-                raise GilaError(f"{where}.{key} = {value!r} must be 0.15 to 100 um on the {GRID} um grid")
+        kind = devices.of_model(device["model"])
         if isinstance(device["nf"], bool) or not isinstance(device["nf"], int) or not 1 <= device["nf"] <= 32:
             raise GilaError(f"{where}.nf = {device['nf']!r} must be a whole number from 1 to 32")
+        for key, least in (("w", kind.width_min * device["nf"]), ("l", kind.length_min)):
+            value = device[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not least <= value <= 100 or not on_grid(value):
+                raise GilaError(f"{where}.{key} = {value!r} must be {least:g} to 100 um on the {GRID} um grid "
+                                f"for {kind.name} in {device['nf']} finger(s)")
     return point
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import least_squares
 
-from gila import kit, model, render, sim
+from gila import devices, kit, model, render, sim
 from gila.errors import GilaError
 
 GENERATED = "python -m gila fit"
@@ -35,10 +35,7 @@ WORST_CORRELATION = 0.8  # between the draws of two instance groups
 
 @dataclass(frozen=True)
 class Device:
-    name: str
-    model: str
-    polarity: str
-    vdd: float  # V
+    kind: devices.Kind  # model, polarity and supply, from the device table
     vsb: float  # V, top of the body sweep
     ndep: float  # cm^-3, channel doping of the model cards
     width: float  # um
@@ -48,8 +45,24 @@ class Device:
     design_lengths: tuple = ()  # um, tabulated for the design note
 
     @property
+    def name(self):
+        return self.kind.name
+
+    @property
+    def model(self):
+        return self.kind.model
+
+    @property
+    def polarity(self):
+        return self.kind.polarity
+
+    @property
+    def vdd(self):
+        return self.kind.vdd
+
+    @property
     def sign(self):
-        return 1.0 if self.polarity == "n" else -1.0
+        return self.kind.sign
 
     @property
     def phi(self):
@@ -57,21 +70,17 @@ class Device:
         return 2.0 * model.thermal_voltage(TNOM) * math.log(self.ndep / NI)
 
 
-# The thick devices run at 3.3 V. Their shortest bin starts at L = 0.5 um, and their body sweep
-# stops at two thirds of the supply, as the thin devices' does.
+# SWEEP PLAN
+# The body sweep stops at two thirds of each device's supply.
 DEVICES = (
-    Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2, ndep=1.7e17,
-           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0),
-           design_lengths=(0.5,)),
-    Device(name="pfet_01v8", model="sky130_fd_pr__pfet_01v8", polarity="p", vdd=1.8, vsb=1.2, ndep=1.7e17,
-           width=1.0, lengths=(0.15, 0.5, 1.0), mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0),
-           design_lengths=(0.5,)),
-    Device(name="nfet_g5v0d10v5", model="sky130_fd_pr__nfet_g5v0d10v5", polarity="n", vdd=3.3, vsb=2.2, ndep=1.7e17,
-           width=1.0, lengths=(0.5, 1.0), mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0),
-           design_lengths=(0.5, 1.0)),
-    Device(name="pfet_g5v0d10v5", model="sky130_fd_pr__pfet_g5v0d10v5", polarity="p", vdd=3.3, vsb=2.2, ndep=1.7e17,
-           width=1.0, lengths=(0.5, 1.0), mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0),
-           design_lengths=(0.5, 1.0)),
+    Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.5, 1.0),
+           mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
+    Device(devices.kind("pfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.5, 1.0),
+           mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
+    Device(devices.kind("nfet_g5v0d10v5"), vsb=2.2, ndep=1.7e17, width=1.0, lengths=(0.5, 1.0),
+           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0)),
+    Device(devices.kind("pfet_g5v0d10v5"), vsb=2.2, ndep=1.7e17, width=1.0, lengths=(0.5, 1.0),
+           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0)),
 )
 
 

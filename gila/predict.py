@@ -1,25 +1,22 @@
+import json
 import math
+import os
 import re
-import statistics
 import subprocess
+import time
 from pathlib import Path
 
-from gila import bench, design, fit, kit, render, sim, size, spec
-from gila.equations import schmitt
+from gila import cells, design, points, render, results, sim, size, spec
 from gila.errors import GilaError
 
 LIMIT = 0.20  # relative miss
-FIGURES = ("v_hl_mv", "v_lh_mv", "hysteresis_mv", "sigma_v_hl_mv", "sigma_v_lh_mv")
-TEMPS = (-40, 27, 125)
-SAMPLES = 40
-SEED = 2207
-STEPS = 4000  # time steps per ramp, 5 ns on the bench's 20 us
 PENDING = Path("signoff/pending")
 REPORT = Path("doc/predictions.md")
 CASES = Path("tests/cases")
 DEFAULT = "default"
 ROW = re.compile(r"^miss:predict/(\S+)")
 ATTEMPTS = "## Attempts"  # a heading of the report from which on the text is written, not generated
+TIMEOUT = 3600  # s, for one signoff sim of a study
 
 
 # COMPARISON
@@ -76,148 +73,194 @@ def accounts(missed):
     return {figure: f"misses by {row[4]:+.1%}" for figure, row in missed.items()}
 
 
-def claims(study, table, simulated):
-    """The sizer's own targets against ngspice: [(figure, target, worst simulated, holds)]."""
-    floor, sigma_max = schmitt.targets(table)
-    hysteresis = [value for (figure, _), value in simulated.items() if figure == f"{study}/schmitt.hysteresis_mv"]
-    sigmas = [value for (figure, _), value in simulated.items()
-              if figure in (f"{study}/schmitt.sigma_v_hl_mv", f"{study}/schmitt.sigma_v_lh_mv")]
-    if not hysteresis or not sigmas:
-        raise GilaError(f"ngspice gave no hysteresis or sigma for {study}")
-    return [(f"{study}/sized.hysteresis_mv", floor, min(hysteresis), min(hysteresis) >= floor),
-            (f"{study}/sized.sigma_mv", sigma_max, max(sigmas), max(sigmas) <= sigma_max)]
+def claims(study, wanted, simulated):
+    """Sized targets against ngspice: [(STUDY/sized/FIGURE, target, worst simulated, holds)].
 
-
-# SIMULATION
-
-def label(temp):
-    return f"m{-temp}" if temp < 0 else str(temp)
-
-
-def deck(library, section, cell, vdd, copies, ramp, load):
-    step = ramp / STEPS
-    lines = [f"* gila predict gila_schmitt {section}", f".lib {library} {section}", f".include {cell}",
-             f".option seed={SEED}", f"Vdd vdd 0 {vdd}", f"Vin in 0 PWL(0 0 {ramp:g} {vdd} {1.1 * ramp:g} {vdd} {2.1 * ramp:g} 0)"]
-    for copy in range(copies):
-        lines += [f"X{copy} in out{copy} vdd 0 gila_schmitt", f"C{copy} out{copy} 0 {load:g}"]
-    lines.append(".control")
-    for temp in TEMPS:
-        lines += [f"option temp={temp}", f"tran {step:g} {2.1 * ramp:g} 0 {step:g}"]
-        for copy in range(copies):
-            lines += [f"meas tran v_hl_{copy}_{label(temp)} find v(in) when v(out{copy})={vdd / 2:g} fall=1",
-                      f"meas tran v_lh_{copy}_{label(temp)} find v(in) when v(out{copy})={vdd / 2:g} rise=1"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def decks(study, netlist, vdd, corners, conditions):
-    library, ramp, load = kit.library(), conditions["ramp"], conditions["load"]
-    found = {}
-    for corner in corners:
-        found[f"{study}_{corner}_nominal"] = deck(library, kit.section(corner), netlist, vdd, 1, ramp, load)
-        found[f"{study}_{corner}_mismatch"] = deck(library, kit.section(f"{corner}_mm"), netlist, vdd, SAMPLES, ramp, load)
+    wanted is [(figure, "min" or "max", target)], as an equations module's claims() gives it.
+    """
+    found = []
+    for figure, sense, target in wanted:
+        values = [value for (name, _), value in simulated.items() if name == f"{study}/{figure}"]
+        if not values:
+            raise GilaError(f"ngspice gave no {figure} for {study}")
+        if sense not in ("min", "max"):
+            raise GilaError(f"a sizing claim on {figure} is {sense!r}, not min or max")
+        extreme = min(values) if sense == "min" else max(values)
+        found.append((f"{study}/sized/{figure}", target, extreme, extreme >= target if sense == "min" else extreme <= target))
     return found
 
 
-def figures(study, runs, corners):
-    """ngspice's figures on the schematic of one study, {('STUDY/schmitt.FIGURE', 'corner temp'): value}."""
-    found = {}
-    for corner in corners:
-        for temp in TEMPS:
-            where, tag = f"{corner} {temp}", label(temp)
-            nominal = runs[f"{study}_{corner}_nominal"].values([f"v_hl_0_{tag}", f"v_lh_0_{tag}"])
-            v_hl, v_lh = 1e3 * nominal[f"v_hl_0_{tag}"], 1e3 * nominal[f"v_lh_0_{tag}"]
-            names = [f"v_{edge}_{copy}_{tag}" for edge in ("hl", "lh") for copy in range(SAMPLES)]
-            spread = runs[f"{study}_{corner}_mismatch"].values(names)
-            values = {
-                "v_hl_mv": v_hl, "v_lh_mv": v_lh, "hysteresis_mv": v_hl - v_lh,
-                "sigma_v_hl_mv": 1e3 * statistics.stdev(spread[f"v_hl_{copy}_{tag}"] for copy in range(SAMPLES)),
-                "sigma_v_lh_mv": 1e3 * statistics.stdev(spread[f"v_lh_{copy}_{tag}"] for copy in range(SAMPLES)),
-            }
-            found |= {(f"{study}/schmitt.{figure}", where): value for figure, value in values.items()}
-    return found
+# PREDICTIONS
 
-
-def predictions(point, source, study=DEFAULT):
+def predictions(cell, point, source, study=DEFAULT):
+    """{('STUDY/FIGURE', point): value} of every figure that the cell table lists for the cell."""
     table = point.get("predictions")
     if not isinstance(table, dict) or not table:
         raise GilaError(f"{source}: key predictions is missing; run make size")
     found = {}
     for where, row in table.items():
-        for figure in FIGURES:
-            if not isinstance(row, dict) or figure not in row:
-                raise GilaError(f"{source}: predictions.{where}.{figure} is missing")
-            found[(f"{study}/schmitt.{figure}", where)] = row[figure]
+        for figure in cell.figures:
+            if not isinstance(row, dict) or figure.name not in row:
+                raise GilaError(f"{source}: predictions.{where}.{figure.name} is missing")
+            found[(f"{study}/{figure.name}", points.key(where))] = row[figure.name]
     return found
+
+
+# MEASURED FIGURES
+
+def measured(folder, cell_table, rows):
+    """{(figure, point): (value, netlist)} of what a signoff run or sim left in a folder.
+
+    Row figures come from its values.csv; a bench's other figures from the logs of its nominal runs.
+    """
+    values = results.read_values(Path(folder, results.VALUES))
+    found = {key: (value.value, value.netlist) for key, value in results.figures(values, rows).items()}
+    netlists = {value.netlist for value in values}
+    if len(netlists) != 1:
+        raise GilaError(f"{folder}: values from {' and '.join(sorted(netlists))} netlists")
+    netlist = netlists.pop()
+    for cell in cell_table.values():
+        for bench in {figure.bench for figure in cell.figures if figure.statistic is None}:
+            if not Path(folder, "spec", bench).is_dir():
+                continue
+            printed = sorted({figure.printed for figure in cell.figures if figure.bench == bench and figure.statistic is None})
+            for (name, where), value in results.logged(folder, bench, printed).items():
+                found.setdefault((f"{bench}.{name}", where), (value, netlist))
+    return found
+
+
+def wanted(cell_table, need):
+    """{bench: {param: values}} that the (figure, point) pairs need."""
+    found = {}
+    for figure, where in need:
+        bench = figure.split(".", 1)[0]
+        if not any(bench in cell.benches for cell in cell_table.values()):
+            raise GilaError(f"no cell lists the bench of {figure}")
+        params = found.setdefault(bench, {})
+        for key, value in points.parse(where)[1].items():
+            params.setdefault(key, set()).add(value)
+    return found
+
+
+def samples_of(rows, figure):
+    """The samples of the specification row that gives a figure's statistic."""
+    counts = {row.samples for row in rows.values() if row.figure == figure and row.samples}
+    if len(counts) != 1:
+        raise GilaError(f"no single specification row gives the samples of {figure}")
+    return counts.pop()
+
+
+def simulate(config, bench, params, samples, out, schematic):
+    """signoff sim of one bench at the given parameter values, into its own folder."""
+    if len(params) != 1:
+        raise GilaError(f"signoff sim sweeps one parameter with --at; {bench} needs {', '.join(sorted(params))}")
+    (key, values), = params.items()
+    command = ["signoff", "sim", str(config), bench, "--samples", str(samples), "--out", str(out), "-j", str(sim.PARALLEL),
+               "--at", f"{key}={','.join(f'{value:g}' for value in sorted(values))}"] + ["--schematic"] * schematic
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise GilaError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise GilaError(f"{' '.join(command)} did not finish in {TIMEOUT} s") from None
+    Path(out).mkdir(parents=True, exist_ok=True)
+    Path(out, "sim.log").write_text(done.stdout + done.stderr)
+    # signoff sim exits 1 where a row misses its limit, which a candidate specification may do; its figures stand.
+    if done.returncode not in (0, 1) or not Path(out, results.VALUES).is_file():
+        raise GilaError(f"{' '.join(command)} exited with {done.returncode}; see {out}/sim.log")
+    return " ".join(command[:6] + command[10:])
 
 
 # STUDIES
 
-def studies(design_path, spec_path, fits_folder, folder):
-    """(name, specification, design point, netlist) of the committed design and of each own case, sized afresh."""
-    found = [(DEFAULT, spec.load(spec_path), design.load(design_path), Path("cells/gila_schmitt.spice").resolve())]
+def case_config(folder, cell_table):
+    """A signoff configuration that holds one study's schematics, for signoff sim."""
+    lines = ["# Generated by make predict for one specification of tests/cases; not a sign-off", "",
+             f"include = {json.dumps(results.included(results.CONFIG))}", "", "[library]",
+             f"cells = {json.dumps(list(cell_table))}", 'layout = ""',
+             f"schematic = {json.dumps(Path(folder, 'cells').as_posix() + '/{cell}.spice')}"]
+    for cell in cell_table.values():
+        for bench, deck in cell.benches.items():
+            lines += ["", "[[bench]]", f"name = {json.dumps(bench)}", f"deck = {json.dumps(os.path.relpath(deck))}",
+                      f"cell = {json.dumps([cell.name])}"]
+    path = Path(folder, "gila.toml")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def studies(spec_path, fits_folder, folder, cell_table):
+    """[(name, specification, {cell: design point}, signoff configuration or None)]: the committed design, then each own case."""
+    found = [(DEFAULT, spec.load(spec_path, cell_table),
+              {name: design.load(cell.design()) for name, cell in cell_table.items()}, None)]
     cases = sorted(CASES.glob("*.toml"))
     if not cases:
         raise GilaError(f"{CASES} holds no specification")
     for path in cases:
-        table = spec.load(path)
-        fits = {corner: fit.load_corner(fits_folder, corner) for corner in table["corners"]}
-        point = size.size_schmitt(table, fits, fit.load_mismatch(fits_folder))
-        netlist = render.write("gila_schmitt", point, path, Path(folder, path.stem, "gila_schmitt.spice"))
-        found.append((path.stem, table, point, netlist.resolve()))
-    for name, _, _, netlist in found:
-        if not netlist.is_file():
-            raise GilaError(f"{netlist} is missing; run make render")
+        table = spec.load(path, cell_table)
+        sized = size.size_all(table, size.Fits(fits_folder, table["corners"]), cell_table)
+        where = Path(folder, path.stem)
+        for name, point in sized.items():
+            design.save(where / "design" / f"{name}.json", point)
+            render.write(cell_table[name], point, path, where / "cells" / f"{name}.spice")
+        found.append((path.stem, table, sized, case_config(where, cell_table)))
     return found
 
 
+def gather(study, predicted, config, folder, cell_table, rows, first=None):
+    """{('STUDY/FIGURE', point): value}, the netlist sources and the commands of one study.
+
+    What no earlier run measured is simulated.
+    """
+    have, commands = dict(first or {}), []
+    wants = {(name.split("/", 1)[1], where) for name, where in predicted}
+    for bench, params in wanted(cell_table, wants - set(have)).items():
+        statistics = {figure for figure, _ in wants - set(have) if figure.startswith(f"{bench}.") and "/" in figure}
+        samples = max((samples_of(rows, figure) for figure in statistics), default=0)
+        out = Path(folder, study, "signoff", bench)
+        commands.append(simulate(config, bench, params, samples, out, schematic=study != DEFAULT))
+        for key, value in measured(out, cell_table, rows).items():
+            have.setdefault(key, value)
+    found = {(f"{study}/{figure}", where): value for (figure, where), (value, _) in have.items() if (figure, where) in wants}
+    return found, {have[key][1] for key in wants if key in have}, commands
+
+
 # REPORT
-
-def revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "gila", "cells", "design", "specs", "tests/cases"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit (no git)"
-    return f"commit {head}" + " with uncommitted changes to the sources" * bool(dirty)
-
 
 def kept(text):
     """The written part of an earlier report, from its attempts heading on; the rest is generated."""
     return text[text.index(ATTEMPTS):] if ATTEMPTS in text else ""
 
 
-def report(found, rows, missed, checked, problems, run, conditions, written=""):
+def report(found, rows, missed, checked, problems, notes, written=""):
     lines = ["# Predictions against ngspice", "",
-             f"Generated by `make predict` (`python -m gila predict`) on {run}. It compares every figure that GILA "
-             f"predicts for `gila_schmitt` with ngspice on the schematic, at each corner and temperature, for the "
-             f"committed design point (`design/gila_schmitt.json` from `specs/default.toml`) and for each specification "
-             f"in `{CASES}`, which it sizes and renders afresh from the fits in `build/fit`. Thresholds come from "
-             f"{conditions['ramp'] * 1e6:g} us ramps into {conditions['load'] * 1e15:g} fF, the ramp and load of "
-             f"`{size.BENCH}`. Sigmas come from {SAMPLES} mismatch samples (seed {SEED}) in one deck of the "
-             f"corner's mismatch section. A prediction more than {LIMIT:.0%} from ngspice is a miss, and so is a "
-             f"specification whose simulated worst hysteresis or sigma misses the target that it was sized for.", ""]
-    for study, table, point, _ in found:
-        asked = table["schmitt"]
-        widths = ", ".join(f"{name} {device['w']:g}" for name, device in sorted(point["devices"].items()))
+             f"Generated by `make predict` (`python -m gila predict`) on {notes['revision']}. It compares every figure that "
+             f"GILA predicts with what the benches measure, at each corner and temperature. The committed design "
+             f"(`design/` from `specs/default.toml`) is read from signoff's run of {notes['signoff']} on the extracted "
+             f"netlists, and what no row of that run measures is simulated by `signoff sim` on the same netlists. Each "
+             f"specification in `{CASES}` is sized afresh from the fits in `build/fit`, rendered, and simulated by "
+             f"`signoff sim` on its schematic. Benches: {', '.join(f'`{deck}`' for deck in notes['benches'])}. A sigma "
+             f"is taken over the samples of the specification row that gives it, with signoff's draws. A prediction "
+             f"more than {LIMIT:.0%} from ngspice is a miss, and so is a specification whose worst simulated figure "
+             f"misses the target that it was sized for. The run took {notes['seconds']:.0f} s on {sim.PARALLEL} cores.", ""]
+    for study, table, points_sized, _ in found:
         source = "specs/default.toml" if study == DEFAULT else f"{CASES}/{study}.toml"
+        sizes = "; ".join(f"{name}: " + ", ".join(f"{device} {sizes['w']:g}/{sizes['l']:g}" for device, sizes in
+                                                  sorted(point["devices"].items())) for name, point in points_sized.items())
         lines += [f"## {study}", "",
-                  f"Sized from `{source}` for {asked['hysteresis_min_mv']:g} mV x {asked['hysteresis_margin']:g} "
-                  f"of hysteresis and {asked['sigma_max_mv']:g} mV of sigma, from widths "
-                  f"{', '.join(f'{width:g}' for width in asked['widths_um'])} um at L = {asked['length_um']:g} um. "
-                  f"Widths (um): {widths}.", "",
-                  "| Figure | Corner and temperature | Predicted | ngspice | Error |", "|---|---|---|---|---|"]
-        lines += [f"| {figure.split('/', 1)[1]} | {where} C | {value:.1f} | {simulated:.1f} | {relative:+.1%} |"
+                  f"Sized from `{source}`. Devices (W/L in um): {sizes}. Measured on the "
+                  f"{' and '.join(sorted(notes['sources'][study]))} netlist by {' and '.join(notes['runs'][study])}.", "",
+                  "| Figure | Point | Predicted | ngspice | Error |", "|---|---|---|---|---|"]
+        lines += [f"| {figure.split('/', 1)[1]} | {where} | {value:.1f} | {simulated:.1f} | {relative:+.1%} |"
                   for figure, where, value, simulated, relative in rows if figure.startswith(f"{study}/")]
         lines += ["", "| Sizing target | Target | Worst in ngspice | Held |", "|---|---|---|---|"]
-        lines += [f"| {figure.split('/', 1)[1]} | {target:.1f} | {worst:.1f} | {'yes' if holds else 'no'} |"
-                  for figure, target, worst, holds in checked if figure.startswith(f"{study}/")]
+        lines += [f"| {figure.split('/', 2)[2]} | {target:.1f} | {extreme:.1f} | {'yes' if holds else 'no'} |"
+                  for figure, target, extreme, holds in checked if figure.startswith(f"{study}/")]
         lines.append("")
     lines += ["## Misses", ""]
-    lines += [f"- {figure}: worst {row[4]:+.1%} at {row[1]} C ({row[2]:.1f} predicted, {row[3]:.1f} from ngspice)"
+    lines += [f"- {figure}: worst {row[4]:+.1%} at {row[1]} ({row[2]:.1f} predicted, {row[3]:.1f} from ngspice)"
               for figure, row in sorted(missed.items())]
-    lines += [f"- {figure}: {worst:.1f} in ngspice against a sized target of {target:.1f}"
-              for figure, target, worst, holds in checked if not holds]
+    lines += [f"- {figure}: {extreme:.1f} in ngspice against a sized target of {target:.1f}"
+              for figure, target, extreme, holds in checked if not holds]
     if lines[-1] == "":
         lines.append("None.")
     if problems:
@@ -226,51 +269,67 @@ def report(found, rows, missed, checked, problems, run, conditions, written=""):
     return text + "\n" + written if written else text
 
 
+# COMMAND
+
 def add_arguments(parser):
-    parser.add_argument("--design", default="design/gila_schmitt.json")
     parser.add_argument("--spec", default="specs/default.toml", help="the specification of the committed design")
     parser.add_argument("--fits", default="build/fit", help="folder of the device fits, for the own cases")
-    parser.add_argument("--corners", default="tt,ss,ff", help="process corners, with commas")
-    parser.add_argument("--runs", default="build/predict", help="folder for the ngspice runs")
+    parser.add_argument("--config", default=str(results.CONFIG), help="the signoff configuration that was run")
+    parser.add_argument("--runs", default="build/predict", help="folder for the studies and their runs")
 
 
 def run(args):
+    start = time.monotonic()
     if not PENDING.is_file():
         raise GilaError(f"{PENDING} is missing")
-    corners = args.corners.split(",")
-    conditions = bench.parameters(size.BENCH, ["ramp", "load"])
-    found = studies(args.design, args.spec, args.fits, args.runs)
+    cell_table = cells.load()
+    rows = results.rows(args.config)
 
-    predicted, work = {}, {}
-    for study, table, point, netlist in found:
-        source = args.design if study == DEFAULT else f"{CASES}/{study}.toml"
-        chosen = {key: value for key, value in predictions(point, source, study).items() if key[1].split()[0] in corners}
-        if not chosen:
-            raise GilaError(f"{source} predicts nothing at corners {args.corners}")
-        predicted |= chosen
-        work |= decks(study, netlist, point["vdd"], corners, conditions)
-    runs = sim.run(work, args.runs)
-    simulated = {}
-    for study, *_ in found:
-        simulated |= figures(study, runs, corners)
+    # SIGNOFF'S RUN
+    folder = results.run_folder(args.config)
+    report_data = results.read_report(folder)
+    if changed := results.stale(report_data):
+        raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run make signoff again")
+    signoff_commit = results.read_commit(folder)
+    first = measured(folder, cell_table, rows)
 
-    rows = compare(predicted, simulated)
-    missed = misses(rows)
-    checked = [claim for study, table, *_ in found for claim in claims(study, table, simulated)]
-    failed = accounts(missed) | {figure: f"misses its sized target ({worst:.1f} against {target:.1f})"
-                                 for figure, target, worst, holds in checked if not holds}
-    known = {figure for figure, *_ in rows} | {figure for figure, *_ in checked}
+    # STUDIES
+    found = studies(args.spec, args.fits, args.runs, cell_table)
+    predicted, simulated, sources, runs, checked = {}, {}, {}, {}, []
+    for study, table, sized, config in found:
+        mine = {}
+        for name, point in sized.items():
+            source = cell_table[name].design() if study == DEFAULT else f"{CASES}/{study}.toml"
+            mine |= predictions(cell_table[name], point, source, study)
+        values, sources[study], commands = gather(study, mine, config or args.config, args.runs, cell_table, rows,
+                                                  first if study == DEFAULT else None)
+        runs[study] = ([f"`signoff run {args.config}` at {signoff_commit}"] if study == DEFAULT else []) + \
+            [f"`{command}`" for command in commands]
+        predicted |= mine
+        simulated |= values
+        for name in sized:
+            checked += claims(study, cell_table[name].equations.claims(table), {key: simulated[key] for key in mine})
+
+    rows_compared = compare(predicted, simulated)
+    missed = misses(rows_compared)
+    failed = accounts(missed) | {figure: f"misses its sized target ({extreme:.1f} against {target:.1f})"
+                                 for figure, target, extreme, holds in checked if not holds}
+    known = {figure for figure, *_ in rows_compared} | {figure for figure, *_ in checked}
     problems = judge(failed, listed(PENDING.read_text()), known)
+    notes = {"revision": results.revision(), "signoff": signoff_commit, "sources": sources, "runs": runs,
+             "benches": sorted({os.path.relpath(deck) for cell in cell_table.values() for deck in cell.benches.values()}),
+             "seconds": time.monotonic() - start}
     written = kept(REPORT.read_text()) if REPORT.is_file() else ""
-    REPORT.write_text(report(found, rows, missed, checked, problems, revision(), conditions, written))
+    REPORT.write_text(report(found, rows_compared, missed, checked, problems, notes, written))
 
-    for figure, where, value, simulated_value, relative in rows:
-        print(f"{figure:40} {where:8} {value:9.1f} {simulated_value:9.1f} {relative:+7.1%}")
-    for figure, target, worst, holds in checked:
-        print(f"{figure:40} target {target:7.1f} worst {worst:7.1f} {'held' if holds else 'MISSED'}")
+    for figure, where, value, simulated_value, relative in rows_compared:
+        print(f"{figure:40} {where:14} {value:9.1f} {simulated_value:9.1f} {relative:+7.1%}")
+    for figure, target, extreme, holds in checked:
+        print(f"{figure:40} target {target:7.1f} worst {extreme:7.1f} {'held' if holds else 'MISSED'}")
     print("misses:" if failed else "misses: none")
     for figure, account in sorted(failed.items()):
         print(f"  {figure}: {account}")
     for problem in problems:
         print(f"gila predict: {problem}")
+    print(f"predict took {notes['seconds']:.0f} s")
     return 1 if problems else 0

@@ -3,20 +3,18 @@ from pathlib import Path
 
 import jinja2
 
-from gila import design
+from gila import cells, design
 from gila.errors import GilaError
 
-TEMPLATES = Path(__file__).parent / "templates"
-CELLS = {"gila_schmitt": ("design/gila_schmitt.json", "cells/gila_schmitt.spice")}
 DIFFUSION = 0.29  # um, drain and source extension used for the junction estimates
 DEVICE_LINE = re.compile(r'^X(\S+) (\S+) (\S+) (\S+) (\S+) \{\{ device\("(\S+)"\) \}\}\s*$', re.MULTILINE)
 
 
 def nets(cell):
     """{device: {"d", "g", "s", "b": net}} of each kit device in a cell's template."""
-    path = TEMPLATES / f"{cell}.spice.j2"
+    path = cell.template
     if not path.is_file():
-        raise GilaError(f"no template for cell {cell} at {path}")
+        raise GilaError(f"no template for cell {cell.name} at {path}")
     found = {}
     for instance, drain, gate, source, bulk, name in DEVICE_LINE.findall(path.read_text()):
         if instance != name:
@@ -44,9 +42,7 @@ def device_card(device):
 
 def render(cell, root="."):
     """Write cells/CELL.spice from its design point; returns the path."""
-    if cell not in CELLS:
-        raise GilaError(f"no template for cell {cell}; there are {', '.join(CELLS)}")
-    source, target = (Path(root, name) for name in CELLS[cell])
+    source, target = cell.design(root), cell.netlist(root)
     return write(cell, design.load(source), source, target)
 
 
@@ -61,11 +57,11 @@ def write(cell, point, source, target):
         used.add(name)
         return device_card(devices[name])
 
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(cell.template.parent), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    text = environment.get_template(f"{cell}.spice.j2").render(device=device)
+    text = environment.get_template(cell.template.name).render(device=device)
     if extra := sorted(set(devices) - used):
-        raise GilaError(f"{source}: devices {', '.join(extra)} are not in the template of {cell}")
+        raise GilaError(f"{source}: devices {', '.join(extra)} are not in the template of {cell.name}")
     target = Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
@@ -77,5 +73,8 @@ def add_arguments(parser):
 
 
 def run(args):
-    for cell in args.cell or CELLS:
-        print(f"rendered {render(cell)}")
+    table = cells.load()
+    for name in args.cell or table:
+        if name not in table:
+            raise GilaError(f"no cell {name}; the cell table holds {', '.join(table)}")
+        print(f"rendered {render(table[name])}")

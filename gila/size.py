@@ -1,33 +1,42 @@
 from pathlib import Path
 
-from gila import bench, design, fit, spec
-from gila.equations import schmitt
+from gila import cells, design, fit, spec
 from gila.errors import GilaError
 
-MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
 FIT_WIDTH = 1.0  # um, the width at which VT, uCox and gamma are fitted
-BENCH = Path("benches/hyst.sp")  # its ramp and load set the thresholds that the trigger is sized for
+GENERATED = "make size (python -m gila size); do not edit by hand"
 
 
-def size_schmitt(table, fits, mismatch, bench_path=BENCH):
-    def device_at(kind, corner, temp, length):
-        return fit.lookup(fits[corner], kind, FIT_WIDTH, length, temp)
+class Fits:
+    """The device fits of a folder at the specification's corners, as the equations ask for them."""
 
-    def sigma_of(kind, width, length):
-        return fit.sigma_vt(mismatch, kind, width, length)
+    def __init__(self, folder, corners):
+        self.corners = {corner: fit.load_corner(folder, corner) for corner in corners}
+        self.mismatch = fit.load_mismatch(folder)
 
-    conditions = bench.parameters(bench_path, ["ramp", "load"])
-    widths, predictions = schmitt.size(table, device_at, sigma_of, (conditions["ramp"], conditions["load"]))
-    length = table["schmitt"]["length_um"]
-    return {
-        "generated": "make size (python -m gila size); do not edit by hand",
-        "cell": "gila_schmitt",
-        "vdd": table["vdd"],
-        "devices": {name: {"model": MODELS["nfet_01v8" if name[1] == "N" else "pfet_01v8"], "w": width, "l": length, "nf": 1}
-                    for name, width in sorted(widths.items())},
-        "predictions": {f"{corner} {temp:g}": {key: round(value, 1) for key, value in row.items()}
-                        for (corner, temp), row in predictions.items()},
-    }
+    def device(self, kind, corner, temp, length):
+        if corner not in self.corners:
+            raise GilaError(f"no fit at corner {corner}")
+        return fit.lookup(self.corners[corner], kind, FIT_WIDTH, length, temp)
+
+    def sigma_vt(self, kind, width, length):
+        return fit.sigma_vt(self.mismatch, kind, width, length)
+
+
+def size_cell(cell, table, fits):
+    """The design point of one cell, from its equations module."""
+    point = cell.equations.design(table, fits, cell)
+    missing = [figure.name for figure in cell.figures
+               if not point.get("predictions") or any(figure.name not in row for row in point["predictions"].values())]
+    if missing:
+        raise GilaError(f"cell {cell.name}: the equations predict no {', '.join(missing)} at some point")
+    return {"generated": GENERATED, "cell": cell.name} | point
+
+
+def size_all(table, fits, cell_table=None):
+    """{cell: design point} of every cell in the table; nothing is written here."""
+    cell_table = cells.load() if cell_table is None else cell_table
+    return {name: size_cell(cell, table, fits) for name, cell in cell_table.items()}
 
 
 def add_arguments(parser):
@@ -37,11 +46,13 @@ def add_arguments(parser):
 
 
 def run(args):
-    table = spec.load(args.spec)
-    fits = {corner: fit.load_corner(args.fits, corner) for corner in table["corners"]}
-    mismatch = fit.load_mismatch(args.fits)
-    point = size_schmitt(table, fits, mismatch)
-    design.save(Path(args.out, "gila_schmitt.json"), point)
-    print(f"sized gila_schmitt into {Path(args.out, 'gila_schmitt.json')}")
-    for name, device in point["devices"].items():
-        print(f"  {name}  W = {device['w']:g} um  L = {device['l']:g} um")
+    cell_table = cells.load()
+    table = spec.load(args.spec, cell_table)
+    fits = Fits(args.fits, table["corners"])
+    sized = size_all(table, fits, cell_table)
+    for name, point in sized.items():
+        path = Path(args.out, f"{name}.json")
+        design.save(path, point)
+        print(f"sized {name} into {path}")
+        for device, sizes in point["devices"].items():
+            print(f"  {device}  W = {sizes['w']:g} um  L = {sizes['l']:g} um")

@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from gila import kit
+from gila import cells, kit
 from gila.errors import GilaError
 
 # SCHEMA
@@ -12,15 +12,7 @@ TOP = {
     "temperatures": ("list", -55.0, 150.0, "C"),
     "vdd": ("number", 1.62, 1.98, "V"),
 }
-SCHMITT = {
-    "hysteresis_min_mv": ("number", 10.0, 1000.0, "mV"),
-    "hysteresis_margin": ("number", 1.0, 3.0, ""),
-    "sigma_max_mv": ("number", 1.0, 100.0, "mV"),
-    "length_um": ("number", 0.15, 4.0, "um"),
-    "width_min_um": ("number", 0.42, 20.0, "um"),
-    "widths_um": ("list", 0.42, 20.0, "um"),
-}
-SECTIONS = {"": TOP, "schmitt": SCHMITT}
+# Each cell's section and its keys come from the cell's equations module (SPEC)
 
 
 def _check(where, key, value, rule):
@@ -46,23 +38,28 @@ def _check(where, key, value, rule):
             raise GilaError(f"{name} = {item} is out of range {low:g} to {high:g} {unit}".rstrip())
 
 
-def load(path):
-    """The specification as a dict, or GilaError naming the key that is wrong."""
+def load(path, table=None):
+    """The specification as a dict, or GilaError naming the key that is wrong.
+
+    table is the cell table whose sections it must hold; by default GILA's own.
+    """
     path = Path(path)
+    table = cells.load() if table is None else table
+    sections = {"": TOP} | {cell.section: cell.equations.SPEC for cell in table.values()}
     try:
-        table = tomllib.loads(path.read_text())
+        spec = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise GilaError(f"{path}: no such specification") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise GilaError(f"{path}: not TOML ({error})") from None
 
-    for section, rules in SECTIONS.items():
+    for section, rules in sections.items():
         where = f"{section}." if section else ""
-        block = table.get(section, None) if section else table
+        block = spec.get(section, None) if section else spec
         if not isinstance(block, dict):
             raise GilaError(f"{path}: section [{section}] is missing")
         for key in block:
-            if key not in rules and not (not section and key in SECTIONS):
+            if key not in rules and not (not section and key in sections):
                 raise GilaError(f"{path}: unknown key {where}{key}")
         for key, rule in rules.items():
             if key not in block:
@@ -72,7 +69,8 @@ def load(path):
             except GilaError as error:
                 raise GilaError(f"{path}: {error}") from None
 
-    schmitt = table["schmitt"]
-    if min(schmitt["widths_um"]) < schmitt["width_min_um"]:
-        raise GilaError(f"{path}: schmitt.widths_um holds a width below schmitt.width_min_um = {schmitt['width_min_um']}")
-    return table
+    for cell in table.values():
+        check = getattr(cell.equations, "check_spec", None)
+        if check and (problem := check(spec[cell.section])):
+            raise GilaError(f"{path}: [{cell.section}] {problem}")
+    return spec

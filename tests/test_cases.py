@@ -2,17 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from gila import fit, size, spec
+from gila import cells, points, size, spec
 from gila.errors import GilaError
 
 ROOT = Path(__file__).resolve().parents[1]
 FITS = ROOT / "tests" / "cases" / "fit"
 SPECS = sorted((ROOT / "tests" / "cases").glob("*.toml")) + [ROOT / "specs" / "default.toml"]
+SCHMITT = cells.get("gila_schmitt")
 
 
 def size_of(table):
-    fits = {corner: fit.load_corner(FITS, corner) for corner in table["corners"]}
-    return size.size_schmitt(table, fits, fit.load_mismatch(FITS), ROOT / "benches" / "hyst.sp")
+    return size.size_cell(SCHMITT, table, size.Fits(FITS, table["corners"]))
 
 
 def test_three_own_cases_are_kept():
@@ -24,10 +24,13 @@ def test_each_specification_is_sized_to_its_own_targets(path):
     table = spec.load(path)
     point = size_of(table)
     schmitt = table["schmitt"]
+    assert point["cell"] == "gila_schmitt" and point["vdd"] == table["vdd"]
+    assert set(point["predictions"]) == {points.name(corner, {"temp": temp})
+                                         for corner in table["corners"] for temp in table["temperatures"]}
     rows = point["predictions"].values()
     assert len(rows) == len(table["corners"]) * len(table["temperatures"])
-    assert min(row["hysteresis_mv"] for row in rows) >= schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"]
-    assert max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in rows) <= schmitt["sigma_max_mv"]
+    assert min(row["hyst.hysteresis_mv"] for row in rows) >= schmitt["hysteresis_min_mv"] * schmitt["hysteresis_margin"]
+    assert max(max(row["hyst.v_hl_mv/sigma"], row["hyst.v_lh_mv/sigma"]) for row in rows) <= schmitt["sigma_max_mv"]
     assert all(device["w"] in schmitt["widths_um"] for device in point["devices"].values())
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import sys
 from pathlib import Path
@@ -5,11 +6,12 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gila import bench, crosscheck
+from gila import cells, crosscheck
 from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.8
+FIGURES = ("v_hl_mv", "v_lh_mv")
 V_HL, V_LH = 1.1222, 0.51507
 
 PRINTED = """hyst tt temp=27.0: v_hl=1.1222, v_lh=0.51507, v_hl_mv=1122.2, v_lh_mv=515.07, hysteresis_mv=607.14
@@ -124,18 +126,86 @@ def test_unequal_traces_fail():
         crosscheck.switching_thresholds(triangle(), triangle()[:-1], VDD)
 
 
+# CELLS AND BENCH PARAMETERS
+
+DECK = """test bench with other values
+.param vdd=1.2
+.param ramp=10u
+.param step=2n
+.param load=7f
+.tran {step} {2.1*ramp}
+.meas tran v_hl_mv param='1'
+.meas tran v_lh_mv param='2'
+.end
+"""
+
+
+def schmitt(**changes):
+    return dataclasses.replace(cells.get("gila_schmitt"), **changes)
+
+
+def test_only_cells_with_a_crosscheck_table_are_checked():
+    table = {"gila_schmitt": schmitt(), "plain": schmitt(name="plain", crosscheck=None)}
+    assert [setup.cell for setup in crosscheck.crosschecked(table)] == ["gila_schmitt"]
+    with pytest.raises(GilaError, match="no cell descriptor has a crosscheck table"):
+        crosscheck.crosschecked({"plain": schmitt(name="plain", crosscheck=None)})
+
+
 def test_triangle_keeps_the_bench_slope():
     params = dict(re.findall(r"^\.param (\w+)=(\S+)$", (ROOT / "benches/hyst.sp").read_text(), re.MULTILINE))
-    assert params == {"vdd": "1.8", "ramp": "20u", "load": "5f"}
-    assert bench.parameters(ROOT / "benches/hyst.sp", ["load"])["load"] == pytest.approx(crosscheck.LOAD)
-    assert "Vin in 0 PWL(0 0 2e-05 1.8 4e-05 0)\n" in crosscheck.sweep_deck(Path("kit.lib"), Path("cell.spice"))
+    assert params == {"vdd": "1.8", "ramp": "20u", "step": "5n", "load": "5f"}
+    assert re.search(r"^\.tran \{step\} ", (ROOT / "benches/hyst.sp").read_text(), re.MULTILINE)
+    deck = crosscheck.sweep_deck(crosscheck.prepare(cells.get("gila_schmitt")), Path("kit.lib"), Path("cell.spice"))
+    assert "Vin in 0 PWL(0 0 2e-05 1.8 4e-05 0)\n" in deck
+    assert "\nXdut in out vdd vss gila_schmitt\n" in deck
+
+
+def test_sweep_carries_the_bench_parameters(tmp_path):
+    (tmp_path / "bench.sp").write_text(DECK)
+    setup = crosscheck.prepare(schmitt(benches={"hyst": tmp_path / "bench.sp"}))
+    assert (setup.vdd, setup.ramp, setup.step, setup.load) == pytest.approx((1.2, 10e-6, 2e-9, 7e-15))
+    deck = crosscheck.sweep_deck(setup, Path("kit.lib"), Path("cell.spice"))
+    for line in ("Vdd vdd 0 1.2", "Vin in 0 PWL(0 0 1e-05 1.2 2e-05 0)", "Cload out vss 7e-15", "tran 2e-09 2e-05"):
+        assert f"\n{line}\n" in deck
+
+
+@pytest.mark.parametrize("name", ["vdd", "ramp", "step", "load"])
+def test_bench_without_a_sweep_parameter_fails(tmp_path, name):
+    (tmp_path / "bench.sp").write_text(re.sub(rf"^\.param {name}=.*\n", "", DECK, flags=re.MULTILINE))
+    with pytest.raises(GilaError, match=f"has no .param {name}"):
+        crosscheck.prepare(schmitt(benches={"hyst": tmp_path / "bench.sp"}))
+
+
+def test_sweep_follows_the_port_order_and_roles():
+    ports = {"VSS": "ground", "OUT": "output", "VDD": "power", "IN": "input"}
+    deck = crosscheck.sweep_deck(crosscheck.prepare(schmitt(ports=ports)), Path("kit.lib"), Path("cell.spice"))
+    assert "\nXdut vss out vdd in gila_schmitt\n" in deck
+
+
+@pytest.mark.parametrize("ports, message", [
+    ({"IN": "input", "OUT": "output", "VDD": "power", "VDDH": "power", "VSS": "ground"}, "one power port, and the cell has 2"),
+    ({"IN": "input", "OUT": "output", "VDD": "power"}, "one ground port, and the cell has 0"),
+    ({"IN": "input", "OUT": "output", "VDD": "power", "VSS": "ground", "EN": "inout"}, "cannot drive port EN"),
+])
+def test_ports_that_the_sweep_cannot_drive_fail(ports, message):
+    with pytest.raises(GilaError, match=message):
+        crosscheck.prepare(schmitt(ports=ports))
+
+
+def test_thresholds_not_in_mv_fail():
+    with pytest.raises(GilaError, match="crosscheck.rising = v_lh is not a figure in mV"):
+        crosscheck.prepare(schmitt(crosscheck={"bench": "hyst", "falling": "v_hl_mv", "rising": "v_lh"}))
 
 
 # BENCH OUTPUT
 
 def test_bench_line_is_read():
-    assert crosscheck.read_bench(PRINTED) == (1122.2, 515.07)
-    assert crosscheck.read_bench(PRINTED.replace("temp=27.0", "temp=27")) == (1122.2, 515.07)
+    assert crosscheck.read_bench(PRINTED, "hyst", FIGURES) == (1122.2, 515.07)
+    assert crosscheck.read_bench(PRINTED.replace("temp=27.0", "temp=27"), "hyst", FIGURES) == (1122.2, 515.07)
+
+
+def test_bench_figures_come_in_the_order_asked():
+    assert crosscheck.read_bench(PRINTED, "hyst", ("v_lh_mv", "v_hl_mv")) == (515.07, 1122.2)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -155,7 +225,7 @@ def test_bench_line_is_read():
 def test_missing_or_garbled_bench_output_fails(old, new, message):
     assert old in PRINTED
     with pytest.raises(GilaError, match=message):
-        crosscheck.read_bench(PRINTED.replace(old, new, 1))
+        crosscheck.read_bench(PRINTED.replace(old, new, 1), "hyst", FIGURES)
 
 
 @pytest.mark.parametrize("text, accepted", [
@@ -204,4 +274,21 @@ def test_signoff_exit_code(tmp_path, monkeypatch, printed, code, missed_rows, pa
 def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crosscheck, "signoff", lambda *words, **options: "")
     with pytest.raises(GilaError, match="wrote no extracted netlist"):
-        crosscheck.extract(tmp_path)
+        crosscheck.extract("gila_schmitt", tmp_path)
+
+
+# COMMAND
+
+@pytest.mark.parametrize("bench, passes", [((1122.2, 515.1), True), ((515.1, 1122.2), False)])
+def test_command_judges_every_crosschecked_cell(tmp_path, monkeypatch, capsys, bench, passes):
+    monkeypatch.setattr(crosscheck, "extract", lambda cell, out: out / f"{cell}.spice")
+    monkeypatch.setattr(crosscheck, "bench_thresholds", lambda setup, out: bench)
+    monkeypatch.setattr(crosscheck, "sweep_thresholds", lambda setup, netlist, out: (1122.2, 514.6))
+    args = type("Args", (), {"out": str(tmp_path)})
+    if passes:
+        crosscheck.run(args)
+        assert "agree: worst V_LH, -0.5 mV of 10.0 mV allowed" in capsys.readouterr().out
+    else:
+        with pytest.raises(GilaError, match=r"disagree for gila_schmitt \(swapped\)"):
+            crosscheck.run(args)
+        assert "\nswapped: the bench's V_HL 515.1 mV" in capsys.readouterr().out

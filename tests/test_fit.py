@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gila import fit, kit, model, sim
+from gila import devices, fit, kit, model, sim
 from gila.errors import GilaError
 
 RUNS = Path(__file__).resolve().parents[1] / "build" / "tests" / "fit"
@@ -190,7 +190,7 @@ def test_missing_sigma_is_named(tmp_path):
 
 TRUE = {"vt": 0.62, "n": 1.45, "ucox": 3.1e-4, "theta": 0.5, "theta_vds": -0.3, "gamma": 0.42, "phi": 0.842,
         "dibl": 0.01, "clm": 0.12}
-SMALL = fit.Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2, ndep=1.7e17,
+SMALL = fit.Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17,
                    width=1.0, lengths=(0.5,), mismatch_widths=(1.0,), mismatch_lengths=(0.5,), design_lengths=(0.5,))
 
 
@@ -334,7 +334,7 @@ def test_thick_model_matches_an_operating_point(thick_points, name, index):
 
 def test_tables_are_read_from_the_fit_files(tmp_path):
     corner_file(tmp_path)
-    device = fit.Device(name="nfet_01v8", model="sky130_fd_pr__nfet_01v8", polarity="n", vdd=1.8, vsb=1.2,
+    device = fit.Device(devices.kind("nfet_01v8"), vsb=1.2,
                         ndep=1.7e17, width=1.0, lengths=(0.5,), mismatch_widths=(0.5,), mismatch_lengths=(0.15,),
                         design_lengths=(0.5,))
     text = fit.markdown({"tt": fit.load_corner(tmp_path, "tt")}, fit.load_mismatch(tmp_path), [device])

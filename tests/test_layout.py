@@ -5,18 +5,20 @@ from pathlib import Path
 
 import pytest
 
-from gila import layout
+from gila import cells, design, layout, render
 from gila.errors import GilaError
 from gila.layout import schmitt
 
 ROOT = Path(__file__).parent.parent
+SCHMITT = cells.get("gila_schmitt")
 needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 @pytest.fixture
 def tree(tmp_path):
-    (tmp_path / "design").mkdir()
-    shutil.copy(ROOT / "design/gila_schmitt.json", tmp_path / "design")
+    for folder, name in (("design", "gila_schmitt.json"), ("cells", "gila_schmitt.spice")):
+        (tmp_path / folder).mkdir()
+        shutil.copy(ROOT / folder / name, tmp_path / folder)
     return tmp_path
 
 
@@ -39,7 +41,7 @@ def test_script_carries_design_sizes(tree):
         devices["MP3"].update(w=1.5, l=1.0)
 
     edit(tree, change)
-    layout.write_script("gila_schmitt", tree)
+    layout.write_script(SCHMITT, tree)
     point = json.loads((tree / "design/gila_schmitt.json").read_text())
     drawn = drawn_sizes(tree)
     assert set(drawn) == set(point["devices"])
@@ -48,39 +50,68 @@ def test_script_carries_design_sizes(tree):
         assert (finger * fingers, length, fingers) == pytest.approx((device["w"], device["l"], device["nf"]))
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda devices: devices.pop("MN3"), r"devices\.MN3 is missing"),
-    (lambda devices: devices["MP1"].pop("w"), r"devices\.MP1\.w is missing"),
-    (lambda devices: devices["MP2"].update(w=1.05, nf=2), r"devices\.MP2\.w = 1\.05 um in 2 fingers is off"),
-    (lambda devices: devices["MN2"].update(w=0.6, nf=2), r"devices\.MN2\.w = 0\.6 um in 2 fingers is below"),
-    (lambda devices: devices["MN1"].update(model="sky130_fd_pr__nfet_g5v0d10v5"), r"devices\.MN1\.model"),
+# rendered: the netlist is rendered afresh from the edited point, as make render does before make layout;
+# otherwise the layout meets the committed netlist, which the edited point no longer matches.
+@pytest.mark.parametrize("change, rendered, message", [
+    (lambda devices: devices.pop("MN3"), False,
+     r"holds devices MN1, MN2, MN3, MP1, MP2, MP3 and \S+gila_schmitt\.json MN1, MN2, MP1, MP2, MP3; run make render"),
+    (lambda devices: devices["MP1"].pop("w"), False, r"devices\.MP1\.w is missing"),
+    (lambda devices: devices["MP2"].update(w=1.05, nf=2), True, r"devices\.MP2\.w = 1\.05 um in 2 fingers is off"),
+    (lambda devices: devices["MN2"].update(w=0.6, nf=2), False, r"devices\.MN2\.w = 0\.6 must be 0\.84 to 100 um"),
+    (lambda devices: devices["MN1"].update(model="sky130_fd_pr__nfet_g5v0d10v5"), False,
+     r"XMN1 is a sky130_fd_pr__nfet_01v8, the design point's a sky130_fd_pr__nfet_g5v0d10v5; run make render"),
+    (lambda devices: devices["MN1"].update(model="sky130_fd_pr__nfet_g5v0d10v5"), True,
+     r"devices\.MN1\.model = sky130_fd_pr__nfet_g5v0d10v5 has no layout here"),
 ])
-def test_bad_design_point_is_named(tree, change, message):
+def test_bad_design_point_is_named(tree, change, rendered, message):
     edit(tree, change)
+    if rendered:
+        render.render(SCHMITT, tree)
     with pytest.raises(GilaError, match=message):
-        layout.write_script("gila_schmitt", tree)
+        layout.write_script(SCHMITT, tree)
     assert not (tree / "build/layout/gila_schmitt.tcl").exists()
+
+
+def test_layout_module_names_a_missing_device(tree):
+    point = design.load(tree / "design/gila_schmitt.json")
+    nets = layout.nets(SCHMITT, point, tree)
+    del point["devices"]["MN3"]
+    with pytest.raises(GilaError, match=r"design/gila_schmitt\.json: devices\.MN3 is missing"):
+        schmitt.draw(point, Path("design/gila_schmitt.json"), nets, SCHMITT.uses())
 
 
 def test_garbled_design_point(tree):
     (tree / "design/gila_schmitt.json").write_text('{"cell": "gila_schmitt", "devices": {"MP1": ')
     with pytest.raises(GilaError, match="not JSON"):
-        layout.write_script("gila_schmitt", tree)
+        layout.write_script(SCHMITT, tree)
 
 
-def test_feedback_gates_on_sources_still_route(tree, monkeypatch):
-    nets = {name: dict(terminals) for name, terminals in schmitt.NETS.items()}
-    nets["MP3"]["g"], nets["MN3"]["g"] = "pmid", "nmid"
-    monkeypatch.setattr(schmitt, "NETS", nets)
-    drawn = layout.write_script("gila_schmitt", tree)
+def test_missing_netlist(tree):
+    (tree / "cells/gila_schmitt.spice").unlink()
+    with pytest.raises(GilaError, match=r"gila_schmitt\.spice is missing; run make render"):
+        layout.write_script(SCHMITT, tree)
+    assert not (tree / "build/layout/gila_schmitt.tcl").exists()
+
+
+# The feedback gates on their own sources, as the fault schmitt_feedback_short plants them in the template
+def test_feedback_gates_on_sources_still_route(tree):
+    path = tree / "cells/gila_schmitt.spice"
+    text = path.read_text()
+    for old, new in (("XMP3 VSS OUT pmid VDD", "XMP3 VSS pmid pmid VDD"), ("XMN3 VDD OUT nmid VSS", "XMN3 VDD nmid nmid VSS")):
+        assert old in text
+        text = text.replace(old, new)
+    path.write_text(text)
+    drawn = layout.write_script(SCHMITT, tree)
     trunks = {net for layer, _, net in drawn.shapes if layer == "metal3"}
     assert {"pmid", "nmid"} <= trunks
+    gates = {device.name: device.nets["g"] for device in drawn.devices}
+    assert gates["MP3"] == "pmid" and gates["MN3"] == "nmid"
 
 
 def test_missing_magic(tree, monkeypatch):
     monkeypatch.setenv("PATH", str(tree))
     with pytest.raises(GilaError, match="magic is not on the PATH"):
-        layout.draw("gila_schmitt", tree)
+        layout.draw(SCHMITT, tree)
 
 
 @needs_magic
@@ -101,9 +132,9 @@ def test_magic_run_without_gds(tree):
 
 @needs_magic
 def test_draw_writes_mag_and_gds(tree):
-    layout.draw("gila_schmitt", tree)
+    layout.draw(SCHMITT, tree)
     gds = (tree / "build/gds/gila_schmitt.gds").read_bytes()
     assert b"gila_schmitt" in gds and b"build/" not in gds
     mag = (tree / "build/mag/gila_schmitt.mag").read_text()
-    for index, port in enumerate(schmitt.PORTS, start=1):
+    for index, port in enumerate(SCHMITT.ports, start=1):
         assert re.search(rf"rlabel metal2 .* {port}\nport {index} ", mag)

@@ -1,10 +1,16 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from gila import predict
+from gila import cells, predict, results
 from gila.errors import GilaError
 
+ROOT = Path(__file__).parent.parent
+FIXTURE = ROOT / "tests/fixtures/signoff"
 
-def rows(pairs, figure="schmitt.v_hl_mv"):
+
+def rows(pairs, figure="default/hyst.v_hl_mv"):
     return predict.compare({(figure, where): value for where, (value, _) in pairs.items()},
                            {(figure, where): simulated for where, (_, simulated) in pairs.items()})
 
@@ -12,17 +18,17 @@ def rows(pairs, figure="schmitt.v_hl_mv"):
 # LIMIT
 @pytest.mark.parametrize("predicted, missed", [(120.1, True), (119.9, False), (79.9, True), (80.1, False)])
 def test_just_past_twenty_percent_each_way(predicted, missed):
-    found = predict.misses(rows({"tt 27": (predicted, 100.0)}))
-    assert ("schmitt.v_hl_mv" in found) == missed
+    found = predict.misses(rows({"tt temp=27": (predicted, 100.0)}))
+    assert ("default/hyst.v_hl_mv" in found) == missed
 
 
 # WORST PICKED
-@pytest.mark.parametrize("order", [("tt 27", "ss -40"), ("ss -40", "tt 27")])
+@pytest.mark.parametrize("order", [("tt temp=27", "ss temp=-40"), ("ss temp=-40", "tt temp=27")])
 def test_greatest_miss_in_both_orders(order):
-    values = {"tt 27": (130.0, 100.0), "ss -40": (60.0, 100.0)}
+    values = {"tt temp=27": (130.0, 100.0), "ss temp=-40": (60.0, 100.0)}
     found = predict.misses(rows({where: values[where] for where in order}))
-    assert found["schmitt.v_hl_mv"][1] == "ss -40"
-    assert found["schmitt.v_hl_mv"][4] == pytest.approx(-0.4)
+    assert found["default/hyst.v_hl_mv"][1] == "ss temp=-40"
+    assert found["default/hyst.v_hl_mv"][4] == pytest.approx(-0.4)
 
 
 def test_sign_of_error_follows_prediction():
@@ -32,53 +38,57 @@ def test_sign_of_error_follows_prediction():
 
 # PENDING ROWS
 def test_unlisted_miss_and_stale_row_are_problems():
-    found = predict.accounts(predict.misses(rows({"tt 27": (130.0, 100.0)})))
-    known = {"schmitt.v_hl_mv", "schmitt.v_lh_mv"}
-    assert predict.judge(found, set(), known) == ["schmitt.v_hl_mv misses by +30.0% and has no miss:predict/schmitt.v_hl_mv row"]
-    assert predict.judge(found, {"schmitt.v_hl_mv"}, known) == []
-    assert "now agrees" in predict.judge(found, {"schmitt.v_hl_mv", "schmitt.v_lh_mv"}, known)[0]
-    assert "is not predicted" in predict.judge(found, {"schmitt.v_hl_mv", "schmitt.bogus"}, known)[0]
+    found = predict.accounts(predict.misses(rows({"tt temp=27": (130.0, 100.0)})))
+    known = {"default/hyst.v_hl_mv", "default/hyst.v_lh_mv"}
+    assert predict.judge(found, set(), known) == [
+        "default/hyst.v_hl_mv misses by +30.0% and has no miss:predict/default/hyst.v_hl_mv row"]
+    assert predict.judge(found, {"default/hyst.v_hl_mv"}, known) == []
+    assert "now agrees" in predict.judge(found, {"default/hyst.v_hl_mv", "default/hyst.v_lh_mv"}, known)[0]
+    assert "is not predicted" in predict.judge(found, {"default/hyst.v_hl_mv", "default/hyst.bogus"}, known)[0]
 
 
 # SIZING CLAIMS
-TABLE = {"schmitt": {"hysteresis_min_mv": 150, "hysteresis_margin": 1.5, "sigma_max_mv": 15}}
+WANTED = [("hyst.hysteresis_mv", "min", 225.0), ("hyst.v_hl_mv/sigma", "max", 15.0), ("hyst.v_lh_mv/sigma", "max", 15.0)]
 
 
 def simulated(hysteresis, sigmas):
-    values = {("case/schmitt.hysteresis_mv", where): value for where, value in hysteresis.items()}
-    values |= {("case/schmitt.sigma_v_hl_mv", where): value for where, value in sigmas.items()}
-    values |= {("case/schmitt.sigma_v_lh_mv", where): value / 2 for where, value in sigmas.items()}
+    values = {("case/hyst.hysteresis_mv", where): value for where, value in hysteresis.items()}
+    values |= {("case/hyst.v_hl_mv/sigma", where): value for where, value in sigmas.items()}
+    values |= {("case/hyst.v_lh_mv/sigma", where): value / 2 for where, value in sigmas.items()}
     return values
 
 
 @pytest.mark.parametrize("hysteresis, held", [(224.9, False), (225.1, True)])
 def test_claim_just_past_the_hysteresis_floor(hysteresis, held):
-    claims = predict.claims("case", TABLE, simulated({"tt 27": 600.0, "ss -40": hysteresis}, {"tt 27": 5.0}))
-    assert claims[0] == ("case/sized.hysteresis_mv", 225.0, hysteresis, held)
+    claims = predict.claims("case", WANTED, simulated({"tt temp=27": 600.0, "ss temp=-40": hysteresis}, {"tt temp=27": 5.0}))
+    assert claims[0] == ("case/sized/hyst.hysteresis_mv", 225.0, hysteresis, held)
 
 
-@pytest.mark.parametrize("order", [("tt 27", "ss -40"), ("ss -40", "tt 27")])
+@pytest.mark.parametrize("order", [("tt temp=27", "ss temp=-40"), ("ss temp=-40", "tt temp=27")])
 @pytest.mark.parametrize("sigma, held", [(15.1, False), (14.9, True)])
 def test_claim_takes_the_worst_sigma_in_both_orders(order, sigma, held):
-    sigmas = {"tt 27": 5.0, "ss -40": sigma}
-    claims = predict.claims("case", TABLE, simulated({"tt 27": 600.0}, {where: sigmas[where] for where in order}))
-    assert claims[1] == ("case/sized.sigma_mv", 15, sigma, held)
+    sigmas = {"tt temp=27": 5.0, "ss temp=-40": sigma}
+    claims = predict.claims("case", WANTED, simulated({"tt temp=27": 600.0}, {where: sigmas[where] for where in order}))
+    assert claims[1] == ("case/sized/hyst.v_hl_mv/sigma", 15.0, sigma, held)
 
 
 def test_claim_without_figures_fails():
-    with pytest.raises(GilaError, match="no hysteresis or sigma for case"):
-        predict.claims("case", TABLE, {})
+    with pytest.raises(GilaError, match="ngspice gave no hyst.hysteresis_mv for case"):
+        predict.claims("case", WANTED, {})
+    with pytest.raises(GilaError, match="not min or max"):
+        predict.claims("case", [("hyst.hysteresis_mv", "above", 1.0)], simulated({"tt temp=27": 1.0}, {}))
 
 
 def test_pending_rows_are_read():
-    text = "# comment\ngila:spec:area  no layout\nmiss:predict/schmitt.v_lh_mv   reason\n  miss:predict/schmitt.hysteresis_mv x\n"
-    assert predict.listed(text) == {"schmitt.v_lh_mv", "schmitt.hysteresis_mv"}
+    text = ("# comment\ngila:spec:area  no layout\nmiss:predict/default/hyst.v_lh_mv/sigma   reason\n"
+            "  miss:predict/case/sized/hyst.hysteresis_mv x\n")
+    assert predict.listed(text) == {"default/hyst.v_lh_mv/sigma", "case/sized/hyst.hysteresis_mv"}
 
 
 # MISSING OR GARBLED
 def test_missing_simulated_figure_fails():
-    with pytest.raises(GilaError, match="ngspice gave no schmitt.v_hl_mv at tt 27"):
-        predict.compare({("schmitt.v_hl_mv", "tt 27"): 1.0}, {})
+    with pytest.raises(GilaError, match="ngspice gave no default/hyst.v_hl_mv at tt temp=27"):
+        predict.compare({("default/hyst.v_hl_mv", "tt temp=27"): 1.0}, {})
 
 
 @pytest.mark.parametrize("predicted, simulated", [(float("nan"), 1.0), (1.0, None), (1.0, 0.0)])
@@ -88,21 +98,68 @@ def test_garbled_value_fails(predicted, simulated):
 
 
 def test_design_point_without_predictions_fails():
+    cell = cells.get("gila_schmitt")
     with pytest.raises(GilaError, match="key predictions is missing"):
-        predict.predictions({"cell": "gila_schmitt", "devices": {}}, "design/gila_schmitt.json")
-    found = predict.predictions({"predictions": {"tt 27": {figure: 1.0 for figure in predict.FIGURES}}}, "x", "wide")
-    assert ("wide/schmitt.v_hl_mv", "tt 27") in found
-    with pytest.raises(GilaError, match=r"predictions\.tt 27\.sigma_v_lh_mv is missing"):
-        predict.predictions({"predictions": {"tt 27": {"v_hl_mv": 1, "v_lh_mv": 1, "hysteresis_mv": 1, "sigma_v_hl_mv": 1}}}, "x")
+        predict.predictions(cell, {"cell": "gila_schmitt", "devices": {}}, "design/gila_schmitt.json")
+    row = {figure.name: 1.0 for figure in cell.figures}
+    found = predict.predictions(cell, {"predictions": {"tt temp=27.0": row}}, "x", "wide")
+    assert ("wide/hyst.v_hl_mv", "tt temp=27") in found
+    del row["hyst.v_lh_mv/sigma"]
+    with pytest.raises(GilaError, match=r"predictions\.tt temp=27\.hyst\.v_lh_mv/sigma is missing"):
+        predict.predictions(cell, {"predictions": {"tt temp=27": row}}, "x")
 
 
-def test_deck_measures_each_copy_and_temperature():
-    text = predict.deck("LIB", "tt_mm", "CELL", 1.8, 3, 20e-6, 5e-15)
-    assert sum(line.startswith("X") and line.endswith(" gila_schmitt") for line in text.splitlines()) == 3
-    assert "meas tran v_hl_2_m40 find v(in) when v(out2)=0.9 fall=1" in text
-    assert "meas tran v_lh_0_125 find v(in) when v(out0)=0.9 rise=1" in text
-    assert "C2 out2 0 5e-15" in text and "tran 5e-09 4.2e-05 0 5e-09" in text
-    assert not any(line.startswith("X") and " m=" in line for line in text.splitlines())
+# MEASURED FIGURES
+def test_measured_reads_rows_and_nominal_logs():
+    rows = results.rows(ROOT / "signoff/gila.toml")
+    found = predict.measured(FIXTURE, cells.load(), rows)
+    assert found[("hyst.hysteresis_mv", "ff temp=125")] == (pytest.approx(554.19), "extracted")
+    assert found[("hyst.v_hl_mv", "tt temp=27")] == (pytest.approx(1122.19), "extracted")
+    assert ("hyst.v_hl_mv/sigma", "tt temp=27") not in found
+
+
+def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):
+    rows = results.rows(ROOT / "signoff/gila.toml")
+    table = cells.load()
+    first = predict.measured(FIXTURE, table, rows)
+    asked = {("default/hyst.hysteresis_mv", "ff temp=125"): 550.0, ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 5.0}
+    calls = []
+
+    def simulate(config, bench, params, samples, out, schematic):
+        calls.append((bench, params, samples, schematic))
+        (out / "spec").mkdir(parents=True)
+        (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
+                                             'v_hl_sigma,"tt temp=27.0, sigma of 40 samples",6.0,mV,layout\n')
+
+    monkeypatch.setattr(predict, "simulate", simulate)
+    found, sources, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
+    assert calls == [("hyst", {"temp": {27.0}}, 40, False)]
+    assert found == {("default/hyst.hysteresis_mv", "ff temp=125"): pytest.approx(554.19),
+                     ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 6.0}
+    assert sources == {"extracted"}
+
+
+def test_nothing_is_simulated_where_the_run_measured_all(monkeypatch, tmp_path):
+    rows = results.rows(ROOT / "signoff/gila.toml")
+    first = predict.measured(FIXTURE, cells.load(), rows)
+    monkeypatch.setattr(predict, "simulate", lambda *args, **kwargs: pytest.fail("simulated"))
+    found, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
+    assert list(found) == [("default/hyst.v_lh_mv", "ff temp=-40")]
+
+
+def test_samples_come_from_the_row():
+    rows = results.rows(ROOT / "signoff/gila.toml")
+    assert predict.samples_of(rows, "hyst.v_lh_mv/sigma") == 40
+    with pytest.raises(GilaError, match="no single specification row"):
+        predict.samples_of(rows, "hyst.hysteresis_mv/sigma")
+
+
+def test_case_config_holds_the_schematics_and_benches(tmp_path):
+    path = predict.case_config(tmp_path, cells.load())
+    data = tomllib.loads(path.read_text())
+    assert data["include"] == ["signoff/gila.limits.toml"]
+    assert data["library"]["layout"] == "" and data["library"]["schematic"].endswith("/cells/{cell}.spice")
+    assert data["bench"] == [{"name": "hyst", "deck": "benches/hyst.sp", "cell": ["gila_schmitt"]}]
 
 
 def test_written_attempts_are_kept_and_the_rest_is_not():

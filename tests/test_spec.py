@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gila import design, spec
+from gila import cells, design, spec
 from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
@@ -38,6 +38,21 @@ def test_garbled_key_is_named(tmp_path, old, new, key):
     assert old in text
     with pytest.raises(GilaError, match=key.replace(".", r"\.")):
         spec.load(write(tmp_path, text.replace(old, new)))
+
+
+def test_sections_come_from_the_cell_table():
+    table = cells.load()
+    loaded = spec.load(DEFAULT, table)
+    for cell in table.values():
+        assert loaded[cell.section].keys() == cell.equations.SPEC.keys()
+    with pytest.raises(GilaError, match="unknown key schmitt"):
+        spec.load(DEFAULT, {})
+
+
+def test_cross_key_check_names_the_section(tmp_path):
+    text = DEFAULT.read_text().replace("widths_um = [1.0, 2.0, 4.0]", "widths_um = [0.5, 1.0]")
+    with pytest.raises(GilaError, match=r"\[schmitt\] widths_um holds a width below width_min_um = 1\.0"):
+        spec.load(write(tmp_path, text))
 
 
 def test_missing_key_is_named(tmp_path):

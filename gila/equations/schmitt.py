@@ -2,8 +2,12 @@ import itertools
 
 import numpy
 
-from gila import model, render
+from gila import bench, cells, devices, model, render
+from gila.points import name as point_name
 from gila.errors import GilaError
+
+CELL = "gila_schmitt"
+BENCH = "hyst"  # its ramp and load set the thresholds that the trigger is sized for
 
 STEP = 1e-3  # V, VT offset for the threshold sensitivities
 GRID = 64  # output levels across the supply for the transfer curve
@@ -18,7 +22,7 @@ SCREEN = 0.10  # relative sigma above the target at which the static folds drop 
 OXIDE = 3.9 * 8.854e-12 / 4.148e-9  # F/m2, thin gate oxide of the kit's cards (toxe 4.148 nm)
 
 # Drain, gate and source of each device, from the cell's template; the NMOS bulk is VSS and the PMOS bulk VDD
-DEVICES = {name: tuple(terminals[key].lower() for key in "dgs") for name, terminals in render.nets("gila_schmitt").items()}
+DEVICES = {name: tuple(terminals[key].lower() for key in "dgs") for name, terminals in render.nets(cells.get(CELL)).items()}
 NAMES = tuple(sorted(DEVICES))
 
 
@@ -236,6 +240,56 @@ def predict(vdd, nmos, pmos, widths, length, temp, sigmas, ramp=None):
     return evaluate(vdd, [(f"{temp:g} C", nmos, pmos, temp)], widths, length, sigmas, ramp)[0]
 
 
+# SPECIFICATION
+# key: (kind, low, high, unit), as gila.spec checks them
+SPEC = {
+    "hysteresis_min_mv": ("number", 10.0, 1000.0, "mV"),
+    "hysteresis_margin": ("number", 1.0, 3.0, ""),
+    "sigma_max_mv": ("number", 1.0, 100.0, "mV"),
+    "length_um": ("number", 0.15, 4.0, "um"),
+    "width_min_um": ("number", 0.42, 20.0, "um"),
+    "widths_um": ("list", 0.42, 20.0, "um"),
+}
+# Bench figure of each predicted figure
+FIGURES = {"v_hl_mv": f"{BENCH}.v_hl_mv", "v_lh_mv": f"{BENCH}.v_lh_mv", "hysteresis_mv": f"{BENCH}.hysteresis_mv",
+           "sigma_v_hl_mv": f"{BENCH}.v_hl_mv/sigma", "sigma_v_lh_mv": f"{BENCH}.v_lh_mv/sigma"}
+
+
+def check_spec(section):
+    """A problem across the keys of the specification's section, or None."""
+    if min(section["widths_um"]) < section["width_min_um"]:
+        return f"widths_um holds a width below width_min_um = {section['width_min_um']}"
+    return None
+
+
+def kind_of(name):
+    return devices.find("n" if name[1] == "N" else "p", "thin").name
+
+
+def design(spec, fits, cell):
+    """The design point of the trigger: sizes and predictions at every corner and temperature.
+
+    fits gives device(kind, corner, temp, length) and sigma_vt(kind, width, length).
+    """
+    conditions = bench.parameters(cell.benches[BENCH], ["ramp", "load"])
+    widths, table = size(spec, fits.device, fits.sigma_vt, (conditions["ramp"], conditions["load"]))
+    length = spec[cell.section]["length_um"]
+    return {
+        "vdd": spec["vdd"],
+        "devices": {name: {"model": devices.kind(kind_of(name)).model, "w": width, "l": length, "nf": 1}
+                    for name, width in sorted(widths.items())},
+        "predictions": {point_name(corner, {"temp": temp}): {FIGURES[key]: round(value, 1) for key, value in row.items()}
+                        for (corner, temp), row in table.items()},
+    }
+
+
+def claims(spec):
+    """[(figure, "min" or "max", target)]: what the trigger is sized for, to be held in ngspice at every point."""
+    floor, sigma_max = targets(spec)
+    return [(FIGURES["hysteresis_mv"], "min", floor), (FIGURES["sigma_v_hl_mv"], "max", sigma_max),
+            (FIGURES["sigma_v_lh_mv"], "max", sigma_max)]
+
+
 # SIZING
 
 def targets(spec):
@@ -256,8 +310,9 @@ def size(spec, device_at, sigma_of, ramp=None):
     length = schmitt["length_um"]
     floor, sigma_max = targets(spec)
     keys = [(corner, temp) for corner in spec["corners"] for temp in spec["temperatures"]]
-    points = [(f"{corner} {temp:g} C", device_at("nfet_01v8", corner, temp, length),
-               device_at("pfet_01v8", corner, temp, length), temp) for corner, temp in keys]
+    nmos, pmos = devices.find("n", "thin").name, devices.find("p", "thin").name
+    points = [(f"{corner} {temp:g} C", device_at(nmos, corner, temp, length),
+               device_at(pmos, corner, temp, length), temp) for corner, temp in keys]
 
     candidates = []
     for wn1, wn3, wp1, wp3 in itertools.product(schmitt["widths_um"], repeat=4):
@@ -269,7 +324,7 @@ def size(spec, device_at, sigma_of, ramp=None):
     for area, widths in candidates:
         if least is not None and area > least:
             break
-        sigmas = {name: sigma_of("nfet_01v8" if name[1] == "N" else "pfet_01v8", width, length)
+        sigmas = {name: sigma_of(kind_of(name), width, length)
                   for name, width in widths.items()}
         rows, missed = assess(vdd, points, widths, length, sigmas, floor, sigma_max, ramp)
         hysteresis_held |= missed != "hysteresis"

@@ -3,11 +3,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from gila import design
+from gila import cells, design, netlist
 from gila.errors import GilaError
-from gila.layout import schmitt
 
-CELLS = {"gila_schmitt": schmitt}
 TIMEOUT = 300  # s
 DONE = "gila layout: {cell} written"
 
@@ -18,16 +16,32 @@ def paths(cell):
             "gds": Path("build/gds", f"{cell}.gds")}
 
 
+def nets(cell, point, root="."):
+    """Terminal nets of each device, from the cell's rendered netlist, which must hold the design point's devices."""
+    path = cell.netlist(root)
+    ports, found = netlist.read(path, cell.name)
+    if ports != list(cell.ports):
+        raise GilaError(f"{path}: .subckt {cell.name} has ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
+    if set(found) != set(point["devices"]):
+        raise GilaError(f"{path} holds devices {', '.join(sorted(found))} and {cell.design(root)} "
+                        f"{', '.join(sorted(point['devices']))}; run make render")
+    for name, device in found.items():
+        if device["model"] != point["devices"][name]["model"]:
+            raise GilaError(f"{path}: X{name} is a {device['model']}, the design point's a {point['devices'][name]['model']}; "
+                            f"run make render")
+    return {name: {key: device[key] for key in netlist.TERMINALS} for name, device in found.items()}
+
+
 def write_script(cell, root="."):
-    """Write build/layout/CELL.tcl from the cell's design point; returns the layout that it draws."""
-    if cell not in CELLS:
-        raise GilaError(f"no layout for cell {cell}; there are {', '.join(CELLS)}")
-    where = paths(cell)
-    point = design.load(Path(root, where["design"]))
-    layout = CELLS[cell].draw(point, where["design"])
+    """Write build/layout/CELL.tcl from the cell's design point and netlist; returns the layout that it draws."""
+    if cell.layout is None:
+        raise GilaError(f"cell {cell.name} has no layout module yet")
+    where = paths(cell.name)
+    point = design.load(cell.design(root))
+    layout = cell.layout.draw(point, where["design"], nets(cell, point, root), cell.uses())
     script = Path(root, where["script"])
     script.parent.mkdir(parents=True, exist_ok=True)
-    script.write_text(layout.tcl(where["mag"].with_suffix("").as_posix(), where["gds"].as_posix(), DONE.format(cell=cell)))
+    script.write_text(layout.tcl(where["mag"].with_suffix("").as_posix(), where["gds"].as_posix(), DONE.format(cell=cell.name)))
     return layout
 
 
@@ -68,20 +82,23 @@ def run_magic(script, log, outputs, done, root="."):
 
 
 def draw(cell, root="."):
-    where = paths(cell)
+    where = paths(cell.name)
     for output in (where["mag"], where["gds"]):
         Path(root, output).unlink(missing_ok=True)
     layout = write_script(cell, root)
-    run_magic(where["script"], where["log"], [where["mag"], where["gds"]], DONE.format(cell=cell), root)
+    run_magic(where["script"], where["log"], [where["mag"], where["gds"]], DONE.format(cell=cell.name), root)
     return layout
 
 
 def add_arguments(parser):
-    parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="cell to draw (default: every cell)")
+    parser.add_argument("--cell", action="append", help="cell to draw (default: every cell with a layout module)")
 
 
 def run(args):
-    for cell in args.cell or CELLS:
-        box = draw(cell).bbox()
-        print(f"{cell}: {paths(cell)['gds']}, {box.width / 1000:.2f} x {box.height / 1000:.2f} um "
+    table = cells.load()
+    for name in args.cell or [name for name, cell in table.items() if cell.layout_module]:
+        if name not in table:
+            raise GilaError(f"no cell {name}; the cell table holds {', '.join(table)}")
+        box = draw(table[name]).bbox()
+        print(f"{name}: {paths(name)['gds']}, {box.width / 1000:.2f} x {box.height / 1000:.2f} um "
               f"({box.width * box.height / 1e6:.1f} um2)")

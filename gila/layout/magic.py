@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from gila import devices
 from gila.errors import GilaError
 
 GRID = 5  # nm, Magic's internal unit for sky130A
@@ -78,19 +79,29 @@ def union(boxes):
     return total
 
 
+# The generator's gate_to_polycont for each device layer; the thick devices are not drawn yet
+GATE_TO_CONTACT = {"nmos": 275, "pmos": 320}
+
+
 @dataclass(frozen=True)
 class Model:
     polarity: str  # "n" or "p"
     channel_layer: str  # Magic's type for the gate area
-    gate_to_contact: int  # the generator's gate_to_polycont
+    gate_to_contact: int
     length_min: int
     width_min: int
 
 
-MODELS = {
-    "sky130_fd_pr__nfet_01v8": Model("n", "nmos", 275, 150, 420),
-    "sky130_fd_pr__pfet_01v8": Model("p", "pmos", 320, 150, 420),
-}
+def model_of(name, model):
+    """Layout geometry of a kit model, from the device table."""
+    try:
+        kind = devices.of_model(model)
+    except GilaError:
+        kind = None
+    if kind is None or kind.layer not in GATE_TO_CONTACT:
+        known = [item.model for item in devices.KINDS if item.layer in GATE_TO_CONTACT]
+        raise GilaError(f"{name}.model = {model} has no layout here (known: {', '.join(known)})")
+    return Model(kind.polarity, kind.layer, GATE_TO_CONTACT[kind.layer], nanometres(kind.length_min), nanometres(kind.width_min))
 
 
 def microns(value):
@@ -110,9 +121,7 @@ class Mos:
     """
 
     def __init__(self, name, model, width, length, fingers, nets):
-        if model not in MODELS:
-            raise GilaError(f"{name}.model = {model} has no layout here (known: {', '.join(MODELS)})")
-        self.name, self.model_name, self.model = name, model, MODELS[model]
+        self.name, self.model_name, self.model = name, model, model_of(name, model)
         self.width, self.length, self.fingers, self.nets = width, length, fingers, nets
         self.finger_width = width // fingers
         if self.finger_width * fingers != width or self.finger_width % SIZE_STEP:

@@ -3,17 +3,6 @@ from gila.layout.magic import Mos, Tap, nanometres
 from gila.layout.route import TwoRows
 
 CELL = "gila_schmitt"
-PORTS = {"IN": ("input", "signal"), "OUT": ("output", "signal"), "VDD": ("inout", "power"), "VSS": ("inout", "ground")}
-
-# TERMINAL NETS
-NETS = {
-    "MP1": {"d": "pmid", "g": "IN", "s": "VDD", "b": "VDD"},
-    "MP2": {"d": "OUT", "g": "IN", "s": "pmid", "b": "VDD"},
-    "MP3": {"d": "VSS", "g": "OUT", "s": "pmid", "b": "VDD"},
-    "MN1": {"d": "nmid", "g": "IN", "s": "VSS", "b": "VSS"},
-    "MN2": {"d": "OUT", "g": "IN", "s": "nmid", "b": "VSS"},
-    "MN3": {"d": "VDD", "g": "OUT", "s": "nmid", "b": "VSS"},
-}
 
 # FLOORPLANS
 # Rows from left to right, PMOS above. The smallest floorplan that routes cleanly is drawn, because
@@ -25,7 +14,7 @@ FLOORPLANS = [
 ]
 
 
-def row(names, devices, where):
+def row(names, devices, nets, where):
     items = []
     for name in names:
         if name == "tap":
@@ -34,7 +23,7 @@ def row(names, devices, where):
             raise GilaError(f"{where}: devices.{name} is missing")
         device = devices[name]
         try:
-            items.append(Mos(name, device["model"], nanometres(device["w"]), nanometres(device["l"]), device["nf"], NETS[name]))
+            items.append(Mos(name, device["model"], nanometres(device["w"]), nanometres(device["l"]), device["nf"], nets[name]))
         except GilaError as error:
             raise GilaError(f"{where}: devices.{error}") from None
     bulks = {item.nets["b"] for item in items}
@@ -45,13 +34,16 @@ def row(names, devices, where):
     return [tap if name == "tap" else next(members) for name in names]
 
 
-def draw(point, where):
-    """The layout of gila_schmitt for a design point that gila.design.load has read from where."""
+def draw(point, where, nets, ports):
+    """The layout of gila_schmitt for a design point that gila.design.load has read from where.
+
+    nets holds each device's terminal nets, from the rendered netlist, and ports each port's direction and use.
+    """
     best, failures = None, []
     for upper, lower in FLOORPLANS:
-        rows = row(upper, point["devices"], where), row(lower, point["devices"], where)
+        rows = row(upper, point["devices"], nets, where), row(lower, point["devices"], nets, where)
         try:
-            layout = TwoRows(CELL, *rows, PORTS).draw()
+            layout = TwoRows(CELL, *rows, ports).draw()
         except GilaError as error:
             failures.append(str(error))
             continue

@@ -22,15 +22,18 @@ make         # virtual environment, fit, size, render, layout, then signoff
 make test    # the unit tests (pytest)
 ```
 
-The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout` and `make signoff`. Each wraps a verb of `python -m gila`.
+The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout` and `make signoff`. `make help` lists every target. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
 
-Three checks of our own go beyond `signoff`, and run after a build:
+A cell is added by one descriptor in `gila/cells/` and its own files (equations module, template, layout module and benches). `make size`, `make render`, `make layout`, `make predict`, `make crosscheck` and `make mc500` read the cells from there, and the device models from `gila/devices.py`.
+
+Our own steps after a sign-off:
 
 | Target | What it does |
 |---|---|
-| `make predict` | compares every figure that GILA predicts with ngspice on the schematic at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh; it also checks that each of them meets the hysteresis and sigma it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, or such a row names a figure that agrees |
-| `make crosscheck` | extracts `gila_schmitt`, runs the hysteresis bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C; it fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
-| `make mc500` | runs the hysteresis bench over 500 mismatch samples at every corner (about half an hour on eight cores) and writes `doc/mc500.md`; it is not part of CI |
+| `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
+| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, or such a row names a figure that agrees |
+| `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
+| `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 8c106a6 (with uncommitted changes) took 4 min 23 s on 8 cores. It is not part of CI |
 
 | Path | Contents |
 |---|---|
@@ -39,8 +42,13 @@ Three checks of our own go beyond `signoff`, and run after a build:
 | `cells/` | netlists rendered by `make render` (committed) |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | the sign-off configuration, the specification table and the pending list |
+| `doc/` | design notes, the design review and the reports of `make predict` and `make mc500` |
 | `gila/` | the Python package |
-| `tests/` | unit tests, with `cases/`, `fixtures/` and planted `faults/` |
+| `gila/cells/` | the cell table: one descriptor `CELL.toml` for each cell, naming its ports, equations, template, layout, benches and predicted figures |
+| `tests/` | unit tests (pytest) |
+| `tests/cases/` | own specifications that the tests and `make predict` size, the device fits that the tests size from (`fit/`) and a toy cell (`toy/`) |
+| `tests/fixtures/` | files from elsewhere that the unit tests read: the output of one `signoff run` (`signoff/`) |
+| `tests/faults/` | planted faults, which `signoff` applies to a copy and must catch |
 
 ## Tools
 
