@@ -92,3 +92,68 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - serious
      - The sweep also asks that the second SENSE edge follows its event by the first event's delay within 0.25 ns, which excludes events during RCH.
      - Not built: ``todo:case/crosscheck_dead_time``
+
+Package reshaping
+-----------------
+
+The change that gives each cell one descriptor, reads the device models from one table and sends every measured figure from the sign-off run to the documents was reviewed after it was built, by one reviewer who had no part in it and got only the requirements and a description of the change. The reviewer worked cases on paper and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The front end's rows sweep rvcr as well as temperature. ``signoff sim`` takes one ``--at``, so the points at 27 C that no row measures cannot be asked for at both rvcr settings, and the corners were not passed at all.
+     - serious
+     - Points are named by the corner and every swept parameter. ``make predict`` passes the corners it needs, and refuses a point with two swept parameters before any run until it can ask for both.
+     - ``tests/test_predict.py``, two swept parameters fail before any run
+   * - P2
+     - Two cells that list the same figure, or one bench name with two decks, would share one ``miss:predict`` row, and one of them would always be reported as out of date.
+     - serious
+     - The cell table refuses a figure that two cells predict and a bench name that means two decks.
+     - ``tests/test_cells.py``, one figure or bench name in two cells
+   * - P3
+     - A ``miss:predict`` row of an own case stands on ``signoff/pending``, so no release can be cut while it is listed.
+     - serious
+     - None. The project keeps one list of what is not met, and a release waits for it by design. A case that analysis and three attempts show out of reach stays with its best figure.
+     - ``signoff/pending``
+   * - P4
+     - A 40-sample sigma lands more than 20 % from the true sigma about 8 % of the time, so a change of draws can flip a listed miss into agreement and fail CI.
+     - serious
+     - None to the 20 % limit, which is the requirement's. The draws are signoff's fixed seeds, and the report states the scatter. The sigma misses of this change are listed with their figures.
+     - ``doc/predictions.md``, ``signoff/pending``
+   * - P5
+     - A row written with fewer corners than the specification would pass and leave the other corners unmeasured.
+     - minor
+     - None. The table is locked, and which corners a row holds is signoff's check, which we do not repeat.
+     - ``signoff lock``
+   * - P6
+     - A fault that scales a device in the equations needs ``make size`` in its build, and one that keeps the old layout meets an LVS property error before its row.
+     - serious
+     - The quench fault patches the equations and rebuilds with ``make size render`` while the front end has no layout, and with the layout once it is drawn.
+     - Not built: ``todo:fault/quench_w8``
+   * - P7
+     - A design point re-sized after the run would put new predictions beside the old run's figures, because the report's input hashes cover the netlists and layouts only.
+     - minor
+     - ``make signoff`` records the commit and the hash of each design point beside the report. ``make tables`` and ``make predict`` refuse a changed, missing or unrecorded design point. Each signoff run empties its folder, so no stamp outlives its run.
+     - ``tests/test_results.py``, ``tests/test_tables.py``
+   * - P8
+     - CI regenerates the tables in its own clone, so a committed document can fall behind the design without CI failing.
+     - minor
+     - None. A generated table names the commit of its run, which is never the commit that holds it, so a diff in CI cannot pass. Each table names its run, so its age is visible.
+     - Each generated table names its run
+   * - P9
+     - The count reference depends on the dead time, and a dead time 20 % off changes the reference by about 2.7 counts against the row's 1.
+     - minor
+     - The count bench will take the reference at the dead time that it measures itself.
+     - Not built: ``todo:bench/count``, ``todo:reference``
+   * - P10
+     - ``make predict`` grows with cases, cells and points, and the change states no total against the 60 minutes of CI.
+     - minor
+     - The own cases are simulated only at the points they predict, and CI prints each step's time. Limits are by count, not by seconds.
+     - ``.ci/run`` step times

@@ -130,14 +130,16 @@ def measured(folder, cell_table, rows):
 
 
 def wanted(cell_table, need):
-    """{bench: {param: values}} that the (figure, point) pairs need."""
+    """{bench: (corners, {param: values})} that the (figure, point) pairs need."""
     found = {}
     for figure, where in need:
         bench = figure.split(".", 1)[0]
         if not any(bench in cell.benches for cell in cell_table.values()):
             raise GilaError(f"no cell lists the bench of {figure}")
-        params = found.setdefault(bench, {})
-        for key, value in points.parse(where)[1].items():
+        corners, params = found.setdefault(bench, (set(), {}))
+        corner, values, _ = points.parse(where)
+        corners.add(corner)
+        for key, value in values.items():
             params.setdefault(key, set()).add(value)
     return found
 
@@ -150,13 +152,15 @@ def samples_of(rows, figure):
     return counts.pop()
 
 
-def simulate(config, bench, params, samples, out, schematic):
-    """signoff sim of one bench at the given parameter values, into its own folder."""
+def simulate(config, bench, corners, params, samples, out, schematic):
+    """signoff sim of one bench at the given corners and parameter values, into its own folder."""
+    # signoff sim takes one --at, so a point with two swept parameters cannot be asked for yet
     if len(params) != 1:
-        raise GilaError(f"signoff sim sweeps one parameter with --at; {bench} needs {', '.join(sorted(params))}")
+        raise GilaError(f"signoff sim sweeps one parameter with --at; {bench} needs {', '.join(sorted(params)) or 'none'}")
     (key, values), = params.items()
     command = ["signoff", "sim", str(config), bench, "--samples", str(samples), "--out", str(out), "-j", str(sim.PARALLEL),
-               "--at", f"{key}={','.join(f'{value:g}' for value in sorted(values))}"] + ["--schematic"] * schematic
+               "--corner", ",".join(sorted(corners)), "--at", f"{key}={','.join(f'{value:g}' for value in sorted(values))}"]
+    command += ["--schematic"] * schematic
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
     except FileNotFoundError:
@@ -213,11 +217,11 @@ def gather(study, predicted, config, folder, cell_table, rows, first=None):
     """
     have, commands = dict(first or {}), []
     wants = {(name.split("/", 1)[1], where) for name, where in predicted}
-    for bench, params in wanted(cell_table, wants - set(have)).items():
+    for bench, (corners, params) in wanted(cell_table, wants - set(have)).items():
         statistics = {figure for figure, _ in wants - set(have) if figure.startswith(f"{bench}.") and "/" in figure}
         samples = max((samples_of(rows, figure) for figure in statistics), default=0)
         out = Path(folder, study, "signoff", bench)
-        commands.append(simulate(config, bench, params, samples, out, schematic=study != DEFAULT))
+        commands.append(simulate(config, bench, corners, params, samples, out, schematic=study != DEFAULT))
         for key, value in measured(out, cell_table, rows).items():
             have.setdefault(key, value)
     found = {(f"{study}/{figure}", where): value for (figure, where), (value, _) in have.items() if (figure, where) in wants}

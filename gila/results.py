@@ -203,14 +203,44 @@ def revision(root="."):
     return f"commit {head}" + " with uncommitted changes to the sources" * bool(dirty)
 
 
-def read_commit(folder):
+def read_commit(folder, root="."):
+    """The commit recorded beside a run; a design point changed since the run is an error.
+
+    The stamp holds the commit on its first line and then 'PATH SHA256' of each design point, because the
+    report's inputs are the netlists and layouts, and predictions beside the run's figures come from the points.
+    """
     path = Path(folder, COMMIT)
     if not path.is_file():
         raise GilaError(f"{path} is missing: the run has no commit recorded; run make signoff")
-    text = path.read_text().strip()
-    if not text.startswith("commit ") or len(text.split()) < 2:
-        raise GilaError(f"{path}: {text[:60]!r} names no commit")
-    return text
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("commit ") or len(lines[0].split()) < 2:
+        raise GilaError(f"{path}: {(lines or [''])[0][:60]!r} names no commit")
+    points_recorded = {}
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 2 or len(words[1]) != 64:
+            raise GilaError(f"{path}: cannot read {line[:80]!r}")
+        points_recorded[words[0]] = words[1]
+    if not points_recorded:
+        raise GilaError(f"{path} records no design point")
+    for key in sorted(points_recorded):
+        if not Path(root, key).is_file():
+            raise GilaError(f"{key}, recorded in {path}, is missing")
+    for name in sorted(Path(root, "design").glob("*.json")):
+        key = name.relative_to(root).as_posix()
+        if key not in points_recorded:
+            raise GilaError(f"{key} is not in {path}; run make signoff again")
+        if digest(name) != points_recorded[key]:
+            raise GilaError(f"{key} changed after the run; run make signoff again")
+    return lines[0]
+
+
+def stamp(root="."):
+    """The text of the stamp: the commit, then each design point's hash."""
+    designs = sorted(Path(root, "design").glob("*.json"))
+    if not designs:
+        raise GilaError(f"{Path(root, 'design')} holds no design point")
+    return "\n".join([revision(root)] + [f"{path.relative_to(root).as_posix()} {digest(path)}" for path in designs]) + "\n"
 
 
 def run_folder(config=CONFIG):
@@ -228,6 +258,6 @@ def run(args):
     report = read_report(folder)
     if changed := stale(report):
         raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run signoff again")
-    text = revision()
-    Path(folder, COMMIT).write_text(text + "\n")
-    print(f"{folder}: {text}")
+    text = stamp()
+    Path(folder, COMMIT).write_text(text)
+    print(f"{folder}: {text.splitlines()[0]}")

@@ -67,6 +67,31 @@ def test_broken_descriptor_names_cell_and_field(tmp_path, edits, message):
         cells.load(tmp_path)
 
 
+def twin(folder, figures, deck):
+    """A second cell beside gila_schmitt, with its own template and section."""
+    template = folder / "gila_twin.spice.j2"
+    template.write_text(SCHMITT.template.read_text().replace(".subckt gila_schmitt", ".subckt gila_twin"))
+    (folder / "gila_twin.toml").write_text(
+        f'cell = "gila_twin"\nabout = "twin"\nsection = "twin"\nequations = "gila.equations.schmitt"\n'
+        f'template = "{template}"\nlayout = ""\nfigures = {figures}\n\n'
+        f'[ports]\nIN = "input"\nOUT = "output"\nVDD = "power"\nVSS = "ground"\n\n[benches]\nhyst = "{deck}"\n')
+
+
+def test_one_figure_in_two_cells_fails(tmp_path):
+    descriptor(tmp_path)
+    twin(tmp_path, '["hyst.v_hl_mv"]', SCHMITT.benches["hyst"])
+    with pytest.raises(GilaError, match="cells gila_schmitt and gila_twin both predict hyst.v_hl_mv"):
+        cells.load(tmp_path)
+
+
+def test_one_bench_name_with_two_decks_fails(tmp_path):
+    descriptor(tmp_path)
+    shutil.copy(SCHMITT.benches["hyst"], tmp_path / "hyst.sp")
+    twin(tmp_path, "[]", tmp_path / "hyst.sp")
+    with pytest.raises(GilaError, match="cell gila_twin: bench hyst is .*/hyst.sp, another cell's is .*/benches/hyst.sp"):
+        cells.load(tmp_path)
+
+
 # TERMINAL NETS
 
 def test_layout_and_template_nets_agree():

@@ -125,15 +125,15 @@ def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):
     asked = {("default/hyst.hysteresis_mv", "ff temp=125"): 550.0, ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 5.0}
     calls = []
 
-    def simulate(config, bench, params, samples, out, schematic):
-        calls.append((bench, params, samples, schematic))
+    def simulate(config, bench, corners, params, samples, out, schematic):
+        calls.append((bench, corners, params, samples, schematic))
         (out / "spec").mkdir(parents=True)
         (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
                                              'v_hl_sigma,"tt temp=27.0, sigma of 40 samples",6.0,mV,layout\n')
 
     monkeypatch.setattr(predict, "simulate", simulate)
     found, sources, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
-    assert calls == [("hyst", {"temp": {27.0}}, 40, False)]
+    assert calls == [("hyst", {"tt"}, {"temp": {27.0}}, 40, False)]
     assert found == {("default/hyst.hysteresis_mv", "ff temp=125"): pytest.approx(554.19),
                      ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 6.0}
     assert sources == {"extracted"}
@@ -145,6 +145,12 @@ def test_nothing_is_simulated_where_the_run_measured_all(monkeypatch, tmp_path):
     monkeypatch.setattr(predict, "simulate", lambda *args, **kwargs: pytest.fail("simulated"))
     found, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
     assert list(found) == [("default/hyst.v_lh_mv", "ff temp=-40")]
+
+
+def test_two_swept_parameters_fail_before_any_run(tmp_path):
+    with pytest.raises(GilaError, match="one parameter with --at; pulse needs rvcr, temp"):
+        predict.simulate("c", "pulse", {"tt"}, {"temp": {27.0}, "rvcr": {1e4}}, 0, tmp_path / "out", False)
+    assert not (tmp_path / "out").exists()
 
 
 def test_samples_come_from_the_row():

@@ -116,10 +116,45 @@ def test_bad_report_fails(tmp_path, text, message):
 
 
 def test_commit_must_be_recorded(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "design").mkdir()
+    point = tmp_path / "design/gila_schmitt.json"
+    point.write_text("{}\n")
     with pytest.raises(GilaError, match="no commit recorded"):
-        results.read_commit(tmp_path)
-    (tmp_path / "commit").write_text("garbage\n")
+        results.read_commit(folder, tmp_path)
+    (folder / "commit").write_text("garbage\n")
     with pytest.raises(GilaError, match="names no commit"):
-        results.read_commit(tmp_path)
-    (tmp_path / "commit").write_text("commit 8c106a6\n")
-    assert results.read_commit(tmp_path) == "commit 8c106a6"
+        results.read_commit(folder, tmp_path)
+    (folder / "commit").write_text("commit 8c106a6\n")
+    with pytest.raises(GilaError, match="records no design point"):
+        results.read_commit(folder, tmp_path)
+    (folder / "commit").write_text(f"commit 8c106a6\ndesign/gila_schmitt.json {results.digest(point)}\n")
+    assert results.read_commit(folder, tmp_path) == "commit 8c106a6"
+
+
+def test_design_point_changed_after_the_run_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "design").mkdir()
+    point = tmp_path / "design/gila_schmitt.json"
+    point.write_text("{}\n")
+    (folder / "commit").write_text(f"commit 8c106a6\ndesign/gila_schmitt.json {results.digest(point)}\n")
+    point.write_text('{"changed": 1}\n')
+    with pytest.raises(GilaError, match="design/gila_schmitt.json changed after the run"):
+        results.read_commit(folder, tmp_path)
+    (tmp_path / "design/gila_other.json").write_text("{}\n")
+    point.write_text("{}\n")
+    with pytest.raises(GilaError, match="design/gila_other.json is not in"):
+        results.read_commit(folder, tmp_path)
+    (tmp_path / "design/gila_other.json").unlink()
+    point.unlink()
+    with pytest.raises(GilaError, match="design/gila_schmitt.json, recorded in .*, is missing"):
+        results.read_commit(folder, tmp_path)
+
+
+def test_stamp_names_commit_and_design_points():
+    text = results.stamp(ROOT)
+    lines = text.splitlines()
+    assert lines[0].startswith("commit ")
+    assert f"design/gila_schmitt.json {results.digest(ROOT / 'design/gila_schmitt.json')}" in lines

@@ -77,6 +77,7 @@ def tree(tmp_path, monkeypatch):
     report["inputs"] = {}
     (folder / "report.json").write_text(json.dumps(report))
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    shutil.copytree(ROOT / "design", tmp_path / "design")
     monkeypatch.chdir(tmp_path)
     return folder
 
@@ -95,9 +96,16 @@ def test_run_without_commit_fails(tree):
     (lambda folder: (folder / "spec/values.csv").write_text("row,where,value,unit,netlist\nhysteresis,tt temp=27,x,mV,layout\n"), "value 'x'"),
 ])
 def test_run_with_bad_values_fails(tree, change, message):
-    (tree / "commit").write_text("commit 8c106a6\n")
+    (tree / "commit").write_text(results.stamp(ROOT))
     change(tree)
     with pytest.raises(GilaError, match=message):
+        tables.run(args())
+
+
+def test_run_on_a_changed_design_point_fails(tree):
+    (tree / "commit").write_text(results.stamp(ROOT))
+    Path("design/gila_schmitt.json").write_text("{}\n")
+    with pytest.raises(GilaError, match="design/gila_schmitt.json changed after the run"):
         tables.run(args())
 
 

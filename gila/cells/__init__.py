@@ -186,6 +186,17 @@ def load(folder=FOLDER):
     sections = [cell.section for cell in found.values()]
     if len(set(sections)) != len(sections):
         raise GilaError(f"{folder}: two cells share a specification section")
+
+    # A figure is predicted by one cell, and a bench name means one deck
+    owners, decks = {}, {}
+    for cell in found.values():
+        for figure in cell.figures:
+            if figure.name in owners:
+                raise GilaError(f"cells {owners[figure.name]} and {cell.name} both predict {figure.name}")
+            owners[figure.name] = cell.name
+        for bench, deck in cell.benches.items():
+            if decks.setdefault(bench, deck) != deck:
+                raise GilaError(f"cell {cell.name}: bench {bench} is {deck}, another cell's is {decks[bench]}")
     return found
 
 

@@ -174,4 +174,4 @@ The kit draws the VT of pfet_01v8 with 5.856 mV um / sqrt(WL), which is 8.28 mV 
 
 ### Why the sigma of V_LH was predicted high
 
-The earlier prediction of 8.1 mV for sigma(V_LH), against 5.1 to 5.6 mV from ngspice, had two causes. The square-law trip point gave each pfet of the stack a sensitivity of 0.5 (root sum of squares 0.87), while ngspice gives 0.28 to 0.36 (0.55), and the nfet stack, weakly on at V_LH, adds 0.26. And the fitted sigma VT of 9.3 mV came from 40 draws of the fit deck, whose own sample deviation is 9.47 mV against the kit's 8.28 mV, so it was a high sample and not a fault of the extraction. The extraction read 0.98 of the true shift in a separate check. The model now solves the fold of the trigger's transfer curve, whose sensitivities agree with static ngspice sweeps within 0.02, follows the output along the bench's ramp from there (`doc/schmitt.md`), and draws 200 times per size. `doc/predictions.md` holds the comparison.
+The earlier prediction of 8.1 mV for sigma(V_LH) on commit f2ba1b2, against 5.1 to 5.6 mV from ngspice in `make predict` on that commit, had two causes. The square-law trip point gave each pfet of the stack a sensitivity of 0.5 (root sum of squares 0.87), while ngspice gives 0.28 to 0.36 (0.55), and the nfet stack, weakly on at V_LH, adds 0.26. And the fitted sigma VT of 9.3 mV came from 40 draws of the fit deck, whose own sample deviation is 9.47 mV against the kit's 8.28 mV, so it was a high sample and not a fault of the extraction. The extraction read 0.98 of the true shift in a separate check. The model now solves the fold of the trigger's transfer curve, whose sensitivities agree with static ngspice sweeps within 0.02, follows the output along the bench's ramp from there (`doc/schmitt.md`), and draws 200 times per size. `doc/predictions.md` holds the comparison.
