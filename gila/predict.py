@@ -113,16 +113,18 @@ def measured(folder, cell_table, rows):
 
     Row figures come from its values.csv; a bench's other figures from the logs of its nominal runs.
     """
-    values = results.read_values(Path(folder, results.VALUES))
-    found = {key: (value.value, value.netlist) for key, value in results.figures(values, rows).items()}
-    netlists = {value.netlist for value in values}
-    if len(netlists) != 1:
-        raise GilaError(f"{folder}: values from {' and '.join(sorted(netlists))} netlists")
-    netlist = netlists.pop()
+    values = results.figures(results.read_values(Path(folder, results.VALUES)), rows)
+    found = {key: (value.value, value.netlist) for key, value in values.items()}
     for cell in cell_table.values():
         for bench in {figure.bench for figure in cell.figures if figure.statistic is None}:
             if not Path(folder, "spec", bench).is_dir():
                 continue
+
+            # The logs were run on the netlist of the bench's rows
+            netlists = {value.netlist for (figure, _), value in values.items() if figure.startswith(f"{bench}.")}
+            if len(netlists) != 1:
+                raise GilaError(f"{folder}: the rows of bench {bench} ran on {len(netlists)} kinds of netlist, not one")
+            netlist = netlists.pop()
             printed = sorted({figure.printed for figure in cell.figures if figure.bench == bench and figure.statistic is None})
             for (name, where), value in results.logged(folder, bench, printed).items():
                 found.setdefault((f"{bench}.{name}", where), (value, netlist))

@@ -54,7 +54,7 @@ def test_script_carries_design_sizes(tree):
 # otherwise the layout meets the committed netlist, which the edited point no longer matches.
 @pytest.mark.parametrize("change, rendered, message", [
     (lambda devices: devices.pop("MN3"), False,
-     r"holds devices MN1, MN2, MN3, MP1, MP2, MP3 and \S+gila_schmitt\.json MN1, MN2, MP1, MP2, MP3; run make render"),
+     r"differ in their devices \(only in the netlist: MN3; only in the design point: none\); run make render"),
     (lambda devices: devices["MP1"].pop("w"), False, r"devices\.MP1\.w is missing"),
     (lambda devices: devices["MP2"].update(w=1.05, nf=2), True, r"devices\.MP2\.w = 1\.05 um in 2 fingers is off"),
     (lambda devices: devices["MN2"].update(w=0.6, nf=2), False, r"devices\.MN2\.w = 0\.6 must be 0\.84 to 100 um"),

@@ -1,3 +1,4 @@
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -116,6 +117,16 @@ def test_measured_reads_rows_and_nominal_logs():
     assert found[("hyst.hysteresis_mv", "ff temp=125")] == (pytest.approx(554.19), "extracted")
     assert found[("hyst.v_hl_mv", "tt temp=27")] == (pytest.approx(1122.19), "extracted")
     assert ("hyst.v_hl_mv/sigma", "tt temp=27") not in found
+
+
+def test_bench_rows_on_two_kinds_of_netlist_fail(tmp_path):
+    shutil.copytree(FIXTURE, tmp_path / "run")
+    path = tmp_path / "run/spec/values.csv"
+    text = path.read_text().splitlines()
+    text[1] = text[1].replace(",layout", ",schematic")
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(GilaError, match="rows of bench hyst ran on 2 kinds of netlist"):
+        predict.measured(tmp_path / "run", cells.load(), results.rows(ROOT / "signoff/gila.toml"))
 
 
 def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):

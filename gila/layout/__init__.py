@@ -23,8 +23,10 @@ def nets(cell, point, root="."):
     if ports != list(cell.ports):
         raise GilaError(f"{path}: .subckt {cell.name} has ports {' '.join(ports)}, the cell table {' '.join(cell.ports)}")
     if set(found) != set(point["devices"]):
-        raise GilaError(f"{path} holds devices {', '.join(sorted(found))} and {cell.design(root)} "
-                        f"{', '.join(sorted(point['devices']))}; run make render")
+        only_netlist, only_point = sorted(set(found) - set(point["devices"])), sorted(set(point["devices"]) - set(found))
+        raise GilaError(f"{path} and {cell.design(root)} differ in their devices "
+                        f"(only in the netlist: {', '.join(only_netlist) or 'none'}; "
+                        f"only in the design point: {', '.join(only_point) or 'none'}); run make render")
     for name, device in found.items():
         if device["model"] != point["devices"][name]["model"]:
             raise GilaError(f"{path}: X{name} is a {device['model']}, the design point's a {point['devices'][name]['model']}; "

@@ -33,7 +33,7 @@ Our own steps after a sign-off:
 | `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
 | `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, or such a row names a figure that agrees |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
-| `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 8c106a6 (with uncommitted changes) took 4 min 23 s on 8 cores. It is not part of CI |
+| `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
 
 | Path | Contents |
 |---|---|
