@@ -96,7 +96,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
 Package reshaping
 -----------------
 
-The change that gives each cell one descriptor, reads the device models from one table and sends every measured figure from the sign-off run to the documents was reviewed after it was built, by one reviewer who had no part in it and got only the requirements and a description of the change. The reviewer worked cases on paper and ran no simulation.
+The change gives each cell one descriptor, reads the device models from one table and sends every measured figure from the sign-off run to the documents. After it was built, one reviewer who had no part in it got only the requirements and a description of the change, and worked cases through it on paper. The reviewer ran no simulation and read no code.
 
 .. list-table::
    :header-rows: 1

@@ -115,12 +115,19 @@ def test_bad_report_fails(tmp_path, text, message):
         results.read_report(tmp_path)
 
 
-def test_commit_must_be_recorded(tmp_path):
+@pytest.fixture
+def run_and_point(tmp_path):
+    """A run folder without a stamp, and one design point beside it."""
     folder = tmp_path / "run"
     folder.mkdir()
     (tmp_path / "design").mkdir()
     point = tmp_path / "design/gila_schmitt.json"
     point.write_text("{}\n")
+    return folder, point
+
+
+def test_commit_must_be_recorded(tmp_path, run_and_point):
+    folder, point = run_and_point
     with pytest.raises(GilaError, match="no commit recorded"):
         results.read_commit(folder, tmp_path)
     (folder / "commit").write_text("garbage\n")
@@ -133,12 +140,8 @@ def test_commit_must_be_recorded(tmp_path):
     assert results.read_commit(folder, tmp_path) == "commit 8c106a6"
 
 
-def test_design_point_changed_after_the_run_fails(tmp_path):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (tmp_path / "design").mkdir()
-    point = tmp_path / "design/gila_schmitt.json"
-    point.write_text("{}\n")
+def test_design_point_changed_after_the_run_fails(tmp_path, run_and_point):
+    folder, point = run_and_point
     (folder / "commit").write_text(f"commit 8c106a6\ndesign/gila_schmitt.json {results.digest(point)}\n")
     point.write_text('{"changed": 1}\n')
     with pytest.raises(GilaError, match="design/gila_schmitt.json changed after the run"):
