@@ -292,10 +292,7 @@ def run(args):
     rows = results.rows(args.config)
 
     # SIGNOFF'S RUN
-    folder = results.run_folder(args.config)
-    report_data = results.read_report(folder)
-    if changed := results.stale(report_data):
-        raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run make signoff again")
+    folder, _ = results.last_run(args.config)
     signoff_commit = results.read_commit(folder)
     first = measured(folder, cell_table, rows)
 

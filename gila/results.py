@@ -4,11 +4,10 @@ import hashlib
 import json
 import math
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gila import points, sim
+from gila import points, sim, tomlfile
 from gila.errors import GilaError
 
 CONFIG = Path("signoff/gila.toml")
@@ -47,12 +46,9 @@ class Value:
 
 # SPECIFICATION ROWS
 
-def included(config=CONFIG):
+def included(config=CONFIG, data=None):
     """The files that a configuration includes, as it spells them."""
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise GilaError(f"{config}: cannot be read ({error})") from None
+    data = tomlfile.read(config, f"{config} is missing") if data is None else data
     found = data.get("include", [])
     return [found] if isinstance(found, str) else list(found)
 
@@ -60,22 +56,10 @@ def included(config=CONFIG):
 def rows(config=CONFIG):
     """{row: Row} of the configuration and the files that it includes."""
     config = Path(config)
+    data = tomlfile.read(config, f"{config} is missing")
     found = {}
-    files = [config]
-    try:
-        data = tomllib.loads(config.read_text())
-    except FileNotFoundError:
-        raise GilaError(f"{config} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise GilaError(f"{config}: not TOML ({error})") from None
-    files += [Path(path) for path in included(config)]
-    for path in files:
-        try:
-            table = data if path == config else tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise GilaError(f"{path}, included by {config}, is missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise GilaError(f"{path}: not TOML ({error})") from None
+    for path in [config] + [Path(name) for name in included(config, data)]:
+        table = data if path == config else tomlfile.read(path, f"{path}, included by {config}, is missing")
         for entry in table.get("spec", []):
             if "name" not in entry or "figure" not in entry:
                 raise GilaError(f"{path}: a [[spec]] row without a name or figure")
@@ -252,12 +236,18 @@ def add_arguments(parser):
     parser.add_argument("--config", default=str(CONFIG))
 
 
-def run(args):
-    """Record the commit of the tree beside signoff's report; run right after signoff run."""
-    folder = run_folder(args.config)
+def last_run(config=CONFIG):
+    """(folder, report) of signoff's last run of a configuration, made from the files of the tree as they are now."""
+    folder = run_folder(config)
     report = read_report(folder)
     if changed := stale(report):
-        raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run signoff again")
+        raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run make signoff again")
+    return folder, report
+
+
+def run(args):
+    """Record the commit of the tree beside signoff's report; run right after signoff run."""
+    folder, _ = last_run(args.config)
     text = stamp()
     Path(folder, COMMIT).write_text(text)
     print(f"{folder}: {text.splitlines()[0]}")

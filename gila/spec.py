@@ -1,7 +1,6 @@
-import tomllib
 from pathlib import Path
 
-from gila import cells, kit
+from gila import cells, kit, tomlfile
 from gila.errors import GilaError
 
 # SCHEMA
@@ -46,12 +45,7 @@ def load(path, table=None):
     path = Path(path)
     table = cells.load() if table is None else table
     sections = {"": TOP} | {cell.section: cell.equations.SPEC for cell in table.values()}
-    try:
-        spec = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise GilaError(f"{path}: no such specification") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise GilaError(f"{path}: not TOML ({error})") from None
+    spec = tomlfile.read(path, f"{path}: no such specification")
 
     for section, rules in sections.items():
         where = f"{section}." if section else ""

@@ -88,10 +88,7 @@ def add_arguments(parser):
 
 
 def run(args):
-    folder = results.run_folder(args.config)
-    report = results.read_report(folder)
-    if changed := results.stale(report):
-        raise GilaError(f"{folder} was made from other versions of {', '.join(changed)}; run make signoff again")
+    folder, report = results.last_run(args.config)
     commit = results.read_commit(folder)
     rows = results.rows(args.config)
     measured = results.figures(results.read_values(Path(folder, results.VALUES)), rows)

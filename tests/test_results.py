@@ -161,3 +161,13 @@ def test_stamp_names_commit_and_design_points():
     lines = text.splitlines()
     assert lines[0].startswith("commit ")
     assert f"design/gila_schmitt.json {results.digest(ROOT / 'design/gila_schmitt.json')}" in lines
+
+
+def test_garbled_included_file_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text("[[spec]\n")
+    config = tmp_path / "gila.toml"
+    config.write_text(f'include = "{tmp_path / "limits.toml"}"\n')
+    with pytest.raises(GilaError, match="limits.toml: not TOML"):
+        results.rows(config)
+    with pytest.raises(GilaError, match="absent.toml is missing"):
+        results.rows(tmp_path / "absent.toml")

@@ -6,11 +6,11 @@ figures that GILA predicts for it. Paths in a descriptor are relative to its own
 import importlib
 import importlib.util
 import re
-import tomllib
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
+from gila import tomlfile
 from gila.errors import GilaError
 
 FOLDER = Path(__file__).parent
@@ -92,12 +92,7 @@ def _module(where, field, name):
 def read(path):
     """One descriptor, or GilaError naming the cell and the field that is wrong."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise GilaError(f"cell descriptor {path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise GilaError(f"cell descriptor {path}: not TOML ({error})") from None
+    data = tomlfile.read(path, f"cell descriptor {path} is missing")
     where = f"cell {data.get('cell', path.stem)} ({path})"
     for field, kind in FIELDS.items():
         if field not in data:
