@@ -3,8 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 SPEC ?= specs/default.toml
 CONFIG := signoff/gila.toml
+OPEN_NETS := recharge_open  # faults whose patch cuts a net
 
-.PHONY: all help venv test build fit size render layout signoff tables predict crosscheck mc500 clean
+.PHONY: all help venv test build fit size render layout signoff oplog tables predict crosscheck mc500 clean
 
 all: build signoff  ## virtual environment, fit, size, render, layout, then signoff
 
@@ -39,6 +40,9 @@ layout: venv  ## draw each cell through Magic into build/gds
 signoff: venv  ## run signoff on signoff/gila.toml and record the commit beside its report
 	signoff run $(CONFIG)
 	$(PY) -m gila stamp
+
+oplog: venv  ## fail where a fault that cuts a net ran on a fallback operating point in the last signoff
+	$(PY) -m gila oplog $(OPEN_NETS)
 
 tables: venv  ## write the result tables of the cell documents from the last signoff
 	$(PY) -m gila tables

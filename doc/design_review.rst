@@ -16,17 +16,17 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - An avalanche during recharge holds ANODE at 1.4 to 1.7 V against the recharge device, above the detection threshold. A latch that resets on the Schmitt output's falling edge never resets, and 0.5 mA flows through the SPAD for good.
      - serious
      - RCH is a timed pulse. When it ends with the Schmitt output still high, the latch sets again after a minimum SENSE low time. Row retrigger_recovery holds the case.
-     - Not built: ``todo:bench/retrig``, ``gila:spec:retrigger_recovery``
+     - Row retrigger_recovery on the schematic in ``signoff run`` (``benches/retrig.sp``, which needs exactly two SENSE rises)
    * - R2
      - RCH released at the detection threshold leaves the VCR alone to pull ANODE from 0.84 V to 0.2 V. At 100 kOhm the VCR saturates at 1 to 2 uA, and the dead time comes to 60 to 68 ns.
      - serious
      - The RCH pulse is sized to take ANODE from VDDH to below 0.1 vex at the slowest corner. The VCR is modelled as a MOS device in triode and saturation.
-     - Not built: ``todo:equations/recharge``, ``todo:bench/pulse``
+     - ``gila/equations/recharge.py``, row dead_time on the schematic at 100 kOhm in ``signoff run``
    * - R3
      - The recharge_open fault with a cut gate leaves ngspice without an operating point, and the gate couples up to about 0.8 V, so the device still conducts.
      - serious
      - The patch cuts the drain from ANODE, in schematic and layout. The pulse bench runs for 400 ns. Logs of open-net patches are read for a fallback operating point.
-     - Not built: ``todo:fault/recharge_open``
+     - Fault recharge_open in ``signoff run``, and ``make oplog`` on its runs in CI
    * - R4
      - The cross-check read figures from a sign-off run in progress, which ``signoff`` empties first, so the threshold_swap fault could not be judged.
      - serious
@@ -60,8 +60,8 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - R10
      - RCH one gate after QN overlaps the rising QN by 0.4 to 1.1 ns and draws about 0.4 mA from VDDH.
      - minor
-     - RCH is asserted only once QN is sensed high at the up shifter's complementary node. The pulse bench prints the overlap.
-     - Not built: ``todo:bench/pulse``
+     - RCH is asserted only once QN is sensed high at the up shifter's complementary node. The pulse bench prints the overlap. R21 replaced that node by a replica of the quench device.
+     - ``overlap_ns`` of ``benches/pulse.sp`` in the logs of ``signoff run``, compared in ``doc/front_end.md``
    * - R11
      - A drain-to-source short of the Schmitt feedback pair gives a stage that never switches cleanly, so the fault was caught by a broken run.
      - minor
@@ -75,23 +75,83 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
    * - R13
      - An open net can converge only by ngspice's transient fallback and give an arbitrary operating point.
      - minor
-     - Logs of every open-net patch are read for a fallback operating point before the fault counts as caught.
-     - Not built: ``todo:fault/recharge_open``
+     - Logs of every open-net patch are read for a fallback operating point before the fault counts as caught. ``make oplog`` counts source stepping and ngspice's transient operating point, which follow a failed gmin stepping, and not a dynamic gmin stepping that completes, which the clean runs also take at cold points.
+     - ``make oplog recharge_open`` in CI, after ``signoff run``
    * - S1
      - The control latch can power up set. With no set edge there is no hold-off, no RCH pulse and no reset, so SENSE stays high and the pixel is dead until power is cycled. Every row starts from idle and passes.
      - serious
      - The reset is taken from a delayed level of the latch output, so a set latch always times out. The pulse bench gets supply-ramp runs starting with the latch in each state.
-     - Not built: ``todo:case/powerup_latch``
+     - Our own row powerup in ``signoff run`` (``benches/powerup.sp``, one run with the latch woken set and one woken reset)
    * - S2
      - If the Schmitt output is still high when RCH ends and stays high past the minimum SENSE low time, the latch sets again with no avalanche. The dead time still reads about 17 ns, and a false second edge satisfies the retrigger row.
      - serious
      - The RCH pulse outlasts the Schmitt output's fall with margin. The pulse bench fails unless SENSE rises exactly once, and the retrigger bench unless it rises exactly twice.
-     - Not built: ``todo:case/sense_edges``
+     - ``sense_rises`` in ``benches/pulse.sp`` and ``benches/retrig.sp``, whose delay figures fail unless SENSE rises exactly once and exactly twice, at every point of ``signoff run``
    * - S3
      - The dead-time sweep accepts a second event with 0.9 vex of excess, which ANODE reaches about 1.3 ns into a 3 to 5 ns RCH pulse. The sweep ends 18 to 29 % before the bench's ready instant, so a correct pixel fails the 10 % comparison.
      - serious
      - The sweep also asks that the second SENSE edge follows its event by the first event's delay within 0.25 ns, which excludes events during RCH.
      - Not built: ``todo:case/crosscheck_dead_time``
+
+Second round: the front end's revision
+--------------------------------------
+
+After the Schmitt trigger was built, the plan of the front end was revised from a transistor-level prototype of its critical path on the schematic at every corner and temperature, and the revision went to one reviewer who had no part in it and got only the requirements, the plan and the locked specification. R14 to R17 and R22 came from the prototype, R18 to R21 from the reviewer's own decks. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The down shifter's pull-up was driven back from the trigger's side, so it is off while ANODE is high. After the recharge nothing pulls DET up again, the trigger never returns and the pixel stays quenched.
+     - serious
+     - DET is pulled up by a weak thin PMOS that is always on (MPUD, W 0.42 L 1 um).
+     - Rows dead_time and retrigger_recovery on the schematic at every point in ``signoff run``: the ready instant needs SENSE low, and the pulse bench fails unless SENSE rises exactly once
+   * - R15
+     - With both inputs low the prototype's latch woke in either state, and one of them holds the quench on at rest (case S1).
+     - serious
+     - The reset comes from a delayed level of the latch's own output: a set latch runs the hold-off, the quench-off sense and the RCH delay and resets itself.
+     - Our own row powerup in ``signoff run``: the supplies ramp over 10 us with the latch woken set and woken reset, and one event must give exactly one SENSE rise in both runs
+   * - R16
+     - An RCH pulse of 3 ns ends before the trigger returns, which took 3.5 to 4.0 ns at ss and 125 C. The latch then sets again with no event and every cycle quenches again, while the dead time still reads about 17 ns.
+     - serious
+     - The RCH delay is charged by the same weak PMOS as DET, so it tracks the return, and its capacitor is sized for the return at ss and 125 C times a stated margin (``gila/equations/recharge.py``).
+     - Row dead_time at every point in ``signoff run`` (SENSE must rise exactly once); ``return_ns`` and ``rch_width_ns`` in the pulse bench's logs
+   * - R17
+     - With a 3.3 V gate on the recharge device an avalanche during recharge holds ANODE at 0.73 to 1.06 V, at or below the detection threshold, so the event is seen only when the pulse ends.
+     - minor
+     - RCH is driven at 1.8 V from the control logic.
+     - Row retrigger_recovery on the schematic in ``signoff run``
+   * - R18
+     - Simulating the predicted sigmas again would add about 12 minutes on two cores, and the fault rebuilds 2 to 8 minutes more, past the 60 minutes of CI.
+     - serious
+     - ``make predict`` reads what ``signoff run`` has just measured and simulates only what no row produces. Fault copies reuse the clean tree's fit.
+     - The step times that ``.ci/run`` prints
+   * - R19
+     - The quench fault patched the quench width in the design point, which the fault copy's build writes afresh, so the netlist kept the full device and every point passed.
+     - serious
+     - Patches change the sources that the build derives from: the quench equation's width divided by 8, and the recharge drain cut in the template.
+     - Faults quench_w8 and recharge_open in ``signoff run``
+   * - R20
+     - The quench fault's reasoning took the VCR as a linear 10 kOhm. It is a MOS device in saturation there and sinks 41 to 96 uA at 2.5 V, not 250 uA.
+     - minor
+     - The figures were corrected. A one-eighth quench device still lifts ANODE to only 1.96 to 2.32 V at 27 and 125 C.
+     - Fault quench_w8 in ``signoff run``, and ``i_10k_ua`` of ``benches/vcr.sp`` in ``make predict``
+   * - R21
+     - The up shifter's complementary node falls 0.35 to 0.46 ns before QN reaches 2.4 V, because it drives QN up. RCH crossed 0.9 V from 3 ps before to 56 ps after QN reached 2.4 V.
+     - minor
+     - A small thick PMOS replica of the quench device, gated by QN, senses it off, and RCH waits for it.
+     - ``overlap_ns`` of ``benches/pulse.sp`` at every point in the logs of ``signoff run``
+   * - R22
+     - The kit's device subcircuits default ad, as, pd and ps to zero, and then carry no junction capacitance.
+     - minor
+     - Every template passes them as Magic draws the device.
+     - ``tests/test_area.py``, the junctions of one thick device against Magic's extraction
 
 Package reshaping
 -----------------
@@ -157,3 +217,40 @@ The change gives each cell one descriptor, reads the device models from one tabl
      - minor
      - The own cases are simulated only at the points they predict, and CI prints each step's time. Limits are by count, not by seconds.
      - ``.ci/run`` step times
+
+The front end's schematic
+-------------------------
+
+The front end was built with a NAND latch, an arming delay for the minimum SENSE low time, three delays charged by weak PMOS devices and a replica of the quench device with its own down shifter, which is more than the plan described. Before its sizes were frozen, one reviewer who had no part in it got only the requirements and a description of this schematic. The reviewer rebuilt it in ngspice on the kit's models at every corner, temperature and VCR setting, and the rebuild landed within about 10 % of our prototype's figures (quench delay 1.64 to 2.35 ns, dead time 11.1 to 17.4 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The hand-set VCR (W 0.65, L 1 um) gives 10.46 kOhm at VTUNE = VDDH at ss and 125 C, over the row, so the 10 kOhm setting cannot be trimmed there.
+     - serious
+     - The VCR is sized by ``gila/equations/vcr.py`` for the row with a stated margin, and comes out at W 0.9 um.
+     - Row vcr_r_min on the schematic in ``signoff run``
+   * - F2
+     - An avalanche during the RCH pulse is held near 1.2 to 1.6 V against the recharge device until the pulse ends, the latch resets and ARM recharges. It is counted, but quenched 5 to 9 ns after it arrives, and it carries 1.2 to 2.5 pC against 0.2 to 0.4 pC for a first event.
+     - serious
+     - None in this change. The plan counts such an event at the end of the pulse (R1), and the retrigger_recovery row holds that case. The reviewer's fix, a flag that quenches at once while the pulse runs, changes the control and is left for a later change.
+     - ``requench_ns`` of ``benches/retrig.sp``, listed as ``miss:case/requench_in_recharge`` with its figures
+   * - F3
+     - The DET and QOFF pull-ups conduct for the whole quench. With HOLD_EXT high after an event the front end draws 18 to 26 uA from VDD, which a hold-off of microseconds turns into the pixel's main current.
+     - minor
+     - None yet. DET's pull-up must stay on (R14), and the quiescent row, at rest, is met. Gating the QOFF pull-up is left for the hold-off counter behind HOLD_EXT.
+     - Not covered by a row; named here
+   * - F4
+     - QS is undriven between QONB falling and QN falling, and QN's fall couples through MS to pull QS 0.44 to 0.59 V below VSS for about 0.2 ns.
+     - minor
+     - MSP's gate moved from QONB to QN, so MS and MSP form an inverter on QN and QS is always driven.
+     - The template ``gila/templates/gila_hv.spice.j2`` and the pulse bench at every point
+
+The reviewer also worked through these cases, which held on the rebuild: one SENSE rise for a single event at every point, the latch's set race with up to 30 fF on L, QOFF rising only with QN at 3.28 V or more, an event in the arming delay, the second hold-off after a retrigger, HOLD_EXT high at the event or pulsed during RCH, the power-up ramp from either latch state, 0.2 to 2.9 nA at rest, and the up shifter at ss and -40 C. On the rebuild the RCH pulse outlasted the trigger's return by a factor of 1.57 at ff and 125 C, which about 28 fF of extra wiring on DET would use up. We then sized the pulse for twice the return (``rch_margin``), and the sized design's pulse lasts 1.89 times the return or more at every point (``rch_width_ns`` and ``return_ns`` in the logs of ``make signoff``). DET's capacitance must still be checked after extraction.

@@ -14,6 +14,7 @@ VERBS = {
     "predict": ("gila.predict", "compare GILA's predictions with ngspice"),
     "crosscheck": ("gila.crosscheck", "check each threshold bench against an independent sweep"),
     "mc500": ("gila.mc500", "bench statistics over 500 mismatch samples"),
+    "oplog": ("gila.oplog", "look for fallback operating points in the runs of faults that cut a net"),
 }
 
 

@@ -26,7 +26,10 @@ def load(path):
     for key in ("cell", "devices"):
         if key not in point:
             raise GilaError(f"{path}: key {key} is missing")
-    if not isinstance(point["devices"], dict) or not point["devices"]:
+    subcells = point.get("cells", [])
+    if not isinstance(subcells, list) or any(not isinstance(name, str) for name in subcells):
+        raise GilaError(f"{path}: cells must list the cells that it places, by name")
+    if not isinstance(point["devices"], dict) or not (point["devices"] or subcells):
         raise GilaError(f"{path}: devices must map device names to sizes")
     for name, device in point["devices"].items():
         where = f"{path}: devices.{name}"

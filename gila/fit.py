@@ -73,9 +73,9 @@ class Device:
 # SWEEP PLAN
 # The body sweep stops at two thirds of each device's supply.
 DEVICES = (
-    Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.5, 1.0),
+    Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.25, 0.5, 1.0, 2.0),
            mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
-    Device(devices.kind("pfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.5, 1.0),
+    Device(devices.kind("pfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.25, 0.5, 1.0, 2.0),
            mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
     Device(devices.kind("nfet_g5v0d10v5"), vsb=2.2, ndep=1.7e17, width=1.0, lengths=(0.5, 1.0),
            mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0)),

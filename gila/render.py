@@ -3,10 +3,9 @@ from pathlib import Path
 
 import jinja2
 
-from gila import cells, design
+from gila import cells, design, devices, spad
 from gila.errors import GilaError
 
-DIFFUSION = 0.29  # um, drain and source extension used for the junction estimates
 DEVICE_LINE = re.compile(r'^X(\S+) (\S+) (\S+) (\S+) (\S+) \{\{ device\("(\S+)"\) \}\}\s*$', re.MULTILINE)
 
 
@@ -25,19 +24,34 @@ def nets(cell):
     return found
 
 
-def junctions(w, nf=1):
-    """Drain and source areas and perimeters, as a schematic estimates the drawn device."""
+def diffusion(model=None):
+    """Drain and source length along the channel, in um, of a kit model as Magic draws it."""
+    if model is not None:
+        return devices.of_model(model).diffusion
+    lengths = {kind.diffusion for kind in devices.KINDS}
+    if len(lengths) > 1:
+        raise GilaError("the kit's devices are drawn with different diffusion lengths; name the model")
+    return lengths.pop()
+
+
+def junctions(w, nf=1, model=None):
+    """Drain and source areas and perimeters of the drawn device, with the inner columns as drains.
+
+    The perimeters include the gate edge, as Magic's extraction gives them.
+    """
+    length = diffusion(model)
     finger = w / nf
     drains, sources = (nf + 1) // 2, (nf + 2) // 2
-    return (f"ad={drains * finger * DIFFUSION:.6g} as={sources * finger * DIFFUSION:.6g} "
-            f"pd={2 * drains * (finger + DIFFUSION):.6g} ps={2 * sources * (finger + DIFFUSION):.6g}")
+    return (f"ad={drains * finger * length:.6g} as={sources * finger * length:.6g} "
+            f"pd={2 * drains * (finger + length):.6g} ps={2 * sources * (finger + length):.6g}")
 
 
 def device_card(device):
-    """Model and sizes of one kit device, with diffusion areas as a schematic estimates them."""
-    w, l, nf = device["w"], device["l"], device["nf"]
-    return (f"{device['model']} L={l:g} W={w:g} nf={nf} {junctions(w, nf)} "
-            f"nrd={DIFFUSION / w:.6g} nrs={DIFFUSION / w:.6g} sa=0 sb=0 sd=0")
+    """Model and sizes of one kit device, with diffusion areas as Magic draws them."""
+    w, l, nf, model = device["w"], device["l"], device["nf"], device["model"]
+    length = diffusion(model)
+    return (f"{model} L={l:g} W={w:g} nf={nf} {junctions(w, nf, model)} "
+            f"nrd={length / w:.6g} nrs={length / w:.6g} sa=0 sb=0 sd=0")
 
 
 def render(cell, root="."):
@@ -78,3 +92,5 @@ def run(args):
         if name not in table:
             raise GilaError(f"no cell {name}; the cell table holds {', '.join(table)}")
         print(f"rendered {render(table[name])}")
+    if not args.cell:
+        print(f"rendered {spad.render()}")

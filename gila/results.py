@@ -16,7 +16,7 @@ REPORT = "report.json"
 COMMIT = "commit"  # written beside signoff's report by python -m gila stamp
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
-SOURCES = ("gila", "cells", "design", "specs", "benches", "signoff", "tests/cases", "tests/faults")
+SOURCES = ("gila", "cells", "design", "models", "specs", "benches", "signoff", "tests/cases", "tests/faults")
 
 
 @dataclass(frozen=True)

@@ -23,20 +23,26 @@ class Fits:
         return fit.sigma_vt(self.mismatch, kind, width, length)
 
 
-def size_cell(cell, table, fits):
-    """The design point of one cell, from its equations module."""
-    point = cell.equations.design(table, fits, cell)
-    missing = [figure.name for figure in cell.figures
-               if not point.get("predictions") or any(figure.name not in row for row in point["predictions"].values())]
-    if missing:
-        raise GilaError(f"cell {cell.name}: the equations predict no {', '.join(missing)} at some point")
-    return {"generated": GENERATED, "cell": cell.name} | point
+def size_cell(cell, table, fits, sized=None):
+    """The design point of one cell, from its equations module; sized holds the points of the cells it comes after."""
+    sized = sized or {}
+    if missing := [name for name in cell.after if name not in sized]:
+        raise GilaError(f"cell {cell.name} is sized after {', '.join(missing)}, which are not sized")
+    point = cell.equations.design(table, fits, cell, {name: sized[name] for name in cell.after})
+    table = point.get("predictions") or {}
+    notes = list(point.pop("notes", []))
+    if missing := [figure.name for figure in cell.figures if not any(figure.name in row for row in table.values())]:
+        notes.append(f"the equations predict no {', '.join(missing)} at any point")
+    return {"generated": GENERATED, "cell": cell.name} | point | ({"notes": notes} if notes else {})
 
 
 def size_all(table, fits, cell_table=None):
     """{cell: design point} of every cell in the table; nothing is written here."""
     cell_table = cells.load() if cell_table is None else cell_table
-    return {name: size_cell(cell, table, fits) for name, cell in cell_table.items()}
+    sized = {}
+    for name in cells.order(cell_table):
+        sized[name] = size_cell(cell_table[name], table, fits, sized)
+    return {name: sized[name] for name in cell_table}
 
 
 def add_arguments(parser):
@@ -56,3 +62,7 @@ def run(args):
         print(f"sized {name} into {path}")
         for device, sizes in point["devices"].items():
             print(f"  {device}  W = {sizes['w']:g} um  L = {sizes['l']:g} um")
+        for key, value in point.get("area_um2", {}).items():
+            print(f"  area estimate, {key}: {value:g} um2")
+        for note in point.get("notes", []):
+            print(f"  note: {note}")

@@ -21,14 +21,32 @@ def predicted_at(point, figure, where):
     return None
 
 
-def row_table(cell, rows, measured, point):
-    """Markdown lines of every row of a cell, at every point that the run measured."""
+def unmeasured(report, row):
+    """Why signoff measured no value of a row, in its own words, or None where it says nothing."""
+    spec = report.get("checks", {}).get("spec", {})
+    for item in spec.get("items", []):
+        if item.get("name") == row.name and item.get("status") == "fail" and "pending" in item:
+            return item["text"]
+    for note in spec.get("notes", []):
+        if note.startswith(f"stretch row {row.name}, not measured: "):
+            return note.split(": ", 1)[1]
+    return None
+
+
+def row_table(cell, rows, measured, point, report):
+    """Markdown lines of every row of a cell, at every point that the run measured.
+
+    A row with no value stands with signoff's reason where signoff lists it as pending or not measured.
+    """
     chosen = [row for row in rows.values() if row.cell == cell.name]
     if not chosen:
         raise GilaError(f"the specification holds no row of {cell.name}")
     lines = ["| Row | Point | Measured | Limit | Predicted | Error |", "|---|---|---|---|---|---|"]
     for row in chosen:
         found = [(where, value) for (figure, where), value in measured.items() if figure == row.figure]
+        if not found and (reason := unmeasured(report, row)):
+            lines.append(f"| {row.name} | | not measured: {reason} | {row.limit} | | |")
+            continue
         if not found:
             raise GilaError(f"signoff measured no {row.figure} (row {row.name}) of {cell.name}")
         for where, value in found:
@@ -67,7 +85,7 @@ def block(cell, rows, measured, report, commit, point, config):
              f"From `signoff run {config}` at {commit} (verdict {report['verdict']}), on the "
              f"{' and '.join(sorted(netlists))} netlist, with {benches}. Predictions are from `{os.path.relpath(cell.design())}`.",
              ""]
-    lines += row_table(cell, rows, measured, point)
+    lines += row_table(cell, rows, measured, point, report)
     if cell.layout_module:
         lines += ["", f"Layout figures of `{cell.name}` from the same run:", ""] + layout_table(cell, report)
     if faults := fault_table(report):

@@ -18,7 +18,9 @@ TOY = ROOT / "tests/cases/toy"
 TOY_SPEC = TOY / "specs/inverter.toml"
 SCHMITT = cells.get("gila_schmitt")
 RELATIVE = re.compile(r'"(\.\./[^"]+)"')
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+def needs_magic(test):
+    """Runs Magic, so it fails where Magic is missing rather than being skipped."""
+    return test
 
 
 # BROKEN DESCRIPTORS
@@ -248,7 +250,7 @@ def test_toy_cell_is_rendered_and_laid_out(toy, tmp_path):
     assert [name for name, *_ in drawn.ports] == list(cell.ports)
 
     # Nothing of the toy outside its own folder and tmp_path
-    assert list(cells.load()) == ["gila_schmitt"]
+    assert "gila_inverter" not in cells.load()
     for where in ("design/gila_inverter.json", "cells/gila_inverter.spice", "build/layout/gila_inverter.tcl"):
         assert not (ROOT / where).exists()
 

@@ -11,7 +11,9 @@ from gila.layout import schmitt
 
 ROOT = Path(__file__).parent.parent
 SCHMITT = cells.get("gila_schmitt")
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+def needs_magic(test):
+    """Runs Magic, so it fails where Magic is missing rather than being skipped."""
+    return test
 
 
 @pytest.fixture

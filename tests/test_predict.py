@@ -105,9 +105,15 @@ def test_design_point_without_predictions_fails():
     row = {figure.name: 1.0 for figure in cell.figures}
     found = predict.predictions(cell, {"predictions": {"tt temp=27.0": row}}, "x", "wide")
     assert ("wide/hyst.v_hl_mv", "tt temp=27") in found
+
+    # A figure may be predicted at some points only, but at one at least
+    found = predict.predictions(cell, {"predictions": {"tt temp=27": row, "ss temp=27": {"hyst.v_hl_mv": 2.0}}}, "x")
+    assert ("default/hyst.v_hl_mv", "ss temp=27") in found and ("default/hyst.v_lh_mv", "ss temp=27") not in found
     del row["hyst.v_lh_mv/sigma"]
-    with pytest.raises(GilaError, match=r"predictions\.tt temp=27\.hyst\.v_lh_mv/sigma is missing"):
+    with pytest.raises(GilaError, match=r"no point predicts hyst\.v_lh_mv/sigma"):
         predict.predictions(cell, {"predictions": {"tt temp=27": row}}, "x")
+    with pytest.raises(GilaError, match=r"predictions\.tt temp=27 holds hyst\.nothing_mv"):
+        predict.predictions(cell, {"predictions": {"tt temp=27": {"hyst.nothing_mv": 1.0}}}, "x")
 
 
 # MEASURED FIGURES
@@ -172,10 +178,14 @@ def test_samples_come_from_the_row():
 
 
 def test_case_config_holds_the_schematics_and_benches(tmp_path):
-    path = predict.case_config(tmp_path, cells.load())
+    path = predict.case_config(tmp_path, cells.load(), ("gila_schmitt",))
     data = tomllib.loads(path.read_text())
     assert data["include"] == ["signoff/gila.limits.toml"]
     assert data["library"]["layout"] == "" and data["library"]["schematic"].endswith("/cells/{cell}.spice")
+    assert sorted(data["library"]["cells"]) == sorted(cells.load())
+
+    # A cell without predicted figures gives no prediction
+    assert predict.predictions(cells.get("gila_hv"), {"cell": "gila_hv", "devices": {}}, "x") == {}
     assert data["bench"] == [{"name": "hyst", "deck": "benches/hyst.sp", "cell": ["gila_schmitt"]}]
 
 
@@ -183,3 +193,14 @@ def test_written_attempts_are_kept_and_the_rest_is_not():
     old = "# Predictions\n\n| old | table |\n\n## Attempts\n\n1. A first try.\n"
     assert predict.kept(old) == "## Attempts\n\n1. A first try.\n"
     assert predict.kept("# Predictions\n\n| old | table |\n") == ""
+
+
+def test_a_measured_point_without_a_prediction_is_a_problem():
+    predicted = {("default/pulse.quench_delay_ns", "tt rvcr=10000 temp=27"): 2.0}
+    measured = {("pulse.quench_delay_ns", "tt rvcr=10000 temp=27"): (2.1, "schematic"),
+                ("pulse.quench_delay_ns", "ss rvcr=10000 temp=125"): (2.4, "schematic"),
+                ("pulse.rch_width_ns", "ss rvcr=10000 temp=125"): (5.0, "schematic")}
+    assert predict.unpredicted(predicted, measured) == [
+        "pulse.quench_delay_ns was measured at ss rvcr=10000 temp=125, but default predicts nothing there"]
+    predicted[("default/pulse.quench_delay_ns", "ss rvcr=10000 temp=125")] = 2.5
+    assert predict.unpredicted(predicted, measured) == []

@@ -26,7 +26,11 @@ def test_default_loads():
     ("vdd = 1.8", "vdd = 2.5", "vdd"),
     ("vdd = 1.8", "vdd = \"high\"", "vdd"),
     ("sigma_max_mv = 15", "sigma_max_mv = 0.5", "schmitt.sigma_max_mv"),
-    ("length_um = 0.5", "length_um = 0.1", "schmitt.length_um"),
+    ("length_um = 0.5           # every device", "length_um = 0.1 # every device", "schmitt.length_um"),
+    ("length_um = 0.5           # every thick", "length_um = 0.1 # every thick", "hv.length_um"),
+    ("holdoff_min_ns = 5.0", "holdoff_min_ns = 0.5", "control.holdoff_min_ns"),
+    ("rvcr_kohm = [10, 100]", "rvcr_kohm = [10, \"x\"]", "front_end.rvcr_kohm"),
+    ("vex_v = 2.0", "vex_v = 3.5", "front_end"),
     ("corners = [\"tt\", \"ss\", \"ff\"]", "corners = [\"tt\", \"xx\"]", "corners"),
     ("temperatures = [-40, 27, 125]", "temperatures = []", "temperatures"),
     ("widths_um = [1.0, 2.0, 4.0]", "widths_um = [0.5, 1.0]", "widths_um"),
@@ -35,7 +39,7 @@ def test_default_loads():
 ])
 def test_garbled_key_is_named(tmp_path, old, new, key):
     text = DEFAULT.read_text()
-    assert old in text
+    assert text.count(old) == 1
     with pytest.raises(GilaError, match=key.replace(".", r"\.")):
         spec.load(write(tmp_path, text.replace(old, new)))
 

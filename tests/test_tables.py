@@ -51,6 +51,22 @@ def test_missing_figure_fails(run):
         tables.block(cells.get("gila_schmitt"), rows, without, report, "commit x", point(), "c")
 
 
+def test_row_that_signoff_did_not_measure_stands_with_its_reason(run):
+    rows, measured, report = run
+    report = json.loads(json.dumps(report))
+    without = {key: value for key, value in measured.items() if key[0] != "hyst.hysteresis_mv"}
+    report["checks"]["spec"]["items"].append({"name": "hysteresis", "status": "fail", "text": "there is no [[bench]] named hyst yet",
+                                              "pending": "not built"})
+    text = tables.block(cells.get("gila_schmitt"), rows, without, report, "commit x", point(), "c")
+    assert "| hysteresis | | not measured: there is no [[bench]] named hyst yet | at least 150 mV | | |" in text
+
+    # A passing item or a note about another row is no reason
+    report["checks"]["spec"]["items"][-1]["status"] = "pass"
+    report["checks"]["spec"]["notes"] = ["stretch row hysteresis_wide, not measured: no bench"]
+    with pytest.raises(GilaError, match="signoff measured no hyst.hysteresis_mv"):
+        tables.block(cells.get("gila_schmitt"), rows, without, report, "commit x", point(), "c")
+
+
 def test_missing_layout_figure_fails(run):
     rows, measured, report = run
     report = json.loads(json.dumps(report))

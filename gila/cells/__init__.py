@@ -15,8 +15,9 @@ from gila.errors import GilaError
 
 FOLDER = Path(__file__).parent
 FIELDS = {"cell": str, "about": str, "section": str, "equations": str, "template": str, "layout": str,
-          "doc": str, "ports": dict, "benches": dict, "figures": list, "targets": dict, "crosscheck": dict}
-OPTIONAL = {"doc", "targets", "crosscheck"}
+          "doc": str, "ports": dict, "benches": dict, "figures": list, "targets": dict, "crosscheck": dict,
+          "after": list}
+OPTIONAL = {"doc", "targets", "crosscheck", "after"}
 CROSSCHECK = ("bench", "falling", "rising")
 ROLES = {"input": ("input", "signal"), "output": ("output", "signal"), "inout": ("inout", "signal"),
          "power": ("inout", "power"), "ground": ("inout", "ground")}
@@ -54,6 +55,7 @@ class Cell:
     targets: dict  # key of its specification section: the figures whose rows it stands for
     crosscheck: dict | None  # bench, and the thresholds at which the output falls and rises
     source: Path
+    after: tuple = ()  # cells whose design points its equations read, sized first
 
     @cached_property
     def equations(self):
@@ -164,9 +166,12 @@ def read(path):
         roles = list(ports.values())
         if roles.count("input") != 1 or roles.count("output") != 1:
             raise GilaError(f"{where}: field crosscheck needs exactly one input and one output port")
+    after = data.get("after", [])
+    if any(not isinstance(name, str) for name in after) or len(set(after)) != len(after) or data["cell"] in after:
+        raise GilaError(f"{where}: field after must list other cells by name, each once")
     doc = (path.parent / data["doc"]).resolve() if "doc" in data else None
     return Cell(data["cell"], data["about"], data["section"], data["equations"], template, data["layout"], dict(ports),
-                benches, tuple(figures), doc, data.get("targets", {}), crosscheck, path)
+                benches, tuple(figures), doc, data.get("targets", {}), crosscheck, path, tuple(after))
 
 
 def load(folder=FOLDER):
@@ -192,7 +197,26 @@ def load(folder=FOLDER):
         for bench, deck in cell.benches.items():
             if decks.setdefault(bench, deck) != deck:
                 raise GilaError(f"cell {cell.name}: bench {bench} is {deck}, another cell's is {decks[bench]}")
+    order(found)
     return found
+
+
+def order(table):
+    """The cells' names in sizing order: each after the cells that its field after names."""
+    done, placed = [], set()
+    waiting = dict(table)
+    while waiting:
+        ready = [name for name, cell in waiting.items() if all(other in placed for other in cell.after)]
+        if not ready:
+            for name, cell in waiting.items():
+                if unknown := [other for other in cell.after if other not in table]:
+                    raise GilaError(f"cell {name}: field after names {', '.join(unknown)}, which the cell table does not hold")
+            raise GilaError(f"cells {', '.join(sorted(waiting))} wait on each other in their fields after")
+        for name in ready:
+            done.append(name)
+            placed.add(name)
+            del waiting[name]
+    return done
 
 
 def get(name, folder=FOLDER):

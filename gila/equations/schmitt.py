@@ -266,10 +266,11 @@ def kind_of(name):
     return devices.find("n" if name[1] == "N" else "p", "thin").name
 
 
-def design(spec, fits, cell):
+def design(spec, fits, cell, sized=None):
     """The design point of the trigger: sizes and predictions at every corner and temperature.
 
-    fits gives device(kind, corner, temp, length) and sigma_vt(kind, width, length).
+    fits gives device(kind, corner, temp, length) and sigma_vt(kind, width, length). The trigger reads no other
+    cell's point, so sized is unused.
     """
     conditions = bench.parameters(cell.benches[BENCH], ["ramp", "load"])
     widths, table = size(spec, fits.device, fits.sigma_vt, (conditions["ramp"], conditions["load"]))

@@ -17,7 +17,7 @@ def threshold(vdd, nmos, pmos, widths):
     return (nmos["vt"] + ratio * (vdd - pmos["vt"])) / (1 + ratio)
 
 
-def design(spec, fits, cell):
+def design(spec, fits, cell, sized=None):
     """The widths of the section, and the switching threshold at every corner and temperature."""
     section, vdd = spec[cell.section], spec["vdd"]
     kinds = {"MN": devices.find("n", "thin"), "MP": devices.find("p", "thin")}

@@ -1,0 +1,93 @@
+GILA VCR bench: gila_fe's VCR resistance at ANODE = 0.1 V against VTUNE, and its current at ANODE = VDDH
+* The defaults let the deck run by hand; signoff's .params come after them and win.
+.param vdd=1.8 vddh=3.3 vbd=10 vex=2 cj=100f rs=1k
+.csparam vdd_c = {vdd}
+.csparam vddh_c = {vddh}
+
+Vdd vdd 0 {vdd}
+Vddh vddh 0 {vddh}
+Vk k 0 {vbd+vex}
+Vtune vtune 0 {vddh}
+Vhold hold 0 0
+Vev ev 0 0
+* ANODE forced at 0.1 V; the current into ANODE is -i(vforce)
+Vforce af 0 0.1
+Rforce anode af 1m
+Xspad k anode ev spad vbd={vbd} cj={cj} rs={rs}
+Xdut anode vtune sense hold vddh vdd 0 gila_fe
+Csense sense 0 5f
+* The control latch has a third, metastable operating point (QON high, the quench device feeding
+* ANODE), which a plain op found at -40 C. Each reading is therefore the end of a short transient
+* whose operating point holds the latch at rest, L low.
+.nodeset v(xdut.xctl.l)=0 v(xdut.xctl.q2)={vdd}
+.ic v(xdut.xctl.l)=0 v(xdut.xctl.q2)={vdd}
+
+.control
+* Work vectors made before the first analysis live in the const plot and outlive each op's plot.
+let lo = 0
+let hi = 0
+let mid = 0
+let iin = 0
+let r_min_kohm = 0
+let vtune_10k_v = 0
+let vtune_100k_v = 0
+let i_10k_ua = 0
+let i_100k_ua = 0
+let va = 0
+let n = 0
+* R at full VTUNE
+tran 10p 0.5n
+let n = length(time)
+let iin = -i(vforce)[n-1]
+let va = v(anode)[n-1]
+destroy all
+let r_min_kohm = 1e-3*va/iin
+echo "r_min_kohm = $&r_min_kohm"
+* VTUNE for R = 10 and 100 kOhm, by bisection. R falls as VTUNE rises; a current below
+* 0.1 V / R, or flowing out of ANODE (leakage at low VTUNE), means R is still too high.
+foreach target 1e4 1e5
+  let lo = 0
+  let hi = vddh_c
+  repeat 24
+    let mid = (lo + hi)/2
+    alter vtune dc = $&mid
+    tran 10p 0.5n
+    let n = length(time)
+    let iin = -i(vforce)[n-1]
+    let va = v(anode)[n-1]
+    destroy all
+    if iin < va/$target
+      let lo = mid
+    else
+      let hi = mid
+    end
+  end
+  let mid = (lo + hi)/2
+  if $target = 1e4
+    let vtune_10k_v = mid
+  else
+    let vtune_100k_v = mid
+  end
+end
+echo "vtune_10k_v = $&vtune_10k_v"
+echo "vtune_100k_v = $&vtune_100k_v"
+* The VCR's current at ANODE = VDDH. HOLD_EXT high keeps RCH low, and the quench device sits
+* at VDS = 0, so the current into ANODE is the VCR's (checked at every corner and temperature:
+* the quench and recharge devices carry below 2 nA). The front end sets its latch on the step to
+* VDDH, so the reading waits 10 ns for the set to settle.
+alter vforce dc = $&vddh_c
+alter vhold dc = $&vdd_c
+alter vtune dc = $&vtune_10k_v
+tran 50p 10n
+let n = length(time)
+let i_10k_ua = -1e6*i(vforce)[n-1]
+destroy all
+alter vtune dc = $&vtune_100k_v
+tran 50p 10n
+let n = length(time)
+let i_100k_ua = -1e6*i(vforce)[n-1]
+destroy all
+echo "i_10k_ua = $&i_10k_ua"
+echo "i_100k_ua = $&i_100k_ua"
+.endc
+.end

@@ -1,0 +1,4 @@
+* Test top: one inverter
+.subckt ctop IN OUT VDD VSS
+XINV IN OUT VDD VSS cinv
+.ends

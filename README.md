@@ -2,16 +2,19 @@
 
 GILA sizes, draws and signs off the front end of a Geiger-mode (SPAD) pixel on SKY130. The front end senses the SPAD's anode through an NMOS voltage-controlled resistor, quenches the avalanche actively to 3.3 V, recharges the anode to ground, and passes each detection through level shifters to a 1.8 V Schmitt trigger and the control logic. A designer states the targets in a specification file, and GILA fits the kit's devices in ngspice to an EKV model that holds from weak to strong inversion (`doc/fit.md`), sizes every transistor from equations, renders the netlists from Jinja2 templates, draws the layout through Magic and hands the result to `signoff`.
 
-The first cell through the whole flow is the Schmitt trigger `gila_schmitt`, a six-transistor CMOS trigger in thin oxide at 1.8 V.
+The front end `gila_fe` is built as a schematic, and its layout comes next. It holds three cells of our own: `gila_hv` with every thick-oxide device (the VCR, the quench and recharge devices, the level shifters' thick devices and a replica that senses the quench device off), `gila_control` with the thin-oxide latch, delays and gates, and the Schmitt trigger `gila_schmitt`, a six-transistor CMOS trigger in thin oxide at 1.8 V, which is drawn and signed off on its own.
 
-| Port | Direction | Use |
-|---|---|---|
-| IN | input | from the down level shifter |
-| OUT | output | inverted, with hysteresis |
-| VDD | supply | 1.8 V |
-| VSS | supply | ground and substrate |
+| Port | Domain | Direction | Use |
+|---|---|---|---|
+| ANODE | 3.3 V | inout | SPAD anode |
+| VTUNE | 3.3 V | input, analog | gate of the VCR |
+| SENSE | 1.8 V | output | one rising edge per detected avalanche |
+| HOLD_EXT | 1.8 V | input | extends the hold-off while high |
+| VDDH | supply | | 3.3 V |
+| VDD | supply | | 1.8 V |
+| VSS | supply | | ground and substrate |
 
-Its sizes, predicted thresholds and sign-off figures are in `doc/schmitt.md`. The design review and what covers each finding are in `doc/design_review.rst`.
+The front end's circuit, its SPAD model, benches and figures are in `doc/front_end.md`, and the trigger's in `doc/schmitt.md`. The design review and what covers each finding are in `doc/design_review.rst`.
 
 ## Use
 
@@ -30,8 +33,9 @@ Our own steps after a sign-off:
 
 | Target | What it does |
 |---|---|
-| `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
-| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, or such a row names a figure that agrees |
+| `make oplog` | reads the runs of every planted fault that cuts a net (today recharge_open) in the last `make signoff`, and fails where ngspice reached an operating point only after gmin stepping failed (source stepping or its transient operating point), because such a fault would be caught for the wrong reason. Dynamic gmin stepping that completes is ngspice's usual path to the same solution, and the clean runs take it too at cold points |
+| `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`, `doc/front_end.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, or signoff's reason where it measured none, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
+| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
 
@@ -40,6 +44,7 @@ Our own steps after a sign-off:
 | `specs/` | GILA's input specifications |
 | `design/` | design points written by `make size` (committed) |
 | `cells/` | netlists rendered by `make render` (committed) |
+| `models/` | the behavioural SPAD model that the front end's benches use, rendered by `make render` (committed) |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `signoff/` | the sign-off configuration, the specification table and the pending list |
 | `doc/` | design notes, the design review and the reports of `make predict` and `make mc500` |

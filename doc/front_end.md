@@ -1,0 +1,104 @@
+# Front end
+
+`gila_fe` senses the SPAD's anode, quenches it to VDDH, holds it off, recharges it to VSS and reports each avalanche as one rising edge on SENSE. The SPAD's cathode sits at vbd + vex off chip, and ANODE rests at VSS through the VCR.
+
+| Port | Domain | Direction | Use |
+|---|---|---|---|
+| ANODE | 3.3 V | inout | SPAD anode |
+| VTUNE | 3.3 V | input, analog | gate of the VCR |
+| SENSE | 1.8 V | output | one rising edge per detected avalanche, high until the front end re-arms |
+| HOLD_EXT | 1.8 V | input | extends the hold-off while high; tied low in the benches |
+| VDDH | supply | | 3.3 V, quench, recharge and level shifters |
+| VDD | supply | | 1.8 V, trigger and control |
+| VSS | supply | | ground, one substrate tap net |
+
+It contains three cells of our own, each with its own template, design point and (later) layout:
+
+- `gila_hv` holds every thick-oxide device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`).
+- `gila_control` holds the thin-oxide latch, delays and gates.
+- `gila_schmitt` is the trigger of `doc/schmitt.md`, with DET on its input and SOUT on its output.
+
+## Circuit
+
+| Device | Cell | Nets (D G S) | Job |
+|---|---|---|---|
+| MVCR | gila_hv | ANODE VTUNE VSS | voltage-controlled resistor, 10 to 100 kOhm |
+| MQ | gila_hv | ANODE QN VDDH | quench, on while QN is low |
+| MR | gila_hv | ANODE RCH VSS | recharge, gate driven at 1.8 V |
+| MD | gila_hv | DET ANODE VSS | down shifter, pulls DET low when ANODE rises |
+| MUN1, MUN2, MUP1, MUP2 | gila_hv | QN, QNB | cross-coupled up shifter from QON and QONB to QN |
+| MS | gila_hv | QS QN VDDH | replica of MQ, senses the quench device |
+| MSP | gila_hv | QS QONB VSS | weak pull-down of QS once the quench is released |
+| MSD | gila_hv | QOFF QS VSS | down shifter of QS into the 1.8 V domain |
+| MPUD, MPUQ | gila_control | DET, QOFF | weak pull-ups, always on |
+| latch and gates | gila_control | | set gate, NAND latch, SENSE driver, quench command |
+| DH, DR, DL | gila_control | D1, D2, ARM | hold-off, recharge and arming delays |
+
+An avalanche lifts ANODE through the SPAD's series resistance. MD pulls DET down against its weak pull-up, and SOUT rises. At rest ARM is high, so the set gate fires and the latch sets. SENSE rises and QON rises, the up shifter pulls QN low, and MQ lifts ANODE to VDDH, where the SPAD sits VDDH - vex below breakdown and the avalanche stops.
+
+The hold-off delay DH starts when the latch sets. It is a weak PMOS of the same size as DET's pull-up, charging a PMOS capacitor, and it is discharged at once when the latch resets. When it has charged and HOLD_EXT is low, the hold-off has expired (E), QON falls and QN rises.
+
+RCH waits for the quench device to be sensed off. MS is a small copy of MQ with the same gate and source, and MSP pulls its drain QS down only after the quench has been released. QS falls once MS's current is smaller than MSP's, which is when MQ carries a few tens of microamperes at most, and MSD then lets QOFF rise. A fixed gate delay from QN would let MQ and MR conduct together, because QN rises in 0.5 to 1.2 ns.
+
+With E and QOFF high, RCH rises and MR pulls ANODE to VSS. The recharge delay DR ends the pulse. It is charged by the same weak PMOS as DET's pull-up, so its width tracks the time that the pull-up takes to return DET and SOUT after the recharge, and its capacitor is sized so that the pulse lasts twice that return at every corner and temperature (`rch_margin`). At the end of the pulse RCH falls and the latch resets, so SENSE falls. The VCR then holds ANODE at VSS until the next avalanche.
+
+After SENSE falls, the arming delay DL keeps the set gate closed for a minimum SENSE low time. An avalanche that arrives during the recharge holds ANODE near 1.5 V against MR, above the detection threshold, so SOUT is still high when the pulse ends. The latch resets, and once ARM rises it sets again: SENSE rises a second time and the avalanche is quenched and counted. A latch that wakes up set runs the same chain from its own level and resets itself, so no state outlives one cycle.
+
+Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pfet_01v8` at L = 0.15 um leaks 160 nA per micron at ff and 125 C and only 39 pA per micron at L = 0.25 um. Every template passes the drain and source areas and perimeters as Magic draws them (0.29 um of diffusion along the channel for all four device kinds).
+
+## Sizing
+
+`make size` sizes the three cells in turn (the trigger, then `gila_hv`, then `gila_control`) from the fits in `build/fit` and the sections `[hv]`, `[control]` and `[front_end]` of `specs/default.toml`, and writes `design/gila_hv.json`, `design/gila_control.json` and `design/gila_fe.json`. Every current below is the fitted EKV model's at each corner and temperature.
+
+| Device | W/L (um) | Set by |
+|---|---|---|
+| MVCR | 0.9/1 | R at ANODE = 0.1 V and VTUNE = VDDH under the row's 10 kOhm by the margin `r_min_margin` (1.1) at the worst point, and the 100 kOhm setting at least 50 mV above the fitted VT (`gila/equations/vcr.py`) |
+| MQ | 3.71/0.5 | ANODE lifted from vex to vex + 0.5 V within `quench_rise_ns` (0.3 ns) against the VCR at its 10 kOhm setting, from the integral of C dV / I with ANODE's capacitance (cj and 0.67 fF per um of thick drain) (`quench.py`) |
+| MR | 4.19/0.5 | ANODE from VDDH to 0.1 vex within `recharge_ns` (1.5 ns) with RCH at 1.8 V, against what MQ still passes at the sensed point (`recharge.py`); an avalanche during recharge must then hold ANODE at least 0.2 V above the detection threshold |
+| MD | 1.33/0.5 | DET from VDD to the trigger's V_LH within 0.2 ns with ANODE at vex, against the pull-up (`shifters.py`) |
+| MUN1, MUN2 | 1.71/0.5 | three times the current of the cross-coupled PMOS with QN at VDDH/2 (`shifters.py`); the skewed corners sf and fs are not fitted, so the ratio is not held there |
+| MUP1, MUP2, MSD | 0.42/0.5 | the kit's least width |
+| MS | 0.43/0.5 | at the sensed point MQ passes at most 0.2 of MR's current (`shifters.py`) |
+| MSP | 0.42/2 | weak, so that QS falls only once MS is nearly off |
+| MPUD, MPUQ and the three delay chargers | 1/2 | weak and fitted exactly; a 0.42 um PMOS carries 0.95 to 1.33 times the current of the 1 um fit per micron, which the fits cannot follow |
+| MCDH | 2/4.43 | a hold-off of at least `holdoff_min_ns` (5 ns) at the fastest point (`holdoff.py`) |
+| MCDR | 2/4.31 | an RCH pulse of `rch_margin` (2.0) times the trigger's return, or of the time to bring ANODE below 0.1 vex if that is longer, at every point (`recharge.py`) |
+| MCDL | 2/0.27 | a SENSE low time of at least `sense_low_min_ns` (1 ns) before the latch can set again |
+| logic | 0.42/0.15 and 0.84/0.25 | NMOS and PMOS of every gate; the set and quench stacks' NMOS 0.84/0.15, the SENSE, QON and RCH drivers 1/0.15 and 2/0.25 |
+
+The timing figures come from `gila/equations/control.py`, which integrates the front end's nets stage by stage through one event (set, hold-off, release, recharge and the latch setting again) with the fitted currents, the devices' gate and junction capacitances and the trigger's own output current. `gila/equations/leakage.py` sums the current of every device that is off at rest at each corner and temperature against `iq_max_ua`. `make size` also estimates the front end's bounding box from Magic-generated device boxes (`gila/area.py`): one p+ ring around the thick NMOS, one VDDH well with its ring around the thick PMOS, the 2.0 um moats, the thin devices in rows and a routing allowance of half the bare row height. The estimate is 650 um2 against the row's 900 um2 (`design/gila_fe.json`, key `area_um2`).
+
+## The SPAD model
+
+The benches use a behavioural SPAD of our own, `spad K A EV` in `models/spad.spice`, rendered by `make render` from `gila/templates/spad.spice.j2` with the defaults of the specification's tt corner. It is a bench part with no silicon claim and never enters a cell.
+
+- The junction capacitance cj sits between K and A.
+- While its latch state x is set, the avalanche current from K to A is x·max(V(K,A) - vbd, 0)/rs, which is zero at breakdown.
+- An event pulse on EV (0 to 1 V) sets the latch only while V(K,A) is above vbd. The latch holds until V(K,A) falls to breakdown, so an event below breakdown is lost and an event during recharge starts an avalanche that is weaker in proportion to its excess.
+- The state is a smooth OR of the event and its own hold, gated by "above breakdown" and stepped once more, and it follows that target through a 10 ps RC, which breaks the algebraic loop. A nodeset starts the operating point from reset.
+
+It leaves out detection probability, dark counts, afterpulsing, jitter, build-up statistics, a latching current, leakage below breakdown, noise and the temperature dependence of vbd. `tests/test_spad.py` holds it against hand calculations: with a load R from anode to ground it settles at vex·R/(R + rs), and the latch releases at V(K,A) = vbd.
+
+## Benches
+
+Each bench that runs a transient first trims VTUNE in its control section, so that the VCR is 10 or 100 kOhm at ANODE = 0.1 V at every corner (the row parameter `rvcr`).
+
+| Bench | What it prints |
+|---|---|
+| `benches/vcr.sp` | `r_min_kohm` at VTUNE = VDDH, `vtune_10k_v` and `vtune_100k_v`, and the VCR's current at ANODE = VDDH for each trim, `i_10k_ua` and `i_100k_ua` |
+| `benches/pulse.sp` | `quench_delay_ns`, `dead_time_ns`, `sense_rises`, `holdoff_ns`, `rch_width_ns`, `return_ns`, `overlap_ns` |
+| `benches/retrig.sp` | `recovery_ns` for a second event as ANODE falls through 1.5 V, `sense_rises` |
+| `benches/idle.sp` | `iq_ua`, VDD and VDDH together, with ANODE settled and VTUNE at VDDH |
+| `benches/powerup.sp` | `sense_rises` for one event after a 10 us supply ramp, with the latch woken set and woken reset |
+
+## Results
+
+The tables below are generated by `make tables` from the last `make signoff`, on the schematic, because `gila_fe` has no layout yet. Every row is met on the schematic at every point, and stands on `signoff/pending` until it is met after extraction. The predictions beside the rows come from `design/gila_fe.json`, and `doc/predictions.md` compares every predicted figure, the ones without a row included.
+
+Two weaknesses are known and not mended in this change:
+
+- An avalanche that arrives during the RCH pulse is counted, but it is quenched only when the pulse has ended and ARM has charged, several nanoseconds after it arrives against about 2 ns for a first event. The retrigger bench prints this as `requench_ns`, and it stands on `signoff/pending` as `miss:case/requench_in_recharge`.
+- The DET and QOFF pull-ups conduct for as long as the quench is on, so a long hold-off through HOLD_EXT draws 18 to 26 uA from VDD (the reviewer's rebuild). No row covers it.
+
+<!-- generated by make tables from signoff's last run; edits between these lines are lost -->
+<!-- end of generated tables -->
