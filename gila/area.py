@@ -114,10 +114,14 @@ def thick_boxes(wanted, root="."):
 
 def generate(missing, root):
     lines = ["units internal", f"set out [open {RESULTS.as_posix()} w]", 'puts $out "unit [cif scale out]"']
-    for model, w, l, nf in missing:
+    for index, (model, w, l, nf) in enumerate(missing):
         channel = devices.of_model(model).layer
+        # Magic names a generated cell by a weak hash of its parameter values, and two devices can share a
+        # name, so the second would be drawn into the first cell. Each cell is renamed at once.
         lines += [f"foreach guard {{0 1}} {{",
-                  f"    set cell [magic::gencell_makecell sky130::{model} {parameters(w, l, nf)} guard $guard]",
+                  f"    set made [magic::gencell_makecell sky130::{model} {parameters(w, l, nf)} guard $guard]",
+                  f"    set cell gila_area_{index}_$guard",
+                  "    cellname rename $made $cell",
                   "    load $cell",
                   "    select top cell",
                   "    set whole [select bbox]",

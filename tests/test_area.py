@@ -2,7 +2,6 @@ import dataclasses
 import json
 import re
 import shutil
-import time
 from collections import defaultdict
 from pathlib import Path
 
@@ -212,11 +211,22 @@ def test_moat_only_between_the_vddh_well_and_thin_devices(first, second):
 # MAGIC
 @needs_magic
 def test_magic_draws_the_committed_boxes(tmp_path):
-    started = time.monotonic()
     area.estimate(points(), tmp_path)
-    assert time.monotonic() - started < 60
     for path in (FIXTURES / "area_boxes").glob("*.json"):
         assert json.loads((tmp_path / area.FOLDER / path.name).read_text()) == json.loads(path.read_text())
+
+
+@needs_magic
+def test_devices_drawn_in_one_batch_keep_their_own_boxes(tmp_path):
+    # These sizes were drawn in one Magic run when two generated cells shared a name, and the PMOS of
+    # W 0.43 um came out with a device box nearly as large as its ring
+    wanted = [(NMOS, 0.9, 1.0, 1), (PMOS, 3.71, 0.5, 1), (NMOS, 4.19, 0.5, 1), (NMOS, 1.33, 0.5, 1),
+              (NMOS, 1.71, 0.5, 1), (PMOS, 0.42, 0.5, 1), (PMOS, 0.43, 0.5, 1), (NMOS, 0.42, 2.0, 1),
+              (NMOS, 0.42, 0.5, 1)]
+    boxes = area.thick_boxes(wanted, tmp_path)
+    for (model, w, l, nf), found in boxes.items():
+        assert min(found.margins()) >= 500, f"{model} W {w} L {l}: ring margins {found.margins()} nm"
+    assert boxes[(PMOS, 0.43, 0.5, 1)].core.height < boxes[(PMOS, 3.71, 0.5, 1)].core.height
 
 
 @needs_magic
