@@ -131,3 +131,11 @@ def test_run_on_stale_inputs_fails(tree):
     (tree / "report.json").write_text(json.dumps(report))
     with pytest.raises(GilaError, match="other versions of benches/hyst.sp"):
         tables.run(args())
+
+
+def test_fault_text_names_run_folders_from_the_project():
+    report = {"checks": {"faults": {"items": [{"name": "recharge_open", "status": "pass", "text":
+              "caught: see /tmp/clone/main/build/signoff/gila/faults/recharge_open/run/spec/pulse/x/run.log"}]}}}
+    lines = tables.fault_table(report)
+    assert lines[-1] == "| recharge_open | pass | caught: see build/signoff/gila/faults/recharge_open/run/spec/pulse/x/run.log |"
+    assert tables.relative("4.1 mV at ff temp=125") == "4.1 mV at ff temp=125"

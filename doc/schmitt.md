@@ -64,8 +64,8 @@ Planted faults in the same run:
 |---|---|---|
 | schmitt_feedback_short | pass | caught by spec:hysteresis: 4.11786 mV (at least 150) at ff temp=125; 9 values from 4.1179 to 17.644, 9 outside |
 | threshold_swap | pass | the command exited with 2 and printed 'swapped' |
-| recharge_open | pass | caught by spec:dead_time/schematic: 10 of 18 runs gave no value: at tt rvcr=100000.0 temp=-40, dead_time_ns has no value: its measure found nothing, or it is not one finite real number; see /tmp/cib7/main/build/signoff/gila/faults/recharge_open/run/spec/pulse/tt_rvcr_100000.0_temp_-40/run.log |
-| quench_w8 | pass | caught by spec:quench_delay/schematic: 6 of 18 runs gave no value: at tt rvcr=10000.0 temp=27, quench_delay_ns has no value: its measure found nothing, or it is not one finite real number; see /tmp/cib7/main/build/signoff/gila/faults/quench_w8/run/spec/pulse/tt_rvcr_10000.0_temp_27/run.log |
+| recharge_open | pass | caught by spec:dead_time/schematic: 10 of 18 runs gave no value: at tt rvcr=100000.0 temp=-40, dead_time_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/gila/faults/recharge_open/run/spec/pulse/tt_rvcr_100000.0_temp_-40/run.log |
+| quench_w8 | pass | caught by spec:quench_delay/schematic: 6 of 18 runs gave no value: at tt rvcr=10000.0 temp=27, quench_delay_ns has no value: its measure found nothing, or it is not one finite real number; see build/signoff/gila/faults/quench_w8/run/spec/pulse/tt_rvcr_10000.0_temp_27/run.log |
 
 <!-- end of generated tables -->
 
