@@ -5,7 +5,7 @@ SPEC ?= specs/default.toml
 CONFIG := signoff/gila.toml
 OPEN_NETS := recharge_open  # faults whose patch cuts a net
 
-.PHONY: all help venv test build fit size render layout signoff oplog tables predict crosscheck mc500 clean
+.PHONY: all help venv test build fit size render layout ringcheck pictures signoff oplog tables predict crosscheck mc500 clean
 
 all: build signoff  ## virtual environment, fit, size, render, layout, then signoff
 
@@ -36,6 +36,12 @@ render: venv  ## render the netlists in cells/ from design/
 
 layout: venv  ## draw each cell through Magic into build/gds
 	$(PY) -m gila layout
+
+ringcheck: venv  ## check the guard ring around every thick-oxide device of the built layouts
+	$(PY) -m gila ringcheck
+
+pictures: venv  ## draw the built layout of gila_hv into doc/gila_hv.png for doc/layout.md
+	$(PY) -m gila picture gila_hv --out doc
 
 signoff: venv  ## run signoff on signoff/gila.toml and record the commit beside its report
 	signoff run $(CONFIG)

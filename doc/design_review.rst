@@ -56,7 +56,7 @@ Before any design work, reviewers who had no part in the plan worked concrete ca
      - The area budget counted seven thick devices and a 1.27 um well spacing. With eight or nine devices and the 2.0 um rule (nwell.8) the front end comes to 840 um2, 6 % under the limit.
      - serious
      - One p+ ring around all thick NMOS, one VDDH well for the quench and up-shifter PMOS, and a floorplan from Magic-generated boxes before the schematic is frozen.
-     - Not built: ``todo:cell/gila_fe``, ``gila:spec:area``
+     - ``gila_hv`` drawn with one p+ ring around its seven thick NMOS and one VDDH well with its n+ ring around its four thick PMOS (``make layout``, ``make ringcheck``, drc and lvs of ``gila_hv`` in ``signoff run``, ``doc/layout.md``). The front end's own area is not built: ``todo:cell/gila_fe``, ``gila:spec:area``
    * - R10
      - RCH one gate after QN overlaps the rising QN by 0.4 to 1.1 ns and draws about 0.4 mA from VDDH.
      - minor

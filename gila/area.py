@@ -275,25 +275,34 @@ def best_floorplan(blocks):
 
 
 # ESTIMATE
-def estimate(points, root="."):
-    """Bounding-box area of gila_fe in um2, part by part, from the design points {cell: point} of its three cells."""
-    found = devices_of(points)
-    thick = [item for item in found if item[2].oxide == "thick"]
-    boxes = thick_boxes([(kind.model, w, l, nf) for _, _, kind, w, l, nf in thick], root)
-    thin = [thin_device(cell, name, kind, w, l, nf) for cell, name, kind, w, l, nf in found if kind.oxide == "thin"]
-    drawn = schmitt_box(points["gila_schmitt"])
+def thick_blocks(thick, root="."):
+    """Blocks of the thick NMOS in their ring and the thick PMOS in their well and ring, with their parts in nm2.
 
-    parts, fixed, routing = {}, [], 0
+    thick holds (cell, name, kind, w, l, nf) of each thick device.
+    """
+    boxes = thick_boxes([(kind.model, w, l, nf) for _, _, kind, w, l, nf in thick], root)
+    blocks, parts, routing = [], {}, 0
     for polarity, name, enclosure in (("n", "hv_nmos", "ring"), ("p", "hv_pmos", "well_ring")):
         group = [boxes[(kind.model, w, l, nf)] for _, _, kind, w, l, nf in thick if kind.polarity == polarity]
         if not group:
             continue
         width, height, (left, bottom, right, top) = ring_block(group)
         outer = Block(name, width + left + right, math.ceil(height * (1 + ROUTING)) + bottom + top)
-        fixed.append(outer)
+        blocks.append(outer)
         parts[f"{name}_devices"] = width * height
         routing += width * height * ROUTING
         parts[f"{name}_{enclosure}"] = outer.width * outer.height - width * height * (1 + ROUTING)
+    return blocks, parts, routing
+
+
+def estimate(points, root="."):
+    """Bounding-box area of gila_fe in um2, part by part, from the design points {cell: point} of its three cells."""
+    found = devices_of(points)
+    thick = [item for item in found if item[2].oxide == "thick"]
+    thin = [thin_device(cell, name, kind, w, l, nf) for cell, name, kind, w, l, nf in found if kind.oxide == "thin"]
+    drawn = schmitt_box(points["gila_schmitt"])
+
+    fixed, parts, routing = thick_blocks(thick, root)
     fixed.append(Block("schmitt", drawn.width, drawn.height))
     parts["schmitt"] = drawn.width * drawn.height
 
@@ -314,3 +323,15 @@ def estimate(points, root="."):
     parts["spacing_and_unused"] = total - sum(parts.values())
     parts["total"] = total
     return {name: round(value / 1e6, 1) for name, value in parts.items()}
+
+
+def thick_cell(points, root="."):
+    """Bounding-box area of gila_hv in um2: its two ring blocks in their best floorplan."""
+    thick = [item for item in devices_of(points) if item[0] == "gila_hv"]
+    if not thick or any(kind.oxide != "thick" for _, _, kind, *_ in thick):
+        raise GilaError("design point of gila_hv: the area estimate needs thick devices only")
+    blocks, _, _ = thick_blocks(thick, root)
+    plan = best_floorplan(blocks)
+    if plan is None:
+        raise GilaError(f"no floorplan of gila_hv keeps its sides within {ASPECT:g} to 1")
+    return round(plan[0] * plan[1] / 1e6, 1)

@@ -15,6 +15,8 @@ VERBS = {
     "crosscheck": ("gila.crosscheck", "check each threshold bench against an independent sweep"),
     "mc500": ("gila.mc500", "bench statistics over 500 mismatch samples"),
     "oplog": ("gila.oplog", "look for fallback operating points in the runs of faults that cut a net"),
+    "ringcheck": ("gila.ringcheck", "check the guard ring around every thick-oxide device of a GDS"),
+    "picture": ("gila.picture", "draw a built layout into a PNG for the documents"),
 }
 
 

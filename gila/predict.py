@@ -192,6 +192,29 @@ def simulate(config, bench, corners, params, samples, out, schematic):
     return " ".join(command[:6] + command[10:])
 
 
+def areas(points_sized, report, study=DEFAULT):
+    """Each cell's area estimate beside the bounding box that signoff measured of its layout.
+
+    Returns ({('STUDY/CELL.area_um2', 'layout'): estimate}, {the same key: measured}).
+    """
+    estimates = {}
+    for name, point in points_sized.items():
+        for cell, value in point.get("cell_area_um2", {}).items():
+            if cell in estimates:
+                raise GilaError(f"two design points estimate the area of {cell}")
+            estimates[cell] = value
+    figures = report.get("figures")
+    if not isinstance(figures, dict):
+        raise GilaError("signoff's report holds no figures")
+    predicted, drawn = {}, {}
+    for cell, value in sorted(estimates.items()):
+        key = (f"{study}/{cell}.area_um2", "layout")
+        if f"{cell}.area_um2" not in figures:
+            raise GilaError(f"signoff measured no {cell}.area_um2, whose area make size estimates; is {cell} laid out?")
+        predicted[key], drawn[key] = value, figures[f"{cell}.area_um2"]
+    return predicted, drawn
+
+
 # STUDIES
 
 def case_config(folder, cell_table, studied=None):
@@ -332,7 +355,7 @@ def run(args):
     rows = results.rows(args.config)
 
     # SIGNOFF'S RUN
-    folder, _ = results.last_run(args.config)
+    folder, signoff_report = results.last_run(args.config)
     signoff_commit = results.read_commit(folder)
     first = measured(folder, cell_table, rows)
 
@@ -346,6 +369,10 @@ def run(args):
             mine |= predictions(cell_table[name], sized[name], source, study)
         values, sources[study], commands = gather(study, mine, config or args.config, args.runs, cell_table, rows,
                                                   first if study == DEFAULT else None)
+        if study == DEFAULT:
+            estimated, drawn = areas(sized, signoff_report)
+            mine |= estimated
+            values |= drawn
         runs[study] = ([f"`signoff run {args.config}` at {signoff_commit}"] if study == DEFAULT else []) + \
             [f"`{command}`" for command in commands]
         predicted |= mine

@@ -64,5 +64,7 @@ def run(args):
             print(f"  {device}  W = {sizes['w']:g} um  L = {sizes['l']:g} um")
         for key, value in point.get("area_um2", {}).items():
             print(f"  area estimate, {key}: {value:g} um2")
+        for key, value in point.get("cell_area_um2", {}).items():
+            print(f"  area estimate of {key}: {value:g} um2")
         for note in point.get("notes", []):
             print(f"  note: {note}")

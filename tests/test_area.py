@@ -132,6 +132,30 @@ def test_larger_box_sets_its_own_group(tmp_path, order):
     assert parts["hv_pmos_well_ring"] == pytest.approx(0.9 * 1.05 - 1.5 * 0.09, abs=0.05)
 
 
+# One NMOS ring block 1.51 x 1.9 um (0.3 um of ring beside MSMALL, 0.2 um above and below MBIG) and one PMOS
+# block 0.9 x 1.05 um, 0.43 um apart. Stacked they would take 1.51 x 3.38 um, beyond the aspect limit, so they
+# stand side by side.
+@pytest.mark.parametrize("order", [("MBIG", "MSMALL"), ("MSMALL", "MBIG")])
+def test_thick_cell_by_hand(tmp_path, order):
+    cache(tmp_path, NMOS, 4.0, 0.5, [-100, -500, 100, 500], [-300, -700, 300, 700])
+    cache(tmp_path, NMOS, 0.42, 0.5, [-200, -100, 200, 100], [-500, -300, 500, 300])
+    cache(tmp_path, PMOS, 0.42, 0.5, [-150, -150, 150, 150], [-450, -450, 450, 450])
+    sizes = {"MBIG": {"model": NMOS, "w": 4.0, "l": 0.5, "nf": 1}, "MSMALL": {"model": NMOS, "w": 0.42, "l": 0.5, "nf": 1}}
+    given = points()
+    given["gila_hv"] = {"cell": "gila_hv", "devices": {name: sizes[name] for name in order} |
+                        {"MP": {"model": PMOS, "w": 0.42, "l": 0.5, "nf": 1}}}
+    nmos = (0.2 + 0.4 + area.THICK_SPACING / 1000 + 0.6, 1.5 * 1.0 + 0.4)
+    pmos = (0.3 + 0.6, 1.5 * 0.3 + 0.6)
+    assert area.thick_cell(given, tmp_path) == pytest.approx((nmos[0] + 0.43 + pmos[0]) * nmos[1], abs=0.05)
+
+
+def test_thick_cell_refuses_a_thin_device(cached):
+    given = points()
+    given["gila_hv"]["devices"]["MR"]["model"] = "sky130_fd_pr__nfet_01v8"
+    with pytest.raises(GilaError, match="area estimate needs thick devices only"):
+        area.thick_cell(given, cached)
+
+
 def test_missing_design_point_is_named(cached):
     given = points()
     del given["gila_control"]

@@ -7,7 +7,7 @@ import pytest
 
 from gila import cells, design, layout, render
 from gila.errors import GilaError
-from gila.layout import schmitt
+from gila.layout import magic, schmitt
 
 ROOT = Path(__file__).parent.parent
 SCHMITT = cells.get("gila_schmitt")
@@ -63,7 +63,7 @@ def test_script_carries_design_sizes(tree):
     (lambda devices: devices["MN1"].update(model="sky130_fd_pr__nfet_g5v0d10v5"), False,
      r"XMN1 is a sky130_fd_pr__nfet_01v8, the design point's a sky130_fd_pr__nfet_g5v0d10v5; run make render"),
     (lambda devices: devices["MN1"].update(model="sky130_fd_pr__nfet_g5v0d10v5"), True,
-     r"devices\.MN1\.model = sky130_fd_pr__nfet_g5v0d10v5 has no layout here"),
+     r"MN1 is a thick-oxide device, which TwoRows does not draw"),
 ])
 def test_bad_design_point_is_named(tree, change, rendered, message):
     edit(tree, change)
@@ -140,3 +140,8 @@ def test_draw_writes_mag_and_gds(tree):
     mag = (tree / "build/mag/gila_schmitt.mag").read_text()
     for index, port in enumerate(SCHMITT.ports, start=1):
         assert re.search(rf"rlabel metal2 .* {port}\nport {index} ", mag)
+
+
+def test_model_without_a_layout_is_named():
+    with pytest.raises(GilaError, match=r"MX\.model = sky130_fd_pr__nfet_05v0_nvt has no layout here \(known: .*nfet_g5v0d10v5"):
+        magic.model_of("MX", "sky130_fd_pr__nfet_05v0_nvt")

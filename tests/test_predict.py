@@ -204,3 +204,34 @@ def test_a_measured_point_without_a_prediction_is_a_problem():
         "pulse.quench_delay_ns was measured at ss rvcr=10000 temp=125, but default predicts nothing there"]
     predicted[("default/pulse.quench_delay_ns", "ss rvcr=10000 temp=125")] = 2.5
     assert predict.unpredicted(predicted, measured) == []
+
+
+# AREA ESTIMATES
+def test_area_estimate_meets_the_drawn_area():
+    sized = {"gila_fe": {"cell_area_um2": {"gila_hv": 233.1}}, "gila_hv": {}}
+    predicted, drawn = predict.areas(sized, {"figures": {"gila_hv.area_um2": 158.64, "gila_schmitt.area_um2": 17.3}})
+    key = ("default/gila_hv.area_um2", "layout")
+    assert predicted == {key: 233.1} and drawn == {key: 158.64}
+    assert "default/gila_hv.area_um2" in predict.misses(predict.compare(predicted, drawn))
+
+
+@pytest.mark.parametrize("drawn, missed", [(194.0, True), (195.0, False)])
+def test_area_just_past_twenty_percent(drawn, missed):
+    predicted, measured = predict.areas({"gila_fe": {"cell_area_um2": {"gila_hv": 233.0}}},
+                                        {"figures": {"gila_hv.area_um2": drawn}})
+    assert ("default/gila_hv.area_um2" in predict.misses(predict.compare(predicted, measured))) == missed
+
+
+@pytest.mark.parametrize("report, message", [
+    ({"figures": {"gila_schmitt.area_um2": 17.3}}, "signoff measured no gila_hv.area_um2"),
+    ({}, "signoff's report holds no figures"),
+])
+def test_area_without_a_drawn_figure_fails(report, message):
+    with pytest.raises(GilaError, match=message):
+        predict.areas({"gila_fe": {"cell_area_um2": {"gila_hv": 233.1}}}, report)
+
+
+def test_area_estimated_twice_fails():
+    sized = {"gila_fe": {"cell_area_um2": {"gila_hv": 233.1}}, "gila_hv": {"cell_area_um2": {"gila_hv": 200.0}}}
+    with pytest.raises(GilaError, match="two design points estimate the area of gila_hv"):
+        predict.areas(sized, {"figures": {"gila_hv.area_um2": 158.64}})

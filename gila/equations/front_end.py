@@ -120,7 +120,8 @@ def design(spec, fits, cell, sized=None):
         predictions[where] |= {figure: rounded(value) for figure, value in row.items()}
     estimate = area.estimate(points)
     return {"vdd": spec["vdd"], "devices": {}, "cells": list(CELLS), "predictions": predictions,
-            "area_um2": {key: round(value, 1) for key, value in estimate.items()}, "notes": notes}
+            "area_um2": {key: round(value, 1) for key, value in estimate.items()},
+            "cell_area_um2": {"gila_hv": area.thick_cell(points)}, "notes": notes}
 
 
 def claims(spec):

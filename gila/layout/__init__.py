@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -12,6 +13,7 @@ DONE = "gila layout: {cell} written"
 
 def paths(cell):
     return {"design": Path("design", f"{cell}.json"), "script": Path("build/layout", f"{cell}.tcl"),
+            "devices": Path("build/layout", f"{cell}.devices.json"),
             "log": Path("build/layout", f"{cell}.log"), "mag": Path("build/mag", f"{cell}.mag"),
             "gds": Path("build/gds", f"{cell}.gds")}
 
@@ -44,6 +46,7 @@ def write_script(cell, root="."):
     script = Path(root, where["script"])
     script.parent.mkdir(parents=True, exist_ok=True)
     script.write_text(layout.tcl(where["mag"].with_suffix("").as_posix(), where["gds"].as_posix(), DONE.format(cell=cell.name)))
+    Path(root, where["devices"]).write_text(json.dumps({"cell": cell.name, "devices": layout.gate_boxes()}, indent=2) + "\n")
     return layout
 
 

@@ -79,8 +79,11 @@ def union(boxes):
     return total
 
 
-# The generator's gate_to_polycont for each device layer; the thick devices are not drawn yet
-GATE_TO_CONTACT = {"nmos": 275, "pmos": 320}
+# GENERATOR GEOMETRY BY DEVICE LAYER, NM
+GATE_TO_CONTACT = {"nmos": 275, "pmos": 320, "mvnmos": 275, "mvpmos": 320}  # the generator's gate_to_polycont
+DEVICE_SPACING = {"nmos": DIFF_SPACING, "pmos": DIFF_SPACING, "mvnmos": 310, "mvpmos": 310}  # its diff_spacing
+WELL_AROUND = {"pmos": WELL_ENCLOSURE, "mvpmos": 330}  # n-well around the diffusion (diff/tap.8, diff/tap.17)
+TAP_CLEARANCE = {"mvnmos": 370, "mvpmos": 270}  # diffusion to a guard ring's tap (diff/tap.15b, diff/tap.3)
 
 
 @dataclass(frozen=True)
@@ -90,6 +93,20 @@ class Model:
     gate_to_contact: int
     length_min: int
     width_min: int
+
+    @property
+    def thick(self):
+        return self.channel_layer.startswith("mv")
+
+    @property
+    def spacing(self):
+        return DEVICE_SPACING[self.channel_layer]
+
+    @property
+    def tap_clearance(self):
+        if self.channel_layer not in TAP_CLEARANCE:
+            raise GilaError(f"a {self.channel_layer} device gets no guard ring here; only thick devices do")
+        return TAP_CLEARANCE[self.channel_layer]
 
 
 def model_of(name, model):
@@ -165,17 +182,18 @@ class Mos:
         return [self.x + (2 * index + 1 - self.fingers) * self.reach for index in range(self.fingers)]
 
     def gate_pad(self, layer):
-        """Width and height of one gate contact's pad on poly, locali or metal1."""
+        """Width and height of one gate contact's pad on poly, locali or metal1, or of its cut (licon)."""
         cut = max(self.length - 2 * POLY_ENCLOSURE, LICON)
         return {"poly": (cut + 2 * POLY_ENCLOSURE, LICON + 2 * POLY_ENCLOSURE),
                 "locali": (cut + 2 * LI_ENCLOSURE, LICON),
-                "metal1": (cut + 2 * M1_ALONG, LICON + 2 * M1_ACROSS)}[layer]
+                "metal1": (cut + 2 * M1_ALONG, LICON + 2 * M1_ACROSS),
+                "licon": (cut, LICON)}[layer]
 
     @property
     def well(self):
         """The n-well that the generator draws around a PMOS: diffusion and gate stems grown by 0.18 um."""
         stems = Box.spanning(self.x - self.half_span, self.contact_y, self.x + self.half_span, self.outer_end - self.facing * GATE_EXTENSION)
-        return self.diffusion.union(stems).grown(WELL_ENCLOSURE)
+        return self.diffusion.union(stems).grown(WELL_AROUND[self.model.channel_layer])
 
     def shapes(self):
         """Poly, local interconnect and metal1 that the generator draws, with their nets."""
@@ -196,6 +214,12 @@ class Mos:
         # sides; every contact stays on the channel side and a gate bar joins them.
         return (f"w {self.finger_width / 1000:.3f} l {self.length / 1000:.3f} nf {self.fingers} m 1 guard 0 "
                 f"topc {int(above)} botc {int(not above)} min_allc 0")
+
+    @property
+    def gate_box(self):
+        """All fingers' gate area, in nm."""
+        diffusion = self.diffusion
+        return Box(self.gates[0] - self.length // 2, diffusion.bottom, self.gates[-1] + self.length - self.length // 2, diffusion.top)
 
     def gate_area(self):
         """Size of the generator's gate area in Magic's internal units, checked after each device is drawn."""
@@ -246,6 +270,64 @@ class Tap:
         layout.contact("nsc" if self.polarity == "n" else "psc", self.contact)
 
 
+# GUARD RING, NM
+RING_TAP = 290  # tap width: a licon and 0.06 um of tap either side
+RING_LI_INSET = 60
+RING_M1_INSET = 30
+RING_CORNER = 200  # each side's contacts stop this far short of the hole's corner, clear of the next side's
+RING_HVI = 185  # thick-oxide marker that Magic grows around the ring's tap
+POLY_TO_TAP = 55
+GATE_CONTACT_TO_TAP = {"n": 190, "p": 235}  # licon.14, and licon.9 with psdm.5a for a p+ tap
+RING_WELL = 330  # n-well around an HV n+ tap (diff/tap.19)
+RING_TO_RING = 760  # n+ tap in the HV well to the p+ tap outside it (diff/tap.20 with diff/tap.17 and .19)
+
+
+class Ring:
+    """A closed thick-oxide tap ring around the box hole: p+ in the substrate, or n+ with the n-well that it taps,
+    contacted all round and strapped in metal1."""
+
+    def __init__(self, hole, polarity, net):
+        self.hole, self.polarity, self.net = hole, polarity, net
+        self.outer = hole.grown(RING_TAP)
+
+    def frame(self, inset):
+        """The four sides of the ring, inset from both of its edges."""
+        outer, inner = self.outer.grown(-inset), self.hole.grown(inset)
+        return {"bottom": Box(outer.left, outer.bottom, outer.right, inner.bottom),
+                "top": Box(outer.left, inner.top, outer.right, outer.top),
+                "left": Box(outer.left, inner.bottom, inner.left, inner.top),
+                "right": Box(inner.right, inner.bottom, outer.right, inner.top)}
+
+    def strap(self, side):
+        return self.frame(RING_M1_INSET)[side]
+
+    def contacts(self):
+        hole, sides = self.hole, self.frame(RING_LI_INSET)
+        yield Box(hole.left + RING_CORNER, sides["bottom"].bottom, hole.right - RING_CORNER, sides["bottom"].top)
+        yield Box(hole.left + RING_CORNER, sides["top"].bottom, hole.right - RING_CORNER, sides["top"].top)
+        yield Box(sides["left"].left, hole.bottom + RING_CORNER, sides["left"].right, hole.top - RING_CORNER)
+        yield Box(sides["right"].left, hole.bottom + RING_CORNER, sides["right"].right, hole.top - RING_CORNER)
+
+    def shapes(self):
+        for layer, inset in (("locali", RING_LI_INSET), ("metal1", RING_M1_INSET)):
+            for box in self.frame(inset).values():
+                yield layer, box, self.net
+
+    def paint(self, layout):
+        layout.rings.append(self)
+        for box in self.frame(0).values():
+            layout.paint("mvnsd" if self.polarity == "n" else "mvpsd", box)
+        for layer, box, net in self.shapes():
+            layout.paint(layer, box, net)
+        for box in self.contacts():
+            layout.contact("mvnsc" if self.polarity == "n" else "mvpsc", box)
+            layout.contact("mcon", box)
+        if self.polarity == "n":
+            layout.paint("nwell", self.outer.grown(RING_WELL))
+        else:
+            layout.extent(self.outer.grown(RING_HVI))
+
+
 @dataclass
 class Layout:
     cell: str
@@ -253,6 +335,11 @@ class Layout:
     shapes: list = field(default_factory=list)  # (layer, Box, net)
     contacts: list = field(default_factory=list)  # (layer, Box), painted after the wiring
     ports: list = field(default_factory=list)  # (name, layer, Box, direction, use)
+    extents: list = field(default_factory=list)  # layers that Magic grows from painted ones, for the bounding box
+    rings: list = field(default_factory=list)
+
+    def extent(self, box):
+        self.extents.append(box)
 
     def paint(self, layer, box, net=None):
         self.shapes.append((layer, box, net))
@@ -314,7 +401,17 @@ class Layout:
     def bbox(self):
         boxes = [box for _, box, _ in self.shapes] + [device.diffusion.grown(IMPLANT_ENCLOSURE) for device in self.devices]
         boxes += [device.well for device in self.devices if device.model.polarity == "p"]
-        return union(boxes)
+        return union(boxes + self.extents)
+
+    def gate_boxes(self):
+        """{device: {"model", "box"}}, each device's gate area in um as the GDS places it."""
+        origin = self.bbox()
+        found = {}
+        for device in self.devices:
+            box = device.gate_box.shifted(-origin.left, -origin.bottom)
+            found[device.name] = {"model": device.model_name, "box": [value / 1000 for value in
+                                                                      (box.left, box.bottom, box.right, box.top)]}
+        return found
 
     # TCL
     def tcl(self, mag, gds, done):

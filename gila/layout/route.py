@@ -2,8 +2,9 @@ import itertools
 from dataclasses import dataclass
 
 from gila.errors import GilaError
-from gila.layout.magic import (DIFF_SPACING, GRID, LICON, M1_ACROSS, SPACING, TRACK, TRUNK, VIA1, VIA2, VIA_END,
-                               WELL_ENCLOSURE, WELL_TO_NDIFF, Box, Layout, Mos, union)
+from gila.layout.magic import (DIFF_SPACING, GATE_CONTACT_TO_TAP, GRID, LICON, M1_ACROSS, POLY_TO_TAP, RING_LI_INSET,
+                               RING_M1_INSET, RING_TAP, RING_TO_RING, SPACING, TRACK, TRUNK, VIA1, VIA2, VIA_END,
+                               WELL_ENCLOSURE, WELL_TO_NDIFF, Box, Layout, Mos, Ring, nanometres, union)
 
 TRACK_PITCH = TRACK + SPACING["metal2"]
 TRUNK_PITCH = TRUNK + SPACING["metal3"]
@@ -13,6 +14,7 @@ STUB_CLEARANCE = VIA1 + SPACING["metal1"]  # stubs from the two rows this close 
 SEPARATION_STEP = 10
 SEPARATION_TRIES = 400
 MIDDLE_PLACINGS = ("upper", "lower", "centre")
+RING_INSET = {"locali": RING_LI_INSET, "metal1": RING_M1_INSET}
 
 
 @dataclass
@@ -26,6 +28,38 @@ class Pin:
 
 def snap(value):
     return GRID * round(value / GRID)
+
+
+# DEVICES AND FLOORPLANS
+def transistors(names, devices, nets, where):
+    """A Mos for each named device of a design point that gila.design.load has read from where."""
+    items = []
+    for name in names:
+        if name not in devices:
+            raise GilaError(f"{where}: devices.{name} is missing")
+        device = devices[name]
+        try:
+            items.append(Mos(name, device["model"], nanometres(device["w"]), nanometres(device["l"]), device["nf"], nets[name]))
+        except GilaError as error:
+            raise GilaError(f"{where}: devices.{error}") from None
+    return items
+
+
+def smallest(cell, floorplans, draw):
+    """The layout of smallest bounding box that draw(upper, lower) gives for the floorplans that route."""
+    best, failures = None, []
+    for upper, lower in floorplans:
+        try:
+            layout = draw(upper, lower)
+        except GilaError as error:
+            failures.append(str(error))
+            continue
+        box = layout.bbox()
+        if best is None or box.width * box.height < best[0]:
+            best = (box.width * box.height, layout)
+    if best is None:
+        raise GilaError(f"{cell}: no floorplan routes: {'; '.join(failures)}")
+    return best[1]
 
 
 # ROW PLACEMENT
@@ -45,13 +79,17 @@ def sharing(left, right):
                for layer in ("poly", "locali", "metal1"))
 
 
+def spacing(item):
+    return item.model.spacing if isinstance(item, Mos) else DIFF_SPACING
+
+
 def place_row(row):
     previous = None
     for item in row:
         if previous is not None and sharing(previous, item):
             item.x = previous.columns[-1][0] + item.fingers * item.reach
         else:
-            left = previous.diffusion.right + DIFF_SPACING if previous is not None else 0
+            left = previous.diffusion.right + max(spacing(previous), spacing(item)) if previous is not None else 0
             item.x = left + item.half_span
         previous = item
 
@@ -140,6 +178,7 @@ class TwoRows:
     upper and lower list devices and taps from left to right, PMOS above in one n-well and NMOS below. ports maps each port
     to its direction and use, and is labelled on the longest track of its net.
     """
+    THICK = False  # the oxide of every device; the taps and the well are drawn for thin devices
 
     def __init__(self, cell, upper, lower, ports):
         self.cell, self.upper, self.lower, self.ports = cell, upper, lower, ports
@@ -147,6 +186,9 @@ class TwoRows:
             for item in row:
                 if isinstance(item, Mos) and item.model.polarity != polarity:
                     raise GilaError(f"{cell}: {item.name} is not a {polarity}-channel device, so it cannot go in the {where} row")
+                if isinstance(item, Mos) and item.model.thick != self.THICK:
+                    raise GilaError(f"{cell}: {item.name} is a {'thick' if item.model.thick else 'thin'}-oxide device, "
+                                    f"which {type(self).__name__} does not draw")
         for row, facing in ((upper, -1), (lower, 1)):
             for item in row:
                 item.facing = facing
@@ -238,19 +280,34 @@ class TwoRows:
         return max(0, WELL_TO_NDIFF - min(depths)) if depths else 0
 
     def build(self, separation, placing):
+        self.place_rows(separation)
+        layout = Layout(self.cell)
+        ys = self.track_ys(placing)
+        self.draw_devices(layout)
+        self.draw_taps_and_well(layout)
+        self.draw_gate_bars(layout)
+        boxes = self.draw_tracks(layout, ys)
+        self.draw_trunks(layout, ys)
+        self.label_ports(layout, boxes)
+        layout.check()
+        return layout
+
+    def place_rows(self, separation):
         for item in self.upper:
             item.edge = separation
         for item in self.lower:
             item.edge = 0
         self.pins = self.make_pins()
-        layout = Layout(self.cell)
-        ys = self.track_ys(placing)
 
-        # DEVICES, TAPS AND WELL
-        wells = []
+    def draw_devices(self, layout):
         for item in self.upper + self.lower:
             if isinstance(item, Mos):
                 layout.add(item)
+
+    def draw_taps_and_well(self, layout):
+        wells = []
+        for item in self.upper + self.lower:
+            if isinstance(item, Mos):
                 if item.model.polarity == "p":
                     wells.append(item.well)
             else:
@@ -264,7 +321,7 @@ class TwoRows:
                     raise GilaError(f"{self.cell}: n-well within {WELL_TO_NDIFF / 1000:g} um of {item.name}")
             layout.paint("nwell", well)
 
-        # GATE BARS
+    def draw_gate_bars(self, layout):
         for group in self.groups:
             if len(group) < 2:
                 continue
@@ -275,7 +332,8 @@ class TwoRows:
                 right = max(x + member.gate_pad(layer)[0] // 2 for member, x in group)
                 layout.paint(layer, Box(left, device.contact_y - height // 2, right, device.contact_y + height // 2), device.nets["g"])
 
-        # STUBS AND TRACKS
+    def draw_tracks(self, layout, ys):
+        """Stubs, via1s and metal2 tracks; returns each track's box by (channel, net)."""
         for pin in self.pins:
             y = ys[pin.channel][self.tracks[pin.channel][0][pin.net]]
             if (y - pin.end) * pin.side > 0:
@@ -287,8 +345,9 @@ class TwoRows:
                 y = ys[channel][self.tracks[channel][0][net]]
                 boxes[(channel, net)] = Box(left, y - TRACK // 2, right, y + TRACK // 2)
                 layout.paint("metal2", boxes[(channel, net)], net)
+        return boxes
 
-        # TRUNKS
+    def draw_trunks(self, layout, ys):
         for net, x in self.trunks.items():
             levels = [ys[channel][self.tracks[channel][0][net]] for channel in self.segments if net in self.segments[channel]]
             for y in levels:
@@ -296,15 +355,17 @@ class TwoRows:
             reach = VIA2 // 2 + VIA_END
             layout.paint("metal3", Box(x - TRUNK // 2, min(levels) - reach, x + TRUNK // 2, max(levels) + reach), net)
 
-        # PORTS
+    def label_ports(self, layout, boxes, elsewhere=None):
+        """Each port on the longest track of its net, or on the metal that elsewhere gives for a net without one."""
+        elsewhere = elsewhere or {}
         for name, (direction, use) in self.ports.items():
             found = [box for (channel, net), box in boxes.items() if net == name]
-            if not found:
+            if found:
+                layout.port(name, "metal2", max(found, key=lambda box: box.width), direction, use)
+            elif name in elsewhere:
+                layout.port(name, *elsewhere[name], direction, use)
+            else:
                 raise GilaError(f"{self.cell}: port {name} has no pin")
-            layout.port(name, "metal2", max(found, key=lambda box: box.width), direction, use)
-
-        layout.check()
-        return layout
 
     def track_ys(self, placing):
         """Track heights; the middle block of tracks hangs from the upper gate contacts, stands on the lower ones or is centred."""
@@ -323,3 +384,117 @@ class TwoRows:
         if ys["middle"][0] > ceiling or ys["middle"][-1] < floor:
             raise GilaError(f"{count} middle tracks do not fit between the gate contacts")
         return ys
+
+
+class RingedRows(TwoRows):
+    """Two rows of thick devices, each in a guard ring of its own: the PMOS above in an n+ ring with its n-well, the
+    NMOS below in a p+ ring. Each ring holds its row's outer channel and half of the middle channel, so the middle
+    channel is split in two and nets change channel on metal3 trunks, which pass over the rings' metal1. Sources on
+    a ring's own net (the bulk of its row) reach the ring's outer strap by metal1 stubs and take no track.
+    """
+    THICK = True
+
+    def __init__(self, cell, upper, lower, ports):
+        self.ring_nets = {}
+        for row, where in ((upper, "upper"), (lower, "lower")):
+            if not row:
+                raise GilaError(f"{cell}: the {where} row is empty")
+            if not all(isinstance(item, Mos) for item in row):
+                raise GilaError(f"{cell}: the {where} row holds a tap; its ring taps it")
+            bulks = {item.nets["b"] for item in row}
+            if len(bulks) != 1:
+                raise GilaError(f"{cell}: {', '.join(item.name for item in row)} share a ring but not a bulk net")
+            self.ring_nets[where] = bulks.pop()
+        if self.ring_nets["upper"] == self.ring_nets["lower"]:
+            raise GilaError(f"{cell}: both rings would be on {self.ring_nets['upper']}")
+        self.straps, self.rings = [], {}
+        super().__init__(cell, upper, lower, ports)
+
+    def make_pins(self):
+        pins, self.straps = [], []
+        for pin in super().make_pins():
+            if pin.channel == "middle":
+                pin.channel = "upper_middle" if pin.side < 0 else "lower_middle"
+                if pin.net in self.ring_nets.values():
+                    raise GilaError(f"{self.cell}: a gate on {pin.net}, the net of a ring, is not routed here")
+            elif pin.net == self.ring_nets[pin.channel]:
+                self.straps.append(pin)
+                continue
+            elif pin.net in self.ring_nets.values():
+                raise GilaError(f"{self.cell}: {pin.net} reaches the {pin.channel} row, inside the other ring")
+            pins.append(pin)
+        return pins
+
+    # VERTICAL PLACEMENT
+    def draw(self):
+        """The layout at the smallest row separation that keeps the rings their distance apart."""
+        self.place_rows(0)
+        ys = self.track_ys(None)
+        lower_top, upper_bottom = self.hole("lower", ys).top, self.hole("upper", ys).bottom
+        floor = GRID * -(-(lower_top + 2 * RING_TAP + RING_TO_RING - upper_bottom) // GRID)
+        failure = None
+        for step in range(SEPARATION_TRIES):
+            separation = floor + step * SEPARATION_STEP
+            try:
+                return self.build(separation, None)
+            except GilaError as error:
+                failure = error
+        raise GilaError(f"{self.cell}: no row separation up to {separation / 1000:g} um routes cleanly; last: {failure}")
+
+    def track_ys(self, placing):
+        """Outer tracks from the devices' far ends outward, middle tracks from each row's gate contacts inward."""
+        ys = {}
+        for channel, row, side in (("upper", self.upper, 1), ("lower", self.lower, -1)):
+            count = self.tracks.get(channel, (None, 0))[1]
+            end = max(side * pin.end for pin in self.pins + self.straps if pin.channel == channel) * side
+            ys[channel] = [end - side * VIA1 // 2 + side * track * TRACK_PITCH for track in range(count)]
+            contact = max(-side * item.contact_y for item in row) * -side
+            count = self.tracks.get(f"{channel}_middle", (None, 0))[1]
+            ys[f"{channel}_middle"] = [contact - side * track * TRACK_PITCH for track in range(count)]
+        return ys
+
+    def hole(self, where, ys):
+        """The hole of a row's ring: everything of the row, each layer grown by its distance to the ring."""
+        row = self.upper if where == "upper" else self.lower
+        boxes = []
+        for item in row:
+            boxes.append(item.diffusion.grown(item.model.tap_clearance))
+            for layer, box, _ in item.shapes():
+                boxes.append(box.grown(POLY_TO_TAP if layer == "poly" else SPACING[layer] - RING_INSET[layer]))
+            clearance = GATE_CONTACT_TO_TAP["n" if where == "upper" else "p"]
+            boxes += [Box.around(x, item.contact_y, *item.gate_pad("licon")).grown(clearance) for x in item.gates]
+        for pin in self.pins:
+            if pin.channel in (where, f"{where}_middle"):
+                y = ys[pin.channel][self.tracks[pin.channel][0][pin.net]]
+                boxes.append(Box.around(pin.x, y, VIA1 + 2 * VIA_END, VIA1).grown(SPACING["metal1"] - RING_INSET["metal1"]))
+        found = union(boxes)
+        return Box(GRID * (found.left // GRID), GRID * (found.bottom // GRID),
+                   GRID * -(-found.right // GRID), GRID * -(-found.top // GRID))
+
+    # DRAWING
+    def build(self, separation, placing):
+        self.place_rows(separation)
+        layout = Layout(self.cell)
+        ys = self.track_ys(placing)
+        self.draw_devices(layout)
+        self.rings = {where: Ring(self.hole(where, ys), "n" if where == "upper" else "p", self.ring_nets[where])
+                      for where in ("upper", "lower")}
+        gap = self.rings["lower"].outer.gap(self.rings["upper"].outer)
+        if gap < RING_TO_RING:
+            raise GilaError(f"{self.cell}: the rings are {gap / 1000:g} um apart, not {RING_TO_RING / 1000:g} um")
+        for ring in self.rings.values():
+            ring.paint(layout)
+        self.draw_straps(layout)
+        self.draw_gate_bars(layout)
+        boxes = self.draw_tracks(layout, ys)
+        self.draw_trunks(layout, ys)
+        sides = {"upper": "top", "lower": "bottom"}
+        self.label_ports(layout, boxes, {ring.net: ("metal1", ring.strap(sides[where])) for where, ring in self.rings.items()})
+        layout.check()
+        return layout
+
+    def draw_straps(self, layout):
+        for pin in self.straps:
+            strap = self.rings[pin.channel].strap("top" if pin.channel == "upper" else "bottom")
+            middle = (strap.bottom + strap.top) // 2
+            layout.paint("metal1", Box(pin.x - STUB // 2, min(middle, pin.end), pin.x + STUB // 2, max(middle, pin.end)), pin.net)

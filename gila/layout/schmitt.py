@@ -1,6 +1,6 @@
 from gila.errors import GilaError
-from gila.layout.magic import Mos, Tap, nanometres
-from gila.layout.route import TwoRows
+from gila.layout.magic import Tap
+from gila.layout.route import TwoRows, smallest, transistors
 
 CELL = "gila_schmitt"
 
@@ -15,17 +15,7 @@ FLOORPLANS = [
 
 
 def row(names, devices, nets, where):
-    items = []
-    for name in names:
-        if name == "tap":
-            continue
-        if name not in devices:
-            raise GilaError(f"{where}: devices.{name} is missing")
-        device = devices[name]
-        try:
-            items.append(Mos(name, device["model"], nanometres(device["w"]), nanometres(device["l"]), device["nf"], nets[name]))
-        except GilaError as error:
-            raise GilaError(f"{where}: devices.{error}") from None
+    items = transistors([name for name in names if name != "tap"], devices, nets, where)
     bulks = {item.nets["b"] for item in items}
     if len(bulks) != 1:
         raise GilaError(f"{CELL}: {', '.join(item.name for item in items)} share a row but not a bulk net")
@@ -39,17 +29,7 @@ def draw(point, where, nets, ports):
 
     nets holds each device's terminal nets, from the rendered netlist, and ports each port's direction and use.
     """
-    best, failures = None, []
-    for upper, lower in FLOORPLANS:
-        rows = row(upper, point["devices"], nets, where), row(lower, point["devices"], nets, where)
-        try:
-            layout = TwoRows(CELL, *rows, ports).draw()
-        except GilaError as error:
-            failures.append(str(error))
-            continue
-        box = layout.bbox()
-        if best is None or box.width * box.height < best[0]:
-            best = (box.width * box.height, layout)
-    if best is None:
-        raise GilaError(f"{CELL}: no floorplan routes: {'; '.join(failures)}")
-    return best[1]
+    def rows(upper, lower):
+        return TwoRows(CELL, row(upper, point["devices"], nets, where), row(lower, point["devices"], nets, where), ports).draw()
+
+    return smallest(CELL, FLOORPLANS, rows)

@@ -2,7 +2,7 @@
 
 GILA sizes, draws and signs off the front end of a Geiger-mode (SPAD) pixel on SKY130. The front end senses the SPAD's anode through an NMOS voltage-controlled resistor, quenches the avalanche actively to 3.3 V, recharges the anode to ground, and passes each detection through level shifters to a 1.8 V Schmitt trigger and the control logic. A designer states the targets in a specification file, and GILA fits the kit's devices in ngspice to an EKV model that holds from weak to strong inversion (`doc/fit.md`), sizes every transistor from equations, renders the netlists from Jinja2 templates, draws the layout through Magic and hands the result to `signoff`.
 
-The front end `gila_fe` is built as a schematic, and its layout comes next. It holds three cells of our own: `gila_hv` with every thick-oxide device (the VCR, the quench and recharge devices, the level shifters' thick devices and a replica that senses the quench device off), `gila_control` with the thin-oxide latch, delays and gates, and the Schmitt trigger `gila_schmitt`, a six-transistor CMOS trigger in thin oxide at 1.8 V, which is drawn and signed off on its own.
+The front end `gila_fe` is built as a schematic. It holds three cells of our own: `gila_hv` with every thick-oxide device (the VCR, the quench and recharge devices, the level shifters' thick devices and a replica that senses the quench device off), `gila_control` with the thin-oxide latch, delays and gates, and the Schmitt trigger `gila_schmitt`, a six-transistor CMOS trigger in thin oxide at 1.8 V. The trigger and `gila_hv` are drawn and pass DRC, LVS and extraction on their own. The layouts of `gila_control` and of the front end as a whole come next.
 
 | Port | Domain | Direction | Use |
 |---|---|---|---|
@@ -14,7 +14,7 @@ The front end `gila_fe` is built as a schematic, and its layout comes next. It h
 | VDD | supply | | 1.8 V |
 | VSS | supply | | ground and substrate |
 
-The front end's circuit, its SPAD model, benches and figures are in `doc/front_end.md`, and the trigger's in `doc/schmitt.md`. The design review and what covers each finding are in `doc/design_review.rst`.
+The front end's circuit, its SPAD model, benches and figures are in `doc/front_end.md`, the trigger's in `doc/schmitt.md`, and the floorplan and guard rings of `gila_hv` in `doc/layout.md`. The design review and what covers each finding are in `doc/design_review.rst`.
 
 ## Use
 
@@ -25,7 +25,7 @@ make         # virtual environment, fit, size, render, layout, then signoff
 make test    # the unit tests (pytest)
 ```
 
-The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout` and `make signoff`. `make help` lists every target. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
+The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout`, `make ringcheck` and `make signoff`. `make help` lists every target. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
 
 A cell is added by one descriptor in `gila/cells/` and its own files (equations module, template, layout module and benches). `make size`, `make render`, `make layout`, `make predict`, `make crosscheck` and `make mc500` read the cells from there, and the device models from `gila/devices.py`.
 
@@ -33,9 +33,11 @@ Our own steps after a sign-off:
 
 | Target | What it does |
 |---|---|
+| `make ringcheck` | reads the GDS of every cell that holds thick-oxide devices (today `gila_hv`) with KLayout, and checks that each thick transistor lies in the hole of a closed tap ring of the right kind (p+ around an NMOS, n+ inside the device's n-well around a PMOS) that is contacted through licon, li1 and mcon to metal1. It prints a line for each device, `guard ring missing: DEVICE at X Y` with the reason for each offender, and exits 1 on any offender, on a missing or unreadable GDS, or on a GDS with no thick transistor. CI runs it before `signoff`, and the planted fault `guard_ring_removed` must make it fail |
+| `make pictures` | draws the built GDS of `gila_hv` with the kit's KLayout colours into `doc/gila_hv.png`, the picture in `doc/layout.md`. It is not part of CI |
 | `make oplog` | reads the runs of every planted fault that cuts a net (today recharge_open) in the last `make signoff`, and fails where ngspice reached an operating point only after gmin stepping failed (source stepping or its transient operating point), because such a fault would be caught for the wrong reason. Dynamic gmin stepping that completes is ngspice's usual path to the same solution, and the clean runs take it too at cold points |
 | `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`, `doc/front_end.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, or signoff's reason where it measured none, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
-| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
+| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It compares the area that `make size` estimates for each drawn cell (today `gila_hv`) with the bounding box that signoff measured of its layout. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
 
@@ -57,7 +59,7 @@ Our own steps after a sign-off:
 
 ## Tools
 
-GILA needs ngspice, Magic, Netgen and KLayout on the PATH, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, sympy, jinja2 and spicelib (installed into `.venv` by `make`). Sign-off is the command `signoff`, which must be installed on the machine. It checks DRC, LVS and extraction and re-simulates every row of the specification on the extracted netlists. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints in full.
+GILA needs ngspice, Magic, Netgen and KLayout on the PATH, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and the `klayout` Python module (installed into `.venv` by `make`). Sign-off is the command `signoff`, which must be installed on the machine. It checks DRC, LVS and extraction and re-simulates every row of the specification on the extracted netlists. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints in full.
 
 ## Specification
 

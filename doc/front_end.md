@@ -12,10 +12,10 @@
 | VDD | supply | | 1.8 V, trigger and control |
 | VSS | supply | | ground, one substrate tap net |
 
-It contains three cells of our own, each with its own template, design point and (later) layout:
+It contains three cells of our own, each with its own template, design point and layout module:
 
-- `gila_hv` holds every thick-oxide device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`).
-- `gila_control` holds the thin-oxide latch, delays and gates.
+- `gila_hv` holds every thick-oxide device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). It is drawn with its guard rings (`doc/layout.md`).
+- `gila_control` holds the thin-oxide latch, delays and gates. Its layout is not built yet.
 - `gila_schmitt` is the trigger of `doc/schmitt.md`, with DET on its input and SOUT on its output.
 
 ## Circuit
