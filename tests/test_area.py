@@ -115,15 +115,21 @@ def test_hand_count_of_the_hand_set_point(cached):
     assert parts["total"] == pytest.approx(sum(value for name, value in parts.items() if name != "total"), abs=0.6)
 
 
-@pytest.mark.parametrize("order", [("MBIG", "MSMALL"), ("MSMALL", "MBIG")])
-def test_larger_box_sets_its_own_group(tmp_path, order):
-    cache(tmp_path, NMOS, 4.0, 0.5, [-100, -500, 100, 500], [-300, -700, 300, 700])
-    cache(tmp_path, NMOS, 0.42, 0.5, [-200, -100, 200, 100], [-500, -300, 500, 300])
-    cache(tmp_path, PMOS, 0.42, 0.5, [-150, -150, 150, 150], [-450, -450, 450, 450])
+def two_nmos_one_pmos(root, order):
+    """Design points whose gila_hv holds MBIG and MSMALL in the given order and MP, with their boxes cached."""
+    cache(root, NMOS, 4.0, 0.5, [-100, -500, 100, 500], [-300, -700, 300, 700])
+    cache(root, NMOS, 0.42, 0.5, [-200, -100, 200, 100], [-500, -300, 500, 300])
+    cache(root, PMOS, 0.42, 0.5, [-150, -150, 150, 150], [-450, -450, 450, 450])
     sizes = {"MBIG": {"model": NMOS, "w": 4.0, "l": 0.5, "nf": 1}, "MSMALL": {"model": NMOS, "w": 0.42, "l": 0.5, "nf": 1}}
     given = points()
     given["gila_hv"] = {"cell": "gila_hv", "devices": {name: sizes[name] for name in order} |
                         {"MP": {"model": PMOS, "w": 0.42, "l": 0.5, "nf": 1}}}
+    return given
+
+
+@pytest.mark.parametrize("order", [("MBIG", "MSMALL"), ("MSMALL", "MBIG")])
+def test_larger_box_sets_its_own_group(tmp_path, order):
+    given = two_nmos_one_pmos(tmp_path, order)
     parts = area.estimate(given, tmp_path)
     width, height = (200 + 400 + area.THICK_SPACING) / 1000, 1.0
     assert parts["hv_nmos_devices"] == pytest.approx(width * height, abs=0.05)
@@ -137,13 +143,7 @@ def test_larger_box_sets_its_own_group(tmp_path, order):
 # stand side by side.
 @pytest.mark.parametrize("order", [("MBIG", "MSMALL"), ("MSMALL", "MBIG")])
 def test_thick_cell_by_hand(tmp_path, order):
-    cache(tmp_path, NMOS, 4.0, 0.5, [-100, -500, 100, 500], [-300, -700, 300, 700])
-    cache(tmp_path, NMOS, 0.42, 0.5, [-200, -100, 200, 100], [-500, -300, 500, 300])
-    cache(tmp_path, PMOS, 0.42, 0.5, [-150, -150, 150, 150], [-450, -450, 450, 450])
-    sizes = {"MBIG": {"model": NMOS, "w": 4.0, "l": 0.5, "nf": 1}, "MSMALL": {"model": NMOS, "w": 0.42, "l": 0.5, "nf": 1}}
-    given = points()
-    given["gila_hv"] = {"cell": "gila_hv", "devices": {name: sizes[name] for name in order} |
-                        {"MP": {"model": PMOS, "w": 0.42, "l": 0.5, "nf": 1}}}
+    given = two_nmos_one_pmos(tmp_path, order)
     nmos = (0.2 + 0.4 + area.THICK_SPACING / 1000 + 0.6, 1.5 * 1.0 + 0.4)
     pmos = (0.3 + 0.6, 1.5 * 0.3 + 0.6)
     assert area.thick_cell(given, tmp_path) == pytest.approx((nmos[0] + 0.43 + pmos[0]) * nmos[1], abs=0.05)
