@@ -305,8 +305,9 @@ def report(found, rows, missed, checked, problems, notes, written=""):
              f"simulated by `signoff sim` on the same netlists. Each "
              f"specification in `{CASES}` is sized afresh from the fits in `build/fit`, rendered, and simulated by "
              f"`signoff sim` on its schematic. Benches: {', '.join(f'`{deck}`' for deck in notes['benches'])}. A sigma "
-             f"is taken over the samples of the specification row that gives it, with signoff's draws. A prediction "
-             f"more than {LIMIT:.0%} from ngspice is a miss, and so is a specification whose worst simulated figure "
+             f"is taken over the samples of the specification row that gives it, with signoff's draws. The area that "
+             f"`make size` estimates for a drawn cell is set beside the bounding box that signoff measured of its "
+             f"layout (point `layout`). A prediction more than {LIMIT:.0%} from what was measured is a miss, and so is a specification whose worst simulated figure "
              f"misses the target that it was sized for. The run took {notes['seconds']:.0f} s on {sim.PARALLEL} cores.", ""]
     for study, table, points_sized, _, studied in found:
         source = "specs/default.toml" if study == DEFAULT else f"{CASES}/{study}.toml"
@@ -318,7 +319,7 @@ def report(found, rows, missed, checked, problems, notes, written=""):
         lines += [f"## {study}", "",
                   f"Sized from `{source}`. {scope}Devices (W/L in um): {sizes}. Measured on the "
                   f"{' and '.join(sorted(notes['sources'][study]))} netlist by {' and '.join(notes['runs'][study])}.", "",
-                  "| Figure | Point | Predicted | ngspice | Error |", "|---|---|---|---|---|"]
+                  "| Figure | Point | Predicted | Measured | Error |", "|---|---|---|---|---|"]
         lines += [f"| {figure.split('/', 1)[1]} | {where} | {value:.4g} | {simulated:.4g} | {relative:+.1%} |"
                   for figure, where, value, simulated, relative in rows if figure.startswith(f"{study}/")]
         lines += ["", "| Sizing target | Target | Worst in ngspice | Held |", "|---|---|---|---|"]
@@ -326,7 +327,7 @@ def report(found, rows, missed, checked, problems, notes, written=""):
                   for figure, target, extreme, holds in checked if figure.startswith(f"{study}/")]
         lines.append("")
     lines += ["## Misses", ""]
-    lines += [f"- {figure}: worst {row[4]:+.1%} at {row[1]} ({row[2]:.4g} predicted, {row[3]:.4g} from ngspice)"
+    lines += [f"- {figure}: worst {row[4]:+.1%} at {row[1]} ({row[2]:.4g} predicted, {row[3]:.4g} measured)"
               for figure, row in sorted(missed.items())]
     lines += [f"- {figure}: {extreme:.4g} in ngspice against a sized target of {target:.4g}"
               for figure, target, extreme, holds in checked if not holds]

@@ -4,7 +4,7 @@
 
 ![gila_hv as KLayout draws it with the kit's colours](gila_hv.png)
 
-The picture is drawn by `make pictures` (`python -m gila picture gila_hv --out doc`) from the GDS that `make layout` writes.
+The picture is drawn by `make pictures` (`python -m gila picture gila_hv --out doc`) from the GDS that `make layout` writes, here the layout of commit 0718166.
 
 ## Floorplan
 
@@ -25,7 +25,7 @@ The cell is two rows of devices, each in a guard ring of its own, with the gates
 
 ## Checks
 
-Signoff's run of the uncommitted tree at commit fc58d55, with `gila_hv` added to the library cells, gave:
+`signoff run signoff/gila.toml` in the CI run of a clean clone at commit 0718166 gave:
 
 | Check | Result |
 |---|---|
@@ -34,7 +34,7 @@ Signoff's run of the uncommitted tree at commit fc58d55, with `gila_hv` added to
 | pex | 25.8 fF of wiring capacitance, of which 4.4 fF on ANODE and 0.9 fF on DET |
 | fault `guard_ring_removed` | caught: `make ringcheck` prints `guard ring missing` for MS, MUP1, MUP2 and MQ |
 
-`make ringcheck` finds all 11 thick devices, the seven NMOS in the p+ ring and the four PMOS in the n+ ring inside their n-well, each ring closed and contacted to metal1. As a second method, `tests/test_rings.py` draws the cell through Magic and compares the ring check's verdict on the GDS, device by device, with the ring that the layout writer placed around each device. The two agree for all 11 devices.
+`make ringcheck` in the same CI run finds all 11 thick devices, the seven NMOS in the p+ ring and the four PMOS in the n+ ring inside their n-well, each ring closed and contacted to metal1. As a second method, `tests/test_rings.py` draws the cell through Magic and compares the ring check's verdict on the GDS, device by device, with the ring that the layout writer placed around each device. The two agree for all 11 devices.
 
 The wiring capacitance on ANODE comes on top of the 107.9 fF that `make size` models there (the SPAD's 100 fF and the junctions of the devices on it). The extracted netlist is not yet used by any row, because `gila_fe` has no layout and its rows are judged on the schematic.
 
@@ -42,7 +42,7 @@ The wiring capacitance on ANODE comes on top of the 107.9 fF that `make size` mo
 
 | | um2 |
 |---|---|
-| drawn, bounding box from signoff's lvs | 158.6 |
+| drawn, bounding box from signoff's lvs at commit 0718166 | 158.6 |
 | estimated by `make size` (`area.thick_cell`) | 233.1 |
 | front end's budget, row `area` | 900 |
 
