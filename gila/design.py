@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-from gila import devices
+from gila import devices, jsonfile
 from gila.errors import GilaError
 
 MODELS = tuple(devices.BY_MODEL)
@@ -15,12 +15,7 @@ def on_grid(value):
 def load(path):
     """A design point, or GilaError naming the key that is missing or wrong."""
     path = Path(path)
-    try:
-        point = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise GilaError(f"{path}: no such design point; run make size") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise GilaError(f"{path}: not JSON ({error})") from None
+    point = jsonfile.read(path, f"{path}: no such design point; run make size")
     if not isinstance(point, dict):
         raise GilaError(f"{path}: a design point is a JSON object")
     for key in ("cell", "devices"):

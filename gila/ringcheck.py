@@ -1,10 +1,9 @@
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from gila import cells, design, devices
+from gila import cells, design, devices, jsonfile
 from gila.errors import GilaError
 
 # SKY130 LAYERS
@@ -75,12 +74,7 @@ def read_gds(path, cell=None):
 def read_names(path):
     """(cell, {device: (model, DBox)}) of a devices file, or GilaError."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise GilaError(f"{path}: no such names file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise GilaError(f"{path}: not JSON ({error})") from None
+    data = jsonfile.read(path, f"{path}: no such names file")
     if not isinstance(data, dict) or not isinstance(data.get("cell"), str) or not isinstance(data.get("devices"), dict):
         raise GilaError(f"{path}: a names file holds cell and devices")
 
@@ -119,12 +113,14 @@ def thick_gates(layers):
     return [db.Region(polygon) for polygon in gates.overlapping(layers["hvi"]).each()]
 
 
+def implant(region, layers):
+    """"n+" or "p+" where one implant alone covers the region, else ""."""
+    found = [name for name, layer in (("n+", "nsdm"), ("p+", "psdm")) if (region - layers[layer]).is_empty()]
+    return found[0] if len(found) == 1 else ""
+
+
 def kind_of(fingers, layers):
-    if (fingers - layers["nsdm"]).is_empty():
-        return "NMOS"
-    if (fingers - layers["psdm"]).is_empty():
-        return "PMOS"
-    return ""
+    return {"n+": "NMOS", "p+": "PMOS", "": ""}[implant(fingers, layers)]
 
 
 def size(finger, layers, dbu):
@@ -191,11 +187,7 @@ def closed_rings(fingers, tap):
 
 
 def ring_kind(ring, layers):
-    if (ring - layers["psdm"]).is_empty():
-        return "p+"
-    if (ring - layers["nsdm"]).is_empty():
-        return "n+"
-    return "partly implanted"
+    return implant(ring, layers) or "partly implanted"
 
 
 def contacted(ring, layers):

@@ -156,6 +156,25 @@ def test_a_pmos_outside_any_well_fails(tmp_path):
     assert ringcheck.check(drawing.write(tmp_path / "top.gds"))[0].reason == "the device lies in no n-well"
 
 
+# Both implants over a gate or a ring decide nothing, so neither passes
+def test_a_gate_under_both_implants_fails(tmp_path):
+    drawing = Drawing()
+    drawing.mos(0, 0)
+    drawing.box("psdm", -0.875, -0.625, 0.875, 0.625)
+    drawing.ring(0, 0)
+    found = ringcheck.check(drawing.write(tmp_path / "both.gds"))
+    assert lines(found) == ["guard ring missing: thick gate 1.00x0.50 at 0.00 0.00: neither nsdm nor psdm alone covers the gate"]
+
+
+def test_a_ring_under_both_implants_fails(tmp_path):
+    drawing = Drawing()
+    drawing.mos(0, 0)
+    drawing.ring(0, 0)
+    drawing.frame("nsdm", 0, 0, HOLE - 0.125, HOLE + TAP + 0.125)
+    found = ringcheck.check(drawing.write(tmp_path / "both.gds"))
+    assert lines(found) == ["guard ring missing: thick NMOS 1.00x0.50 at 0.00 0.00: wrong kind of ring (partly implanted where p+ is needed)"]
+
+
 # TWO DEVICES
 @pytest.mark.parametrize("named", [False, True])
 @pytest.mark.parametrize("reverse", [False, True])
