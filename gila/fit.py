@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, nnls
 
 from gila import devices, kit, model, render, sim
 from gila.errors import GilaError
@@ -31,6 +31,7 @@ NI = 1.45e10  # cm^-3, silicon at 300 K as BSIM takes it
 TNOM = 27.0  # C
 KEYS = model.PARAMETERS + ("phi", "ioff_per_um", "worst_error", "worst_error_body")
 WORST_CORRELATION = 0.8  # between the draws of two instance groups
+LAW_TOLERANCE = 0.25  # relative, of the mismatch law against a draw; a factor of sqrt(2) is 41 % up or 29 % down
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,7 @@ class Device:
     mismatch_widths: tuple  # um
     mismatch_lengths: tuple  # um
     design_lengths: tuple = ()  # um, tabulated for the design note
+    mismatch_check: tuple = ()  # (w, l) in um off the mismatch grid, drawn to check the law there; l is fitted
 
     @property
     def name(self):
@@ -74,13 +76,17 @@ class Device:
 # The body sweep stops at two thirds of each device's supply.
 DEVICES = (
     Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.25, 0.5, 1.0, 2.0),
-           mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
+           mismatch_widths=(0.5, 1.0, 2.0, 4.0, 8.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,),
+           mismatch_check=(3.0, 0.25)),
     Device(devices.kind("pfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.15, 0.25, 0.5, 1.0, 2.0),
-           mismatch_widths=(0.5, 1.0, 2.0, 4.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,)),
+           mismatch_widths=(0.5, 1.0, 2.0, 4.0, 8.0), mismatch_lengths=(0.15, 0.5, 1.0), design_lengths=(0.5,),
+           mismatch_check=(3.0, 0.25)),
     Device(devices.kind("nfet_g5v0d10v5"), vsb=2.2, ndep=1.7e17, width=1.0, lengths=(0.5, 1.0),
-           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0)),
+           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0),
+           mismatch_check=(3.0, 1.0)),
     Device(devices.kind("pfet_g5v0d10v5"), vsb=2.2, ndep=1.7e17, width=1.0, lengths=(0.5, 1.0),
-           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0)),
+           mismatch_widths=(1.0, 2.0, 4.0), mismatch_lengths=(0.5, 1.0), design_lengths=(0.5, 1.0),
+           mismatch_check=(3.0, 1.0)),
 )
 
 
@@ -182,8 +188,10 @@ def corner_deck(library, corner, devices):
 
 
 def mismatch_groups(devices):
-    return [(device, w, l) for device in devices
+    """(device, w, l) of every drawn size: the grid of each device, then the check sizes."""
+    grid = [(device, w, l) for device in devices
             for w, l in itertools.product(device.mismatch_widths, device.mismatch_lengths)]
+    return grid + [(device, *device.mismatch_check) for device in devices if device.mismatch_check]
 
 
 def mismatch_decks(library, devices):
@@ -319,7 +327,7 @@ def fit_corner(run, devices):
 
 def fit_mismatch(runs, devices, nominal):
     """Sigma of the model's VT over the draws, each draw fitted in VT and uCox with the rest held at the
-    nominal fit of its length."""
+    nominal fit of its length; then each device's law over its grid, checked at its check size."""
     draws = {}
     for group, (device, w, l) in enumerate(mismatch_groups(devices)):
         run = runs[f"mismatch_{group}"]
@@ -335,9 +343,54 @@ def fit_mismatch(runs, devices, nominal):
             vts.append(fit_model(curves, start, ("vt", "ucox"), w, l, MISMATCH_TEMP, what)["vt"])
         draws[device.name, w, l] = numpy.array(vts)
     correlation = independence(draws)
-    fitted = {device.name: [{"w": w, "l": l, "sigma_vt": float(numpy.std(draws[device.name, w, l], ddof=1))}
-                            for (_, w, l) in mismatch_groups([device])] for device in devices}
+
+    fitted = {}
+    for device in devices:
+        sizes = [{"w": w, "l": l, "sigma_vt": float(numpy.std(draws[device.name, w, l], ddof=1))}
+                 for w, l in itertools.product(device.mismatch_widths, device.mismatch_lengths)]
+        law = fit_law(sizes, device.name)
+        fitted[device.name] = {"sizes": sizes, "law": law}
+        if device.mismatch_check:
+            w, l = device.mismatch_check
+            fresh = float(numpy.std(draws[device.name, w, l], ddof=1))
+            predicted = law_sigma(law, w, l)
+            error = predicted / fresh - 1
+            if abs(error) > LAW_TOLERANCE:
+                raise GilaError(f"{device.name}: the mismatch law gives {predicted * 1e3:.2f} mV at w={w:g} l={l:g}, "
+                                f"{SAMPLES} fresh draws {fresh * 1e3:.2f} mV ({error:+.0%}, beyond {LAW_TOLERANCE:.0%})")
+            fitted[device.name]["check"] = {"w": w, "l": l, "sigma_vt": fresh, "law": predicted, "error": error}
     return fitted, correlation
+
+
+# MISMATCH LAW
+# sigma_VT^2 = A^2 / (W L) + B^2 / (W L)^2: Pelgrom's area law, and a second term that the kit's nfet_01v8 shows
+# at narrow widths and short lengths, where it scales its VT slope by the same geometry factors as its corner
+# shift. B is kept only where the draws ask for it.
+
+def law_sigma(law, w, l):
+    area = w * l
+    return math.sqrt(law["a_v_um"] ** 2 / area + law["b_v_um2"] ** 2 / area**2)
+
+
+def fit_law(sizes, name):
+    """The law through the drawn sizes, by non-negative least squares of the relative error in sigma^2."""
+    area = numpy.array([size["w"] * size["l"] for size in sizes])
+    variance = numpy.array([size["sigma_vt"] for size in sizes]) ** 2
+    terms = numpy.column_stack([1 / area, 1 / area**2]) / variance[:, None]
+    if len(set(numpy.round(area, 9))) < 2:
+        terms = terms[:, :1]  # one area can't tell the two terms apart
+    coefficients, _ = nnls(terms, numpy.ones(len(sizes)))
+    a, b = (math.sqrt(value) for value in numpy.append(coefficients, 0.0)[:2])
+    law = {"a_v_um": a, "b_v_um2": b,
+           "w_um": [min(size["w"] for size in sizes), max(size["w"] for size in sizes)],
+           "l_um": [min(size["l"] for size in sizes), max(size["l"] for size in sizes)]}
+    errors = [law_sigma(law, size["w"], size["l"]) / size["sigma_vt"] - 1 for size in sizes]
+    worst = max(range(len(sizes)), key=lambda index: abs(errors[index]))
+    if abs(errors[worst]) > LAW_TOLERANCE:
+        size = sizes[worst]
+        raise GilaError(f"{name}: the mismatch law misses its own draw at w={size['w']:g} l={size['l']:g} by "
+                        f"{errors[worst]:+.0%}, beyond {LAW_TOLERANCE:.0%}")
+    return law | {"worst_error": abs(errors[worst])}
 
 
 def independence(draws):
@@ -417,10 +470,26 @@ def load_mismatch(folder):
     path = Path(folder) / "mismatch.json"
     source = f"fit file {path}"
     data = read(path)
-    for name, sizes in field(data, "devices", source).items():
+    for name, device in field(data, "devices", source).items():
+        trail = f"devices.{name}."
+        sizes = field(device, "sizes", source, trail)
+        if not isinstance(sizes, list) or not sizes:
+            raise GilaError(f"{source}: {name} has no table of drawn sizes")
         for index, size in enumerate(sizes):
             for key in ("w", "l", "sigma_vt"):
-                real(size, key, source, f"devices.{name}[{index}].")
+                real(size, key, source, f"{trail}sizes[{index}].")
+        law = field(device, "law", source, trail)
+        for key in ("a_v_um", "b_v_um2", "worst_error"):
+            if real(law, key, source, f"{trail}law.") < 0:
+                raise GilaError(f"{source}: key {trail}law.{key} is negative")
+        for key in ("w_um", "l_um"):
+            span = field(law, key, source, f"{trail}law.")
+            if (not isinstance(span, list) or len(span) != 2
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                               for value in span) or span[0] > span[1]):
+                raise GilaError(f"{source}: key {trail}law.{key} is not a range of two sizes: {span!r}")
+        if law["a_v_um"] == 0 and law["b_v_um2"] == 0:
+            raise GilaError(f"{source}: the mismatch law of {name} is zero")
     return data
 
 
@@ -433,12 +502,27 @@ def lookup(corner, device, w, l, temp):
     raise GilaError(f"{source}: no {device} of w={w:g} l={l:g}")
 
 
-def sigma_vt(mismatch, device, w, l):
+def drawn(mismatch, device, w, l):
+    """The sigma VT drawn at one size of the grid."""
     source = "mismatch fit"
-    for size in field(field(mismatch, "devices", source), device, source, "devices."):
+    for size in field(field(field(mismatch, "devices", source), device, source, "devices."), "sizes", source):
         if math.isclose(size["w"], w) and math.isclose(size["l"], l):
             return size["sigma_vt"]
-    raise GilaError(f"{source}: no {device} of w={w:g} l={l:g}")
+    raise GilaError(f"{source}: no {device} of w={w:g} l={l:g} was drawn")
+
+
+def within(value, span):
+    return span[0] * (1 - 1e-9) <= value <= span[1] * (1 + 1e-9)
+
+
+def sigma_vt(mismatch, device, w, l):
+    """Sigma VT from the device's law, at any size within the drawn range."""
+    source = "mismatch fit"
+    law = field(field(field(mismatch, "devices", source), device, source, "devices."), "law", source, f"devices.{device}.")
+    if not (within(w, law["w_um"]) and within(l, law["l_um"])):
+        raise GilaError(f"{source}: {device} of w={w:g} l={l:g} um lies outside the fitted range, W = "
+                        f"{law['w_um'][0]:g} to {law['w_um'][1]:g} um and L = {law['l_um'][0]:g} to {law['l_um'][1]:g} um")
+    return law_sigma(law, w, l)
 
 
 # COMMAND
@@ -491,9 +575,14 @@ def table(corners, mismatch, correlation, seconds):
                              f"      {temps['125']['ioff_per_um']:8.2e}")
     lines.append(f"sigma_vt/mV at {MISMATCH_SECTION}, {SAMPLES} draws, seed {SEED}, "
                  f"largest |r| between groups {correlation:.2f}")
-    for name, sizes in mismatch.items():
+    for name, device in mismatch.items():
         lines.append(f"{name:14} " + "  ".join(f"{size['w']:g}x{size['l']:g} {size['sigma_vt'] * 1e3:.1f}"
-                                                 for size in sizes))
+                                                 for size in device["sizes"]))
+        law, check = device["law"], device.get("check")
+        lines.append(f"{'':14} law A {law['a_v_um'] * 1e3:.2f} mV um, B {law['b_v_um2'] * 1e3:.2f} mV um2, "
+                     f"worst {law['worst_error']:.1%} over the grid"
+                     + (f"; at {check['w']:g}x{check['l']:g} {check['law'] * 1e3:.2f} against {check['sigma_vt'] * 1e3:.2f} "
+                        f"drawn ({check['error']:+.1%})" if check else ""))
     lines.append(f"fit took {seconds:.0f} s")
     return "\n".join(lines)
 
@@ -538,11 +627,31 @@ def markdown(corners, mismatch, devices):
 
     lengths = sorted({length for device in devices for length in device.mismatch_lengths})
     lines += ["### Sigma VT", "",
+              "Drawn, and in brackets the law's value.", "",
               "| Device | W (um) | " + " | ".join(f"L = {length:g} um (mV)" for length in lengths) + " |",
               "|---|---|" + "---|" * len(lengths)]
     for device in devices:
         for width in device.mismatch_widths:
-            cells = [f"{sigma_vt(mismatch, device.name, width, length) * 1e3:.1f}"
+            cells = [f"{drawn(mismatch, device.name, width, length) * 1e3:.1f} "
+                     f"({sigma_vt(mismatch, device.name, width, length) * 1e3:.1f})"
                      if length in device.mismatch_lengths else "" for length in lengths]
             lines.append(f"| {device.name} | {width:g} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    lines += ["### Law coefficients", "",
+              "| Device | A (mV um) | B (mV um2) | W (um) | L (um) | Worst over the grid | Check size (um) "
+              "| Law (mV) | Drawn (mV) | Error |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for device in devices:
+        entry = mismatch["devices"][device.name]
+        law, check = entry["law"], entry.get("check")
+        row = (f"| {device.name} | {law['a_v_um'] * 1e3:.2f} | {law['b_v_um2'] * 1e3:.2f} "
+               f"| {law['w_um'][0]:g} to {law['w_um'][1]:g} | {law['l_um'][0]:g} to {law['l_um'][1]:g} "
+               f"| {law['worst_error']:.1%} |")
+        if check:
+            row += (f" {check['w']:g} x {check['l']:g} | {check['law'] * 1e3:.2f} | {check['sigma_vt'] * 1e3:.2f} "
+                    f"| {check['error']:+.1%} |")
+        else:
+            row += " none | | | |"
+        lines.append(row)
     return "\n".join(lines) + "\n"

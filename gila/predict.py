@@ -98,6 +98,12 @@ def claims(study, wanted, simulated):
     return found
 
 
+def promises(study, cell, wanted, predicted):
+    """Problems where a design point's own predictions miss a target that it was sized for."""
+    return [f"{study}: {cell} is sized for {target:.4g} of {figure.split('/sized/', 1)[1]} and predicts {extreme:.4g} at worst"
+            for figure, target, extreme, holds in claims(study, wanted, predicted) if not holds]
+
+
 # PREDICTIONS
 
 def predictions(cell, point, source, study=DEFAULT):
@@ -362,7 +368,7 @@ def run(args):
 
     # STUDIES
     found = studies(args.spec, args.fits, args.runs, cell_table)
-    predicted, simulated, sources, runs, checked = {}, {}, {}, {}, []
+    predicted, simulated, sources, runs, checked, unkept = {}, {}, {}, {}, [], []
     for study, table, sized, config, studied in found:
         mine = {}
         for name in studied:
@@ -379,14 +385,16 @@ def run(args):
         predicted |= mine
         simulated |= values
         for name in studied:
-            checked += claims(study, cell_table[name].equations.claims(table), {key: simulated[key] for key in mine})
+            wanted = cell_table[name].equations.claims(table)
+            checked += claims(study, wanted, {key: simulated[key] for key in mine})
+            unkept += promises(study, name, wanted, mine)
 
     rows_compared = compare(predicted, simulated)
     missed = misses(rows_compared)
     failed = accounts(missed) | {figure: f"misses its sized target ({extreme:.4g} against {target:.4g})"
                                  for figure, target, extreme, holds in checked if not holds}
     known = {figure for figure, *_ in rows_compared} | {figure for figure, *_ in checked}
-    problems = judge(failed, listed(PENDING.read_text()), known) + unpredicted(predicted, first)
+    problems = judge(failed, listed(PENDING.read_text()), known) + unpredicted(predicted, first) + unkept
     notes = {"revision": results.revision(), "signoff": signoff_commit, "sources": sources, "runs": runs,
              "benches": sorted({os.path.relpath(deck) for cell in cell_table.values() for deck in cell.benches.values()}),
              "seconds": time.monotonic() - start}

@@ -41,6 +41,14 @@ class NGspice(NGspiceSimulator):
                            cwd=Path(netlist_file).parent, exe_log=exe_log)
 
 
+def simulator():
+    """The ngspice that PATH gives, which signoff runs too; spicelib would take its own fixed path first."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimulationError("ngspice is not on PATH")
+    return type("PathNGspice", (NGspice,), {"spice_exe": [exe], "process_name": Path(exe).name})
+
+
 class Runner(SimRunner):
     def kill_all_spice(self):
         # Never end ngspice by name: other runs share the host, and each run's own time-out ends it.
@@ -98,7 +106,7 @@ def number(token, name, deck):
 def run(decks, folder, parallel=PARALLEL, timeout=TIMEOUT):
     """Run each named deck in its own folder under `folder`, at most `parallel` at a time."""
     folder = Path(folder)
-    runner = Runner(simulator=NGspice, parallel_sims=parallel, timeout=timeout)
+    runner = Runner(simulator=simulator(), parallel_sims=parallel, timeout=timeout)
     tasks = {}
     try:
         for name, text in decks.items():

@@ -11,5 +11,7 @@ def read(path, missing):
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise GilaError(missing) from None
+    except IsADirectoryError:
+        raise GilaError(f"{path} is a folder, not a TOML file") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise GilaError(f"{path}: not TOML ({error})") from None

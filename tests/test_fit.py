@@ -9,8 +9,6 @@ import pytest
 from gila import devices, fit, kit, model, sim
 from gila.errors import GilaError
 
-RUNS = Path(__file__).resolve().parents[1] / "build" / "tests" / "fit"
-
 
 # SQUARE LAW
 
@@ -96,11 +94,11 @@ def test_mismatch_decks_draw_every_sample_as_its_own_instance_from_their_own_see
 
 # KIT
 
-def test_unknown_kit_is_refused():
+def test_unknown_kit_is_refused(tmp_path):
     with pytest.raises(GilaError, match="unknown kit 'nokit'"):
         kit.library("nokit")
     with pytest.raises(GilaError, match="unknown kit 'nokit'"):
-        fit.run(argparse.Namespace(kit="nokit", out=str(RUNS), parallel=1))
+        fit.run(argparse.Namespace(kit="nokit", out=str(tmp_path), parallel=1))
 
 
 def test_kit_library_needs_pdk_root(monkeypatch, tmp_path):
@@ -130,16 +128,21 @@ def corner_file(folder):
             "devices": {"nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "polarity": "n", "sizes": sizes}}}
     fit.write(folder / "tt.json", data)
     fit.write(folder / "mismatch.json", {"generated": fit.GENERATED, "kit": "sky130", "section": "tt_mm",
-                                         "seed": fit.SEED, "samples": fit.SAMPLES,
-                                         "devices": {"nfet_01v8": [{"w": 0.5, "l": 0.15, "sigma_vt": 0.046}]}})
+                                         "seed": fit.SEED, "samples": fit.SAMPLES, "devices": {"nfet_01v8": LAW}})
     return data
+
+
+# One drawn size and its law, 46 mV at 0.5 x 0.15 um
+LAW = {"sizes": [{"w": 0.5, "l": 0.15, "sigma_vt": 0.046}],
+       "law": {"a_v_um": 0.046 * math.sqrt(0.075), "b_v_um2": 0.0, "w_um": [0.5, 4.0], "l_um": [0.15, 1.0],
+               "worst_error": 0.0}}
 
 
 def test_fit_files_load(tmp_path):
     corner_file(tmp_path)
     corner = fit.load_corner(tmp_path, "tt")
     assert fit.lookup(corner, "nfet_01v8", 1.0, 0.5, 27) == POINT
-    assert fit.sigma_vt(fit.load_mismatch(tmp_path), "nfet_01v8", 0.5, 0.15) == 0.046
+    assert fit.sigma_vt(fit.load_mismatch(tmp_path), "nfet_01v8", 0.5, 0.15) == pytest.approx(0.046, rel=1e-5)
     with pytest.raises(GilaError, match="no nfet_01v8 of w=1 l=0.15"):
         fit.lookup(corner, "nfet_01v8", 1.0, 0.15, 27)
     with pytest.raises(GilaError, match="key devices.pfet_01v8 is missing"):
@@ -182,8 +185,76 @@ def test_missing_sigma_is_named(tmp_path):
     corner_file(tmp_path)
     path = tmp_path / "mismatch.json"
     path.write_text(path.read_text().replace('"sigma_vt"', '"sigma"'))
-    with pytest.raises(GilaError, match=r"key devices.nfet_01v8\[0\].sigma_vt is missing"):
+    with pytest.raises(GilaError, match=r"key devices.nfet_01v8.sizes\[0\].sigma_vt is missing"):
         fit.load_mismatch(tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda device: device.pop("law"), r"key devices.nfet_01v8.law is missing"),
+    (lambda device: device.pop("sizes"), r"key devices.nfet_01v8.sizes is missing"),
+    (lambda device: device.update(sizes=[]), r"nfet_01v8 has no table of drawn sizes"),
+    (lambda device: device["law"].update(a_v_um="3 mV um"), r"key devices.nfet_01v8.law.a_v_um is not a number"),
+    (lambda device: device["law"].update(b_v_um2=-1e-3), r"key devices.nfet_01v8.law.b_v_um2 is negative"),
+    (lambda device: device["law"].update(w_um=[4.0]), r"key devices.nfet_01v8.law.w_um is not a range"),
+    (lambda device: device["law"].update(l_um=[1.0, 0.15]), r"key devices.nfet_01v8.law.l_um is not a range"),
+    (lambda device: device["law"].update(a_v_um=0.0), r"the mismatch law of nfet_01v8 is zero"),
+])
+def test_missing_or_garbled_mismatch_table_names_the_device(tmp_path, change, message):
+    corner_file(tmp_path)
+    data = json.loads((tmp_path / "mismatch.json").read_text())
+    change(data["devices"]["nfet_01v8"])
+    (tmp_path / "mismatch.json").write_text(json.dumps(data))
+    with pytest.raises(GilaError, match=message):
+        fit.load_mismatch(tmp_path)
+
+
+# MISMATCH LAW
+
+def pelgrom(a, b, sizes):
+    return [{"w": w, "l": l, "sigma_vt": math.sqrt(a**2 / (w * l) + b**2 / (w * l) ** 2)} for w, l in sizes]
+
+
+def test_law_matches_a_hand_calculation():
+    # 3.3 mV um and 2.7 mV um2 at 2 x 0.5 um: sqrt(3.3^2 + 2.7^2) = 4.264 mV
+    law = {"a_v_um": 3.3e-3, "b_v_um2": 2.7e-3}
+    assert fit.law_sigma(law, 2.0, 0.5) == pytest.approx(4.2638e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_law_through_two_fitted_sizes_in_either_order(order):
+    sizes = pelgrom(5e-3, 0.0, [(1.0, 0.5), (4.0, 1.0)])[::order]
+    law = fit.fit_law(sizes, "pfet_01v8")
+    assert (law["a_v_um"], law["b_v_um2"]) == pytest.approx((5e-3, 0.0), abs=1e-9)
+    assert (law["w_um"], law["l_um"]) == ([1.0, 4.0], [0.5, 1.0])
+    mismatch = {"devices": {"pfet_01v8": {"sizes": sizes, "law": law}}}
+    assert fit.sigma_vt(mismatch, "pfet_01v8", 1.0, 0.5) == pytest.approx(5e-3 / math.sqrt(0.5), rel=1e-6)
+    assert fit.sigma_vt(mismatch, "pfet_01v8", 4.0, 1.0) == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_law_keeps_the_second_term_where_the_draws_ask_for_it():
+    law = fit.fit_law(pelgrom(3.3e-3, 2.7e-3, [(0.5, 0.15), (1.0, 0.5), (8.0, 1.0)]), "nfet_01v8")
+    assert (law["a_v_um"], law["b_v_um2"]) == pytest.approx((3.3e-3, 2.7e-3), rel=1e-6)
+    assert law["worst_error"] < 1e-9
+
+
+def test_law_that_misses_its_own_draw_is_refused():
+    sizes = pelgrom(5e-3, 0.0, [(1.0, 0.5), (2.0, 0.5), (4.0, 0.5)])
+    sizes[1]["sigma_vt"] *= 1.8
+    with pytest.raises(GilaError, match=r"pfet_01v8: the mismatch law misses its own draw at w=2 l=0.5"):
+        fit.fit_law(sizes, "pfet_01v8")
+
+
+@pytest.mark.parametrize("w, l, inside", [
+    (0.5, 0.15, True), (4.0, 1.0, True), (3.0, 0.25, True),
+    (4.01, 0.5, False), (0.49, 0.5, False), (1.0, 0.149, False), (1.0, 1.01, False)])
+def test_sizes_just_inside_and_just_outside_the_fitted_range(w, l, inside):
+    mismatch = {"devices": {"nfet_01v8": LAW}}
+    if inside:
+        assert fit.sigma_vt(mismatch, "nfet_01v8", w, l) > 0
+    else:
+        with pytest.raises(GilaError, match=rf"nfet_01v8 of w={w:g} l={l:g} um lies outside the fitted range, "
+                                            r"W = 0.5 to 4 um and L = 0.15 to 1 um"):
+            fit.sigma_vt(mismatch, "nfet_01v8", w, l)
 
 
 # MODEL FIT ON CURVES OF KNOWN DEVICES
@@ -247,7 +318,35 @@ def test_mismatch_fit_reads_the_drawn_vt_spread():
     shifts = numpy.random.default_rng(5).normal(0, 0.008, fit.SAMPLES)
     nominal = {"corner": "tt", "devices": fit.fit_corner(corner_run("tt"), [SMALL])}
     fitted, _ = fit.fit_mismatch(mismatch_runs(shifts), [SMALL], nominal)
-    assert fitted["nfet_01v8"][0]["sigma_vt"] == pytest.approx(numpy.std(shifts, ddof=1), rel=1e-3)
+    assert fitted["nfet_01v8"]["sizes"][0]["sigma_vt"] == pytest.approx(numpy.std(shifts, ddof=1), rel=1e-3)
+
+
+# Two drawn widths at the fitted length and a check width between them
+CHECKED = fit.Device(devices.kind("nfet_01v8"), vsb=1.2, ndep=1.7e17, width=1.0, lengths=(0.5,),
+                     mismatch_widths=(1.0, 4.0), mismatch_lengths=(0.5,), design_lengths=(0.5,), mismatch_check=(2.0, 0.5))
+
+
+@pytest.mark.parametrize("scale, caught", [(1.32, False), (1.345, True), (1 / 1.24, False), (1 / 1.26, True)])
+def test_law_is_held_to_a_fresh_draw_at_the_check_size(scale, caught):
+    # Each size draws its own samples, scaled to Pelgrom's 5 mV um exactly, and the check size by scale more
+    gate = numpy.arange(fit.GATE_STEPS + 1) * CHECKED.vdd / fit.GATE_STEPS
+    runs = {}
+    for group, (_, w, l) in enumerate(fit.mismatch_groups([CHECKED])):
+        base = numpy.random.default_rng(7 + group).normal(0, 1, fit.SAMPLES)
+        base = (base - base.mean()) / base.std(ddof=1)
+        sigma = 5e-3 / math.sqrt(w * l) * (scale if (w, l) == CHECKED.mismatch_check else 1.0)
+        runs[f"mismatch_{group}"] = Sweeps(f"mismatch_{group}", {"sat": {
+            f"i(v{CHECKED.name}_{group}_{sample})": model.channel(truth(27, sigma * draw), gate, CHECKED.vdd, 0.0, w, l, 27)
+            for sample, draw in enumerate(base)}})
+    nominal = {"corner": "tt", "devices": fit.fit_corner(corner_run("tt", CHECKED), [CHECKED])}
+    if caught:
+        with pytest.raises(GilaError, match=r"nfet_01v8: the mismatch law gives 5.00 mV at w=2 l=0.5"):
+            fit.fit_mismatch(runs, [CHECKED], nominal)
+    else:
+        fitted, _ = fit.fit_mismatch(runs, [CHECKED], nominal)
+        check = fitted["nfet_01v8"]["check"]
+        assert check["error"] == pytest.approx(1 / scale - 1, abs=2e-3)
+        assert check["law"] == pytest.approx(5e-3 / math.sqrt(1.0), rel=2e-3)
 
 
 def known(monkeypatch, corners):
@@ -303,7 +402,7 @@ TRIODE_MISS = pytest.mark.xfail(strict=True, reason="miss:fit/nfet_g5v0d10v5.tri
 
 
 @pytest.fixture(scope="module")
-def thick_points():
+def thick_points(tmp_path_factory):
     checks, point = [], ["option temp=27", "op"]
     for device in THICK:
         for index, (vgs, vds) in enumerate(BIASES):
@@ -314,7 +413,7 @@ def thick_points():
     text = fit.corner_deck(kit.library(), kit.section("tt"), THICK)
     text = text.replace("\n.control\n", "\n" + "\n".join(checks) + "\n.control\n")
     text = text.replace("\n.endc\n", "\n" + "\n".join(point) + "\n.endc\n")
-    runs = sim.run({"thick": text}, RUNS)
+    runs = sim.run({"thick": text}, tmp_path_factory.mktemp("fit"))
     fitted = {"corner": "tt", "devices": fit.fit_corner(runs["thick"], THICK)}
     simulated = runs["thick"].values([f"check_{device.name}_{index}" for device in THICK for index in range(len(BIASES))])
     return fitted, simulated
@@ -339,4 +438,5 @@ def test_tables_are_read_from_the_fit_files(tmp_path):
                         design_lengths=(0.5,))
     text = fit.markdown({"tt": fit.load_corner(tmp_path, "tt")}, fit.load_mismatch(tmp_path), [device])
     assert "| tt | 125 | 0.5 | 0.633 | 1.41 | 316.0 | 0.480 | -0.200 | 0.430 | 0.001 | 0.240 | 0.130 | 20.0% | 21.0% |" in text
-    assert "| nfet_01v8 | 0.5 | 46.0 |" in text
+    assert "| nfet_01v8 | 0.5 | 46.0 (46.0) |" in text
+    assert "| nfet_01v8 | 12.60 | 0.00 | 0.5 to 4 | 0.15 to 1 | 0.0% | none | | | |" in text

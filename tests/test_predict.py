@@ -80,6 +80,16 @@ def test_claim_without_figures_fails():
         predict.claims("case", [("hyst.hysteresis_mv", "above", 1.0)], simulated({"tt temp=27": 1.0}, {}))
 
 
+@pytest.mark.parametrize("hysteresis, sigma, problems", [
+    (225.1, 14.9, []),
+    (224.9, 14.9, ["case: gila_schmitt is sized for 225 of hyst.hysteresis_mv and predicts 224.9 at worst"]),
+    (225.1, 15.1, ["case: gila_schmitt is sized for 15 of hyst.v_hl_mv/sigma and predicts 15.1 at worst"])])
+def test_design_point_promises_its_own_targets(hysteresis, sigma, problems):
+    # The sizing tests of sigma_tight and sigma_wide moved into make predict, which makes this check
+    predicted = simulated({"tt temp=27": 600.0, "ff temp=125": hysteresis}, {"ff temp=125": sigma, "tt temp=27": 3.0})
+    assert predict.promises("case", "gila_schmitt", WANTED, predicted) == problems
+
+
 def test_pending_rows_are_read():
     text = ("# comment\ngila:spec:area  no layout\nmiss:predict/default/hyst.v_lh_mv/sigma   reason\n"
             "  miss:predict/case/sized/hyst.hysteresis_mv x\n")

@@ -84,6 +84,18 @@ def test_no_switching_point_is_an_error():
         schmitt.predict(1.8, NMOS, PMOS, EVEN | {"MN3": 1e-4, "MP3": 1e-4}, 0.5, 27.0, SIGMAS)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_candidates_solved_together_match_each_alone(order):
+    # A trigger with no fold beside one with a fold, in either order
+    candidates = [EVEN | {"MN3": 1e-4, "MP3": 1e-4}, WIDE][::order]
+    points = [("27 C", NMOS, PMOS, 27.0)]
+    widths = {name: numpy.array([candidate[name] for candidate in candidates]) for name in schmitt.NAMES}
+    rows = schmitt.evaluate(1.8, points * 2, widths, 0.5, SIGMAS, skip=True)
+    alone = schmitt.evaluate(1.8, points, WIDE, 0.5, SIGMAS)[0]
+    assert rows[::order][0] is None
+    assert rows[::order][1] == pytest.approx(alone, abs=1e-6)
+
+
 # SIZING
 SPEC = {"vdd": 1.8, "corners": ["tt", "ss"], "temperatures": [27],
         "schmitt": {"hysteresis_min_mv": 150, "hysteresis_margin": 1.5, "sigma_max_mv": 15,

@@ -1,5 +1,7 @@
 import json
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -73,6 +75,14 @@ def test_not_toml(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(GilaError, match="no such specification"):
         spec.load(tmp_path / "absent.toml")
+
+
+def test_folder_as_specification_is_one_line(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "gila", "size", str(tmp_path), "--out", str(tmp_path / "design")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert done.stderr == f"gila size: {tmp_path} is a folder, not a TOML file\n"
+    assert not (tmp_path / "design").exists()
 
 
 # DESIGN POINTS

@@ -19,6 +19,7 @@ RAMP_STEPS = 12  # output steps from a fold to VDD/2, growing geometrically
 FIRST = 1e-5  # the first of them, as a fraction of the way
 RAMP_TOLERANCE = 1e-7  # V, on the input's travel in one step
 SCREEN = 0.10  # relative sigma above the target at which the static folds drop a candidate before the ramp
+BATCH = 32  # most candidates solved together; the first batch holds one, and each next twice as many
 OXIDE = 3.9 * 8.854e-12 / 4.148e-9  # F/m2, thin gate oxide of the kit's cards (toxe 4.148 nm)
 
 # Drain, gate and source of each device, from the cell's template; the NMOS bulk is VSS and the PMOS bulk VDD
@@ -118,22 +119,27 @@ class Trigger:
 
 # FOLDS
 
-def folds(trigger, labels):
+def folds(trigger, labels, found=None):
     """Output windows around the two folds of each row's transfer curve: (V_LH windows, V_HL windows).
 
-    The folds lie within a few per cent of the rails, so the output levels crowd towards them.
+    The folds lie within a few per cent of the rails, so the output levels crowd towards them. A row without a
+    fold is an error, unless found is given: a boolean array that is cleared for that row, whose windows then
+    hold the first two output levels and must not be used.
     """
     grid = trigger.vdd * (1 - numpy.cos(numpy.pi * numpy.linspace(0, 1, GRID + 2)[1:-1])) / 2
     vin = trigger.transfer(numpy.broadcast_to(grid, (trigger.rows, GRID)))
     windows = []
-    for row, label in zip(vin, labels):
+    for index, (row, label) in enumerate(zip(vin, labels)):
         slope = numpy.sign(numpy.diff(row))
-        turns = [index for index in range(1, len(slope)) if slope[index] != slope[index - 1] and slope[index] != 0]
-        lows = [index for index in turns if slope[index] > 0]
-        highs = [index for index in turns if slope[index] < 0 and lows and index > lows[0]]
+        turns = [step for step in range(1, len(slope)) if slope[step] != slope[step - 1] and slope[step] != 0]
+        lows = [step for step in turns if slope[step] > 0]
+        highs = [step for step in turns if slope[step] < 0 and lows and step > lows[0]]
         if not lows or not highs:
-            raise GilaError(f"no switching point at {label}: the transfer curve has no hysteresis fold")
-        windows.append([(grid[index - 1], grid[index + 1]) for index in (lows[0], highs[0])])
+            if found is None:
+                raise GilaError(f"no switching point at {label}: the transfer curve has no hysteresis fold")
+            found[index] = False
+            lows, highs = [1], [1]
+        windows.append([(grid[step - 1], grid[step + 1]) for step in (lows[0], highs[0])])
     windows = numpy.array(windows)
     return windows[:, 0], windows[:, 1]
 
@@ -205,29 +211,49 @@ def thresholds(trigger, where, ramp=None):
     return ramped(trigger, v_hl, out_hl, +1, *ramp), ramped(trigger, v_lh, out_lh, -1, *ramp)
 
 
-def evaluate(vdd, points, widths, length, sigmas=None, ramp=None):
+def per_point(values, count):
+    return {name: numpy.broadcast_to(numpy.asarray(value, float), (count,)) for name, value in values.items()}
+
+
+def evaluate(vdd, points, widths, length, sigmas=None, ramp=None, skip=False):
     """Figures in mV at each point, a list of (label, nmos, pmos, temp); sigmas maps MN1..MP3 to sigma VT in V.
 
     Without sigmas only the thresholds and the hysteresis are found. ramp is (time from 0 to VDD in s, load in F)
-    of the bench; without it the thresholds are the static folds.
+    of the bench; without it the thresholds are the static folds. widths and sigmas hold a number for each
+    device, or an array with one entry per point, so that several candidates are solved together. With skip, a
+    point whose transfer curve has no fold gives None; without it, that is an error.
     """
     count = len(points)
     shifts = [None] + list(NAMES) if sigmas else [None]
+    widths = per_point(widths, count)
 
     # Row block k shifts the VT of device k by STEP; block 0 is the nominal trigger
     nmos = {key: numpy.tile(value, (len(shifts), 1)) for key, value in stack([point[1] for point in points]).items()}
     pmos = {key: numpy.tile(value, (len(shifts), 1)) for key, value in stack([point[2] for point in points]).items()}
     temps = numpy.tile(numpy.array([point[3] for point in points], float)[:, None], (len(shifts), 1))
     offsets = {name: numpy.repeat([STEP * (shift == name) for shift in shifts], count)[:, None] for name in NAMES}
-    trigger = Trigger(vdd, nmos, pmos, widths, length, temps, offsets)
-    where = folds(trigger, [label for label, *_ in points] * len(shifts))
-    edges = None if ramp is None else (vdd / ramp[0], output_capacitance(widths, length, ramp[1]))
+    rows_widths = {name: numpy.tile(width, len(shifts))[:, None] for name, width in widths.items()}
+    trigger = Trigger(vdd, nmos, pmos, rows_widths, length, temps, offsets)
+    found = numpy.ones(len(shifts) * count, bool) if skip else None
+    where = folds(trigger, [label for label, *_ in points] * len(shifts), found)
+
+    # Points without a fold are dropped and the rest solved again
+    if skip and not found.all():
+        good = found.reshape(len(shifts), count).all(axis=0)
+        chosen = numpy.flatnonzero(good)
+        rest = evaluate(vdd, [points[index] for index in chosen], {name: width[chosen] for name, width in widths.items()},
+                        length, sigmas and {name: value[chosen] for name, value in per_point(sigmas, count).items()},
+                        ramp, skip) if chosen.size else []
+        solved = iter(rest)
+        return [next(solved) if held else None for held in good]
+
+    edges = None if ramp is None else (vdd / ramp[0], output_capacitance(rows_widths, length, ramp[1]))
     v_hl, v_lh = (values.reshape(len(shifts), count) for values in thresholds(trigger, where, edges))
 
     rows = [{"v_hl_mv": 1e3 * high, "v_lh_mv": 1e3 * low, "hysteresis_mv": 1e3 * (high - low)}
             for high, low in zip(v_hl[0], v_lh[0])]
     if sigmas:
-        spread = numpy.array([sigmas[name] for name in NAMES])[:, None]
+        spread = numpy.array([per_point(sigmas, count)[name] for name in NAMES])
         sigma_hl = numpy.sqrt((((v_hl[1:] - v_hl[0]) / STEP * spread) ** 2).sum(axis=0))
         sigma_lh = numpy.sqrt((((v_lh[1:] - v_lh[0]) / STEP * spread) ** 2).sum(axis=0))
         for row, high, low in zip(rows, sigma_hl, sigma_lh):
@@ -315,25 +341,32 @@ def size(spec, device_at, sigma_of, ramp=None):
     points = [(f"{corner} {temp:g} C", device_at(nmos, corner, temp, length),
                device_at(pmos, corner, temp, length), temp) for corner, temp in keys]
 
+    # Every width against the mismatch fit's range before any candidate
+    for width in schmitt["widths_um"]:
+        for name in ("MN1", "MP1"):
+            sigma_of(kind_of(name), width, length)
+
     candidates = []
     for wn1, wn3, wp1, wp3 in itertools.product(schmitt["widths_um"], repeat=4):
         widths = {"MN1": wn1, "MN2": wn1, "MN3": wn3, "MP1": wp1, "MP2": wp1, "MP3": wp3}
         candidates.append((sum(widths.values()) * length, widths))
     candidates.sort(key=lambda item: item[0])
 
-    held, least, hysteresis_held = [], None, False
-    for area, widths in candidates:
-        if least is not None and area > least:
-            break
-        sigmas = {name: sigma_of(kind_of(name), width, length)
-                  for name, width in widths.items()}
-        rows, missed = assess(vdd, points, widths, length, sigmas, floor, sigma_max, ramp)
-        hysteresis_held |= missed != "hysteresis"
-        if missed:
-            continue
-        least = area
-        centre = sum(row["v_hl_mv"] + row["v_lh_mv"] for row in rows) / (2 * len(rows))
-        held.append((abs(centre - 500 * vdd), widths, dict(zip(keys, rows))))
+    # Batches in order of area, each closed at a change of area, up to the first that holds a trigger
+    held, hysteresis_held, start, count = [], False, 0, 1
+    while start < len(candidates) and not held:
+        end = min(start + count, len(candidates))
+        while end < len(candidates) and candidates[end][0] == candidates[end - 1][0]:
+            end += 1
+        batch = candidates[start:end]
+        sigmas = [{name: sigma_of(kind_of(name), width, length) for name, width in widths.items()} for _, widths in batch]
+        results = assess(vdd, points, [widths for _, widths in batch], length, sigmas, floor, sigma_max, ramp)
+        for (area, widths), (rows, missed) in zip(batch, results):
+            hysteresis_held |= missed != "hysteresis"
+            if not missed:
+                centre = sum(row["v_hl_mv"] + row["v_lh_mv"] for row in rows) / (2 * len(rows))
+                held.append((area, abs(centre - 500 * vdd), widths, dict(zip(keys, rows))))
+        start, count = end, min(2 * count, BATCH)
 
     where = f"no trigger in widths {schmitt['widths_um']} um at L = {length} um"
     if not hysteresis_held:
@@ -342,36 +375,75 @@ def size(spec, device_at, sigma_of, ramp=None):
     if not held:
         raise GilaError(f"{where} that holds the hysteresis also holds {schmitt['sigma_max_mv']} mV of sigma "
                         f"(schmitt.sigma_max_mv) at every point")
-    _, widths, table = min(held, key=lambda item: item[0])
+    least = min(area for area, *_ in held)
+    _, _, widths, table = min((item for item in held if item[0] == least), key=lambda item: item[1])
     return widths, table
 
 
-def assess(vdd, points, widths, length, sigmas, floor, sigma_max, ramp=None):
-    """(predictions at every point, None), or (None, the target missed).
+def assess(vdd, points, candidates, length, sigmas, floor, sigma_max, ramp=None):
+    """[(predictions at every point, None) or (None, the target missed)] for each candidate's widths, with
+    sigmas the sigma VT of each candidate's devices. Each stage solves every candidate still in together.
 
     The static folds screen each candidate first, because they are cheap. On a ramp the trip comes later than
     the fold, so a hysteresis that holds statically holds on the ramp. A candidate whose static sigma is more than
     SCREEN above the target is dropped without the ramp; in the four specifications run, the ramp lowered a sigma
     by 0.003 mV at most and raised it by up to 25 %.
     """
-    try:
-        static = evaluate(vdd, points, widths, length)
-    except GilaError:
-        return None, "hysteresis"
-    if min(row["hysteresis_mv"] for row in static) < floor:
-        if ramp is None or min(row["hysteresis_mv"] for row in evaluate(vdd, points, widths, length, None, ramp)) < floor:
-            return None, "hysteresis"
+    results = [(None, "hysteresis")] * len(candidates)
 
-    # Sigma at the coldest point first, where the ramp raises it most, then at every point
+    def solve(indices, chosen, conditions, with_sigmas):
+        """{candidate: rows at the chosen points, or None where a point has no fold}."""
+        batch = [point for _ in indices for point in chosen]
+        widths = {name: numpy.repeat([candidates[index][name] for index in indices], len(chosen)) for name in NAMES}
+        spread = ({name: numpy.repeat([sigmas[index][name] for index in indices], len(chosen)) for name in NAMES}
+                  if with_sigmas else None)
+        rows = evaluate(vdd, batch, widths, length, spread, conditions, skip=True)
+        found = {}
+        for place, index in enumerate(indices):
+            part = rows[place * len(chosen):(place + 1) * len(chosen)]
+            found[index] = None if any(row is None for row in part) else part
+        return found
+
+    # Static hysteresis; a candidate that can't be solved is dropped, also when solved alone
+    try:
+        static = solve(range(len(candidates)), points, None, False)
+    except GilaError:
+        static = {}
+        for index in range(len(candidates)):
+            try:
+                static |= solve([index], points, None, False)
+            except GilaError:
+                static[index] = None
+    live = [index for index in static if static[index] is not None]
+    short = [index for index in live if min(row["hysteresis_mv"] for row in static[index]) < floor]
+    if short and ramp is not None:
+        ramped_rows = solve(short, points, ramp, False)
+        short = [index for index in short
+                 if ramped_rows[index] is None or min(row["hysteresis_mv"] for row in ramped_rows[index]) < floor]
+    live = [index for index in live if index not in short]
+
+    # Sigma at the coldest point first, where the ramp raises it most, then at every point. Each stage only
+    # drops candidates, so their order sets the time and not the result; the static screen at every point
+    # comes last, since few candidates reach it.
     coldest = [min(points, key=lambda point: point[3])]
     screen = sigma_max * (1 + SCREEN) if ramp is not None else sigma_max
-    stages = [(coldest, None, screen), (points, None, screen)]
+    stages = [(coldest, None, screen)]
     if ramp is not None:
         stages += [(coldest, ramp, sigma_max), (points, ramp, sigma_max)]
+    stages += [(points, None, screen)]
+    final = {}
     for chosen, conditions, limit in stages:
-        rows = evaluate(vdd, chosen, widths, length, sigmas, conditions)
-        if max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in rows) > limit:
-            return None, "sigma"
-    if min(row["hysteresis_mv"] for row in rows) < floor:
-        return None, "hysteresis"
-    return rows, None
+        if not live:
+            break
+        found = solve(live, chosen, conditions, True)
+        for index in live:
+            if found[index] is None or max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in found[index]) > limit:
+                results[index] = (None, "sigma")
+        live = [index for index in live if results[index][1] != "sigma"]
+        if chosen is points and conditions is ramp:
+            final = found
+    for index in live:
+        if min(row["hysteresis_mv"] for row in final[index]) < floor:
+            continue
+        results[index] = (final[index], None)
+    return results

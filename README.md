@@ -22,10 +22,22 @@ On a fresh clone:
 
 ```
 make         # virtual environment, fit, size, render, layout, then signoff
-make test    # the unit tests (pytest)
+make test    # the unit tests (pytest), one worker per core
 ```
 
-The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout`, `make ringcheck` and `make signoff`. `make help` lists every target. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
+The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout`, `make ringcheck` and `make signoff`. `make help` lists every target.
+
+The fits, design points, netlists, SPAD model, GDS files and the sign-off report are real targets, so `make` remakes only what is older than its sources, and says `Nothing to be done` when nothing changed:
+
+| Touched | Made again |
+|---|---|
+| the kit's model library, or the fit's code (`gila/fit.py`, `model.py`, `devices.py`, `kit.py`, `sim.py`, `render.py`) | everything |
+| the specification (or another `SPEC`), the equations, the cell table, the sizer's code, the layout writer, or `benches/hyst.sp`, whose ramp and load the trigger is sized for | size onwards |
+| a template, or `gila/spad.py` | render onwards |
+| `gila/netlist.py` | layout onwards |
+| a bench, `signoff/`, a planted fault or any other GILA source | signoff only |
+
+A missing file of a step makes the whole step again. The sizer reads each template's connections, but a changed template is rendered and not sized again, so that a fault planted in a netlist keeps the sizes of the design. `tests/test_make.py` holds this table to `make -n`. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
 
 A cell is added by one descriptor in `gila/cells/` and its own files (equations module, template, layout module and benches). `make size`, `make render`, `make layout`, `make predict`, `make crosscheck` and `make mc500` read the cells from there, and the device models from `gila/devices.py`.
 
@@ -37,7 +49,7 @@ Our own steps after a sign-off:
 | `make pictures` | draws the built GDS of `gila_hv` with the kit's KLayout colours into `doc/gila_hv.png`, the picture in `doc/layout.md`. It is not part of CI |
 | `make oplog` | reads the runs of every planted fault that cuts a net (today recharge_open) in the last `make signoff`, and fails where ngspice reached an operating point only after gmin stepping failed (source stepping or its transient operating point), because such a fault would be caught for the wrong reason. Dynamic gmin stepping that completes is ngspice's usual path to the same solution, and the clean runs take it too at cold points |
 | `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`, `doc/front_end.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, or signoff's reason where it measured none, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
-| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for. It compares the area that `make size` estimates for each drawn cell (today `gila_hv`) with the bounding box that signoff measured of its layout. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
+| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. It also checks that each of them meets the targets it was sized for, in its own predictions (a miss there is a fault of the sizer and fails) and in ngspice. It compares the area that `make size` estimates for each drawn cell (today `gila_hv`) with the bounding box that signoff measured of its layout. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
 
@@ -53,13 +65,13 @@ Our own steps after a sign-off:
 | `gila/` | the Python package |
 | `gila/cells/` | the cell table: one descriptor `CELL.toml` for each cell, naming its ports, equations, template, layout, benches and predicted figures |
 | `tests/` | unit tests (pytest) |
-| `tests/cases/` | own specifications that the tests and `make predict` size, the device fits that the tests size from (`fit/`) and a toy cell (`toy/`) |
+| `tests/cases/` | own specifications that the tests and `make predict` size (`sigma_tight` and `sigma_wide`, which take a minute or more each, are sized only by `make predict`), the device fits that the tests size from (`fit/`) and a toy cell (`toy/`) |
 | `tests/fixtures/` | files from elsewhere that the unit tests read: the output of one `signoff run` (`signoff/`) |
 | `tests/faults/` | planted faults, which `signoff` applies to a copy and must catch |
 
 ## Tools
 
-GILA needs ngspice, Magic, Netgen and KLayout on the PATH, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and the `klayout` Python module (installed into `.venv` by `make`). Sign-off is the command `signoff`, which must be installed on the machine. It checks DRC, LVS and extraction and re-simulates every row of the specification on the extracted netlists. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints in full.
+GILA needs ngspice, Magic, Netgen and KLayout on the PATH, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and the `klayout` Python module, and pytest with pytest-xdist for the tests (installed into `.venv` by `make`). GILA runs the ngspice that PATH gives, the one that `signoff` runs, and stops with `ngspice is not on PATH` before any run when there is none. Sign-off is the command `signoff`, which must be installed on the machine. It checks DRC, LVS and extraction and re-simulates every row of the specification on the extracted netlists. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of what is not met or not built yet, which CI prints in full.
 
 ## Specification
 

@@ -1,6 +1,6 @@
 # Device fits
 
-GILA sizes the front end from fits of four of the kit's MOS devices. The thin-oxide nfet_01v8 and pfet_01v8 make up the 1.8 V Schmitt trigger and the control logic, and the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 the 3.3 V side, where the front end quenches the SPAD and shifts levels. `python -m gila fit` (the command of `make fit`) writes the fits to `build/fit/tt.json`, `ss.json`, `ff.json` and `mismatch.json`, and `gila.fit.lookup` and `gila.fit.sigma_vt` serve them to the sizing.
+GILA sizes the front end from fits of four of the kit's MOS devices. The thin-oxide nfet_01v8 and pfet_01v8 make up the 1.8 V Schmitt trigger and the control logic, and the thick-oxide nfet_g5v0d10v5 and pfet_g5v0d10v5 the 3.3 V side, where the front end quenches the SPAD and shifts levels. `python -m gila fit` (the command of `make fit`) writes the fits to `build/fit/tt.json`, `ss.json`, `ff.json` and `mismatch.json`, and `gila.fit.lookup` and `gila.fit.sigma_vt` serve them to the sizing. `make fit` runs it only when the kit's model library or the fit's own code is newer than the files.
 
 ## Model
 
@@ -25,7 +25,20 @@ Each process corner is one ngspice session that loads the kit's library once and
 
 The model is fitted by least squares of log ID over every point from 0.3 V below VT up, starting from square-law values (VT and uCox in triode, gamma and DIBL from the saturation VTs at the peak of the transconductance). A fit that stops without converging, or curves that do not rise with the gate, are errors that name the device, the length, the corner and the temperature, and the command then writes no file. The error is reported over the range that the design uses, VGS from 0.2 V below VT to the supply and VDS from 50 mV to the supply. Ioff is the drain current at VGS = 0 V and VDS at the supply. The PMOS figures are magnitudes. gmin is lowered to 1e-18 S, because the default 1e-12 S passes more current across each drain junction than a cold device leaks.
 
-Sigma VT is fitted under the model's own definition of VT. Each size is drawn 200 times from the section `tt_mm` at 27 C, one deck per size with its own seed, and each draw is fitted in VT and uCox with the other parameters held at the nominal tt fit of its length. The fit refuses a size whose draws repeat and any two sizes whose draws correlate by more than 0.8.
+Sigma VT is fitted under the model's own definition of VT. Each size is drawn 200 times from the section `tt_mm` at 27 C, one deck per size with its own seed, and each draw is fitted in VT and uCox with the other parameters held at the nominal tt fit of its length. The fit refuses a size whose draws repeat and any two sizes whose draws correlate by more than 0.8. The thin devices are drawn at W = 0.5, 1, 2, 4 and 8 um and L = 0.15, 0.5 and 1 um, and the thick ones at W = 1, 2 and 4 um and L = 0.5 and 1 um.
+
+## Mismatch law
+
+The sizer takes sigma VT from a law per device type, so that any width and length within the drawn range can be sized:
+
+- sigma_VT^2 = A^2 / (W L) + B^2 / (W L)^2
+
+The first term is Pelgrom's area law. The second grows at narrow widths and short lengths together. The kit's nfet_01v8 shows it, because the kit scales that device's VT slope by the same geometry factors as its corner shift (see "Sigma VT against the kit" below). A and B are fitted by non-negative least squares of the relative error in sigma^2 over the drawn grid, so B comes out zero where the draws do not ask for it. A size outside the drawn range of W or L is refused with the device and the range named.
+
+The fit checks the law twice and writes nothing when either check fails:
+
+- against every drawn size of the grid, within 25 %;
+- against 200 fresh draws at one size per device that the grid does not hold (3 x 0.25 um thin, 3 x 1 um thick), within 25 %. A law off by a factor of sqrt(2) would be 41 % high or 29 % low there.
 
 ## Run
 
@@ -125,11 +138,15 @@ Over the three temperatures, at VSB = 0 and, in brackets, over the body sweep as
 | Device | L (um) | tt | ss | ff |
 |---|---|---|---|---|
 | nfet_01v8 | 0.15 | 40.7% (62.6%) | 41.5% (60.0%) | 53.5% (75.2%) |
+| nfet_01v8 | 0.25 | 34.4% (37.4%) | 32.9% (34.3%) | 35.6% (40.4%) |
 | nfet_01v8 | 0.5 | 22.7% (22.7%) | 22.1% (22.1%) | 23.4% (23.4%) |
 | nfet_01v8 | 1 | 21.2% (21.2%) | 20.6% (21.2%) | 21.8% (21.8%) |
+| nfet_01v8 | 2 | 18.6% (18.6%) | 18.7% (18.7%) | 18.0% (18.0%) |
 | pfet_01v8 | 0.15 | 30.4% (57.3%) | 28.7% (54.3%) | 33.4% (57.7%) |
+| pfet_01v8 | 0.25 | 23.7% (24.8%) | 22.6% (24.2%) | 25.1% (30.0%) |
 | pfet_01v8 | 0.5 | 18.6% (25.1%) | 18.7% (25.0%) | 19.2% (25.1%) |
 | pfet_01v8 | 1 | 20.2% (23.9%) | 20.0% (23.7%) | 20.4% (24.0%) |
+| pfet_01v8 | 2 | 20.9% (23.4%) | 21.0% (23.3%) | 20.9% (23.6%) |
 | nfet_g5v0d10v5 | 0.5 | 62.0% (77.9%) | 61.2% (75.1%) | 64.1% (79.0%) |
 | nfet_g5v0d10v5 | 1 | 46.5% (49.2%) | 46.5% (49.0%) | 46.4% (49.3%) |
 | pfet_g5v0d10v5 | 0.5 | 44.3% (44.3%) | 43.5% (43.5%) | 43.7% (43.7%) |
@@ -137,22 +154,35 @@ Over the three temperatures, at VSB = 0 and, in brackets, over the body sweep as
 
 ### Sigma VT
 
+Drawn, and in brackets the law's value.
+
 | Device | W (um) | L = 0.15 um (mV) | L = 0.5 um (mV) | L = 1 um (mV) |
 |---|---|---|---|---|
-| nfet_01v8 | 0.5 | 37.9 | 12.6 | 7.7 |
-| nfet_01v8 | 1 | 20.0 | 6.7 | 4.6 |
-| nfet_01v8 | 2 | 10.7 | 4.0 | 2.7 |
-| nfet_01v8 | 4 | 6.4 | 2.4 | 2.0 |
-| pfet_01v8 | 0.5 | 18.3 | 10.2 | 7.6 |
-| pfet_01v8 | 1 | 12.3 | 8.4 | 5.3 |
-| pfet_01v8 | 2 | 9.7 | 6.3 | 4.1 |
-| pfet_01v8 | 4 | 6.7 | 4.2 | 2.9 |
-| nfet_g5v0d10v5 | 1 |  | 11.0 | 8.2 |
-| nfet_g5v0d10v5 | 2 |  | 7.8 | 5.3 |
-| nfet_g5v0d10v5 | 4 |  | 6.2 | 3.7 |
-| pfet_g5v0d10v5 | 1 |  | 16.0 | 10.8 |
-| pfet_g5v0d10v5 | 2 |  | 12.0 | 8.1 |
-| pfet_g5v0d10v5 | 4 |  | 8.5 | 5.1 |
+| nfet_01v8 | 0.5 | 37.9 (37.9) | 12.6 (12.6) | 7.7 (7.1) |
+| nfet_01v8 | 1 | 20.0 (19.9) | 6.7 (7.1) | 4.6 (4.3) |
+| nfet_01v8 | 2 | 10.7 (10.8) | 4.0 (4.3) | 2.7 (2.7) |
+| nfet_01v8 | 4 | 6.4 (6.2) | 2.4 (2.7) | 2.0 (1.8) |
+| nfet_01v8 | 8 | 4.8 (3.8) | 1.8 (1.8) | 1.2 (1.2) |
+| pfet_01v8 | 0.5 | 16.8 (19.8) | 11.1 (10.9) | 6.9 (7.7) |
+| pfet_01v8 | 1 | 13.3 (14.0) | 8.8 (7.7) | 5.8 (5.4) |
+| pfet_01v8 | 2 | 9.4 (9.9) | 5.8 (5.4) | 4.0 (3.8) |
+| pfet_01v8 | 4 | 7.1 (7.0) | 4.4 (3.8) | 2.8 (2.7) |
+| pfet_01v8 | 8 | 4.9 (5.0) | 3.1 (2.7) | 2.1 (1.9) |
+| nfet_g5v0d10v5 | 1 |  | 10.8 (10.8) | 7.1 (7.5) |
+| nfet_g5v0d10v5 | 2 |  | 8.1 (7.5) | 5.3 (5.3) |
+| nfet_g5v0d10v5 | 4 |  | 6.0 (5.3) | 3.5 (3.7) |
+| pfet_g5v0d10v5 | 1 |  | 14.7 (14.9) | 10.8 (10.6) |
+| pfet_g5v0d10v5 | 2 |  | 10.5 (10.6) | 7.2 (7.5) |
+| pfet_g5v0d10v5 | 4 |  | 7.8 (7.5) | 5.4 (5.3) |
+
+### Law coefficients
+
+| Device | A (mV um) | B (mV um2) | W (um) | L (um) | Worst over the grid | Check size (um) | Law (mV) | Drawn (mV) | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 3.30 | 2.70 | 0.5 to 8 | 0.15 to 1 | 21.3% | 3 x 0.25 | 5.24 | 5.06 | +3.5% |
+| pfet_01v8 | 5.43 | 0.00 | 0.5 to 8 | 0.15 to 1 | 18.3% | 3 x 0.25 | 6.27 | 5.93 | +5.6% |
+| nfet_g5v0d10v5 | 7.43 | 1.31 | 1 to 4 | 0.5 to 1 | 11.2% | 3 x 1 | 4.31 | 4.37 | -1.3% |
+| pfet_g5v0d10v5 | 10.55 | 0.00 | 1 to 4 | 0.5 to 1 | 4.1% | 3 x 1 | 6.09 | 6.70 | -9.0% |
 
 The standard error of a standard deviation from 200 draws is 1 / sqrt(2 x 199), about 5 %, and each entry of this grid carries that scatter.
 

@@ -15,9 +15,9 @@ MN1 and MN2 form the input stack to VSS, with the middle node `nmid`, and MP1 an
 
 `make size` finds each threshold from the trigger's static transfer curve. For each output level it solves the input level at which all six devices, in the EKV model of `doc/fit.md`, are in equilibrium with both middle nodes settled, and the extremes of that curve near each rail are the static folds. The fold and its sensitivities agreed within 11 mV and 0.02 at tt with static DC sweeps of the schematic, which we ran in ngspice while building the equations and did not keep.
 
-The bench reads the thresholds on a ramp, and on a ramp the trip comes later than the fold. At -40 C the weak PMOS holds the output with about 55 pA at the V_HL fold, so the output falls only once the NMOS stack sinks nanoamperes into its capacitance. `make size` therefore follows the output from each fold to VDD/2 while the input ramps on, at the ramp and load of `benches/hyst.sp` (20 us, 5 fF). The output's capacitance is the load plus two thirds of the gate area of both feedback devices, 10.6 fF for the 1 um trigger, against 9.5 to 11.2 fF from an AC analysis of the schematic at its V_HL fold in the same studies. A time integration by scipy's stiff solver agrees with the stepped result within 2 mV (`tests/test_schmitt_equations.py`). Sigma of each threshold is the root sum of squares of each device's sensitivity on the ramp times its fitted sigma VT, over all six devices, because the opposite stack still conducts at each trip point.
+The bench reads the thresholds on a ramp, and on a ramp the trip comes later than the fold. At -40 C the weak PMOS holds the output with about 55 pA at the V_HL fold, so the output falls only once the NMOS stack sinks nanoamperes into its capacitance. `make size` therefore follows the output from each fold to VDD/2 while the input ramps on, at the ramp and load of `benches/hyst.sp` (20 us, 5 fF). The output's capacitance is the load plus two thirds of the gate area of both feedback devices, 10.6 fF for the 1 um trigger, against 9.5 to 11.2 fF from an AC analysis of the schematic at its V_HL fold in the same studies. A time integration by scipy's stiff solver agrees with the stepped result within 2 mV (`tests/test_schmitt_equations.py`). Sigma of each threshold is the root sum of squares of each device's sensitivity on the ramp times its sigma VT, over all six devices, because the opposite stack still conducts at each trip point. Sigma VT comes from the mismatch law of `doc/fit.md`, so any width from 0.5 to 8 um can be in the width set, and a width outside that range is refused before any candidate is tried.
 
-The sizing takes the smallest trigger that holds 1.5 times the 150 mV row at the worst point and a sigma of 15 mV, from widths of 1, 2 and 4 um at L = 0.5 um. L = 0.5 um keeps the leakage low, because MP1 and MN3 are off at rest, and cuts sigma VT to about 7 mV for a 1 um nfet_01v8. The smallest case already holds both targets, so every device is 1 x 0.5 um (`design/gila_schmitt.json`).
+The sizing takes the smallest trigger that holds 1.5 times the 150 mV row at the worst point and a sigma of 15 mV, from widths of 1, 2 and 4 um at L = 0.5 um. The candidates are tried in order of area, in batches that are solved together, one candidate first and twice as many in each next batch, up to 32. Every stage only drops candidates, so the batches set the time and not the result. For `specs/default.toml`, `widths_narrow`, `hysteresis_wide` and `sigma_tight` the batched sizer wrote the same design point as the sizer of commit 423205b, which took one candidate at a time, with the same fits, and `sigma_tight` took 59 s instead of 153 s on eight cores. L = 0.5 um keeps the leakage low, because MP1 and MN3 are off at rest, and cuts sigma VT to about 7 mV for a 1 um nfet_01v8. The smallest case already holds both targets, so every device is 1 x 0.5 um (`design/gila_schmitt.json`).
 
 ## Results
 
