@@ -9,7 +9,8 @@ JOBS ?= $(shell nproc)  # pytest workers, one per core that make may use
 # FILES
 CELLS := $(basename $(notdir $(wildcard gila/cells/*.toml)))
 LAID := $(basename $(notdir $(shell grep -l '^layout = "gila' gila/cells/*.toml)))
-KIT_LIBRARY := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+# The library that gila/kit.py loads; where it is missing, the fit itself names the cause
+KIT_LIBRARY := $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice)
 FITS := $(addprefix build/fit/,tt.json ss.json ff.json mismatch.json)
 POINTS := $(CELLS:%=design/%.json)
 NETLISTS := $(CELLS:%=cells/%.spice) models/spad.spice

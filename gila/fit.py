@@ -502,10 +502,15 @@ def lookup(corner, device, w, l, temp):
     raise GilaError(f"{source}: no {device} of w={w:g} l={l:g}")
 
 
+def mismatch_entry(mismatch, device, key):
+    source = "mismatch fit"
+    return field(field(field(mismatch, "devices", source), device, source, "devices."), key, source, f"devices.{device}.")
+
+
 def drawn(mismatch, device, w, l):
     """The sigma VT drawn at one size of the grid."""
     source = "mismatch fit"
-    for size in field(field(field(mismatch, "devices", source), device, source, "devices."), "sizes", source):
+    for size in mismatch_entry(mismatch, device, "sizes"):
         if math.isclose(size["w"], w) and math.isclose(size["l"], l):
             return size["sigma_vt"]
     raise GilaError(f"{source}: no {device} of w={w:g} l={l:g} was drawn")
@@ -518,7 +523,7 @@ def within(value, span):
 def sigma_vt(mismatch, device, w, l):
     """Sigma VT from the device's law, at any size within the drawn range."""
     source = "mismatch fit"
-    law = field(field(field(mismatch, "devices", source), device, source, "devices."), "law", source, f"devices.{device}.")
+    law = mismatch_entry(mismatch, device, "law")
     if not (within(w, law["w_um"]) and within(l, law["l_um"])):
         raise GilaError(f"{source}: {device} of w={w:g} l={l:g} um lies outside the fitted range, W = "
                         f"{law['w_um'][0]:g} to {law['w_um'][1]:g} um and L = {law['l_um'][0]:g} to {law['l_um'][1]:g} um")

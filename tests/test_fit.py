@@ -237,11 +237,16 @@ def test_law_keeps_the_second_term_where_the_draws_ask_for_it():
     assert law["worst_error"] < 1e-9
 
 
-def test_law_that_misses_its_own_draw_is_refused():
+@pytest.mark.parametrize("scale, refused", [(1.40, False), (1.41, True)])
+def test_law_that_misses_its_own_draw_just_past_the_tolerance_is_refused(scale, refused):
+    # The middle size drawn high; the refitted law then misses it by 24.7 % and 25.3 %
     sizes = pelgrom(5e-3, 0.0, [(1.0, 0.5), (2.0, 0.5), (4.0, 0.5)])
-    sizes[1]["sigma_vt"] *= 1.8
-    with pytest.raises(GilaError, match=r"pfet_01v8: the mismatch law misses its own draw at w=2 l=0.5"):
-        fit.fit_law(sizes, "pfet_01v8")
+    sizes[1]["sigma_vt"] *= scale
+    if refused:
+        with pytest.raises(GilaError, match=r"pfet_01v8: the mismatch law misses its own draw at w=2 l=0.5 by -25%"):
+            fit.fit_law(sizes, "pfet_01v8")
+    else:
+        assert fit.fit_law(sizes, "pfet_01v8")["worst_error"] == pytest.approx(0.247, abs=1e-3)
 
 
 @pytest.mark.parametrize("w, l, inside", [
