@@ -55,9 +55,9 @@ fit: $(FITS)  ## fit the kit's devices in ngspice into build/fit
 
 size: $(POINTS)  ## size every cell from SPEC (default specs/default.toml) into design/
 
-render: $(NETLISTS)  ## render the netlists in cells/ and the SPAD model from design/
+render: $(NETLISTS)  ## render the netlists in cells/ and the SPAD model from design/ as it stands, never sizing
 
-layout: $(GDS)  ## draw each cell that has a layout through Magic into build/gds
+layout: $(GDS)  ## draw each cell that has a layout through Magic into build/gds, never sizing
 
 # The first file of each step leads it and the others follow; a missing one makes the step again. Grouped
 # targets (&:) would do the same, but make 4.4 -n does not list what comes after them.
@@ -68,9 +68,18 @@ $(firstword $(FITS)): $(KIT_LIBRARY) $(FIT_CODE) $(call missing,$(FITS)) | $(VEN
 	$(PY) -m gila fit
 $(call rest,$(FITS)): $(firstword $(FITS)) ;
 
+# A command line of render and layout alone takes design/ as it stands and never sizes or fits. A fault copy
+# patches a design point and builds from it, and its timestamps say nothing about what the sizer last read.
+AS_DESIGNED := $(if $(MAKECMDGOALS),$(if $(filter-out render layout,$(MAKECMDGOALS)),,yes))
+
+ifdef AS_DESIGNED
+$(POINTS):
+	$(error $@ is missing; make render and make layout take design/ as it stands, so run make size first)
+else
 $(firstword $(POINTS)): $(FITS) $(SPEC) build/spec $(SIZE_CODE) $(call missing,$(POINTS)) | $(VENV)/.installed
 	$(PY) -m gila size $(SPEC)
 $(call rest,$(POINTS)): $(firstword $(POINTS)) ;
+endif
 
 $(firstword $(NETLISTS)): $(POINTS) $(RENDER_CODE) $(call missing,$(NETLISTS)) | $(VENV)/.installed
 	$(PY) -m gila render

@@ -62,6 +62,7 @@ let a_end = 0
 let s_end = 0
 let r_end = 0
 let ok = 0
+let trimmed = 0
 let ready = 0
 let quench_delay_ns = 0
 let dead_time_ns = 0
@@ -90,30 +91,35 @@ repeat 24
   end
 end
 let vtune_v = (lo + hi)/2
+let trimmed = (lo gt 0) * (hi lt vddh_c)
 alter vtune dc = $&vtune_v
 alter rforce = 1e12
 
-tran 50p $&tstop_c
-* SENSE's rising edges through VDD/2, counted over the whole run
-let s = v(sense) gt half
-let n = length(s)
-let up = (s[1,n-1] - s[0,n-2]) gt 0
-let sense_rises = floor(mean(up)*length(up) + 0.5)
-* where each waveform ends: the last crossing of a level is a fall exactly when the run ends below it
-let a_end = v(anode)[n-1]
-let s_end = v(sense)[n-1]
-let r_end = v(xdut.rch)[n-1]
-meas tran t_sr when v(sense)=$&half rise=1
-meas tran t_ar when v(anode)=$&a_hi rise=1
-meas tran t_af when v(anode)=$&a_lo cross=last
-meas tran t_sf when v(sense)=$&half cross=last
-meas tran t_rr when v(xdut.rch)=$&half rise=1
-meas tran t_rf when v(xdut.rch)=$&half fall=1
-meas tran t_rl when v(xdut.rch)=$&half cross=last
-meas tran t_qr when v(xdut.qon)=$&half rise=1
-meas tran t_qf when v(xdut.qon)=$&half fall=1
-meas tran t_of when v(xdut.sout)=$&half fall=1
-meas tran t_nr when v(xdut.xhv.qn)=$&qn_thr rise=1
+* An rvcr outside the VCR's range leaves an end of the bisection unmoved. The run is skipped
+* then, so every measure keeps its start value and every figure below prints nan.
+if trimmed
+  tran 50p $&tstop_c
+  * SENSE's rising edges through VDD/2, counted over the whole run
+  let s = v(sense) gt half
+  let n = length(s)
+  let up = (s[1,n-1] - s[0,n-2]) gt 0
+  let sense_rises = floor(mean(up)*length(up) + 0.5)
+  * where each waveform ends: the last crossing of a level is a fall exactly when the run ends below it
+  let a_end = v(anode)[n-1]
+  let s_end = v(sense)[n-1]
+  let r_end = v(xdut.rch)[n-1]
+  meas tran t_sr when v(sense)=$&half rise=1
+  meas tran t_ar when v(anode)=$&a_hi rise=1
+  meas tran t_af when v(anode)=$&a_lo cross=last
+  meas tran t_sf when v(sense)=$&half cross=last
+  meas tran t_rr when v(xdut.rch)=$&half rise=1
+  meas tran t_rf when v(xdut.rch)=$&half fall=1
+  meas tran t_rl when v(xdut.rch)=$&half cross=last
+  meas tran t_qr when v(xdut.qon)=$&half rise=1
+  meas tran t_qf when v(xdut.qon)=$&half fall=1
+  meas tran t_of when v(xdut.sout)=$&half fall=1
+  meas tran t_nr when v(xdut.xhv.qn)=$&qn_thr rise=1
+end
 
 * QUENCH DELAY: the event to the later of SENSE and ANODE rising, both after the event
 let ok = (sense_rises eq 1) * (t_sr gt tev_c) * (t_ar gt tev_c)
@@ -138,7 +144,11 @@ if ok
 else
   echo "dead_time_ns = nan"
 end
-echo "sense_rises = $&sense_rises"
+if trimmed
+  echo "sense_rises = $&sense_rises"
+else
+  echo "sense_rises = nan"
+end
 * THE PULSES BEHIND IT, for information
 if (t_qr gt 0) * (t_qf gt 0)
   let holdoff_ns = 1e9*(t_qf - t_qr)
@@ -164,6 +174,10 @@ if (t_rr gt 0) * (t_nr gt 0)
 else
   echo "overlap_ns = nan"
 end
-echo "vtune_v = $&vtune_v"
+if trimmed
+  echo "vtune_v = $&vtune_v"
+else
+  echo "vtune_v = nan"
+end
 .endc
 .end

@@ -43,6 +43,7 @@ let vtune_v = 0
 let half = vdd_c/2
 let a_lo = 0.1*vex_c
 let t15 = -1
+let trimmed = 0
 let n = 0
 let s = 0
 let up = 0
@@ -81,12 +82,17 @@ repeat 24
   end
 end
 let vtune_v = (lo + hi)/2
+let trimmed = (lo gt 0) * (hi lt vddh_c)
 alter vtune dc = $&vtune_v
 alter rforce = 1e12
 
-* FIRST RUN, one event: where ANODE falls through 1.5 V in its recharge
-tran 50p $&tstop_c
-meas tran t15 when v(anode)=1.5 fall=1
+* FIRST RUN, one event: where ANODE falls through 1.5 V in its recharge. An rvcr outside the
+* VCR's range leaves an end of the bisection unmoved, and then neither run is made, so t15
+* keeps its start value and every figure below prints nan.
+if trimmed
+  tran 50p $&tstop_c
+  meas tran t15 when v(anode)=1.5 fall=1
+end
 
 * SECOND RUN: the second event there. reset undoes every alter, so VTUNE is trimmed again.
 if t15 gt 0
@@ -137,6 +143,10 @@ if t15 gt 0
 else
   echo "sense_rises = nan"
 end
-echo "vtune_v = $&vtune_v"
+if trimmed
+  echo "vtune_v = $&vtune_v"
+else
+  echo "vtune_v = nan"
+end
 .endc
 .end

@@ -135,13 +135,13 @@ After the Schmitt trigger was built, the plan of the front end was revised from 
    * - R19
      - The quench fault patched the quench width in the design point, which the fault copy's build writes afresh, so the netlist kept the full device and every point passed.
      - serious
-     - Patches change the sources that the build derives from: the quench equation's width divided by 8, and the recharge drain cut in the template.
-     - Faults quench_w8 and recharge_open in ``signoff run``
+     - A patch changes a source of the fault copy's build, never a file that the build writes again. The recharge drain is cut in the template. The quench fault scales MQ to one eighth in ``design/gila_hv.json`` and builds with ``make render layout``, which take ``design/`` as it stands and never size, so the netlist and the layout of ``gila_hv`` carry the narrow device. ``make size`` is kept out of that build, since a sizer that refuses an unmeetable target would stop it (P6).
+     - Faults quench_w8 and recharge_open in ``signoff run``, and ``tests/test_make.py`` (render and layout alone never size)
    * - R20
      - The quench fault's reasoning took the VCR as a linear 10 kOhm. It is a MOS device in saturation there and sinks 41 to 96 uA at 2.5 V, not 250 uA.
      - minor
      - The figures were corrected. A one-eighth quench device still lifts ANODE to only 1.96 to 2.32 V at 27 and 125 C.
-     - Fault quench_w8 in ``signoff run``, and ``i_10k_ua`` of ``benches/vcr.sp`` in ``make predict``
+     - Fault quench_w8 in ``signoff run``, and ``i_low_ua`` of ``benches/vcr.sp`` in ``make predict``
    * - R21
      - The up shifter's complementary node falls 0.35 to 0.46 ns before QN reaches 2.4 V, because it drives QN up. RCH crossed 0.9 V from 3 ps before to 56 ps after QN reached 2.4 V.
      - minor
@@ -195,8 +195,8 @@ The change gives each cell one descriptor, reads the device models from one tabl
    * - P6
      - A fault that scales a device in the equations needs ``make size`` in its build, and one that keeps the old layout meets an LVS property error before its row.
      - serious
-     - The quench fault patches the equations and rebuilds with ``make size render`` while the front end has no layout, and with the layout once it is drawn.
-     - Not built: ``todo:fault/quench_w8``
+     - The quench fault scales MQ in the design point and builds with ``make render layout``, so the netlist and the layout of ``gila_hv`` carry the same narrow device. Sizing stays out of its build, because a sizer that refuses a target that no size can meet would stop a fault copy built from ``make size``, and a failed build catches nothing.
+     - Fault quench_w8 in ``signoff run``, caught by row quench_delay on the schematic
    * - P7
      - A design point re-sized after the run would put new predictions beside the old run's figures, because the report's input hashes cover the netlists and layouts only.
      - minor
@@ -254,3 +254,33 @@ The front end was built with a NAND latch, an arming delay for the minimum SENSE
      - The template ``gila/templates/gila_hv.spice.j2`` and the pulse bench at every point
 
 The reviewer also worked through these cases, which held on the rebuild: one SENSE rise for a single event at every point, the latch's set race with up to 30 fF on L, QOFF rising only with QN at 3.28 V or more, an event in the arming delay, the second hold-off after a retrigger, HOLD_EXT high at the event or pulsed during RCH, the power-up ramp from either latch state, 0.2 to 2.9 nA at rest, and the up shifter at ss and -40 C. On the rebuild the RCH pulse outlasted the trigger's return by a factor of 1.57 at ff and 125 C, which about 28 fF of extra wiring on DET would use up. We then sized the pulse for twice the return (``rch_margin``), and the sized design's pulse lasts 1.89 times the return or more at every point (``rch_width_ns`` and ``return_ns`` in the logs of ``make signoff``). DET's capacitance must still be checked after extraction.
+
+Third round: any SPAD
+---------------------
+
+Measurements of the front end on the schematic with SPADs other than the default led to the plan's section on any SPAD. One reviewer who had no part in that revision got the requirements and the revised plan, read our cells and benches, and ran copies of the pulse and retrigger benches at three points, a DC deck of the quench device against the VCR, and one pulse run with cj 500 fF and rs 5 kOhm. The findings on the control's revision (R23, R25 and R28 to R31) are taken up with that revision. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - A sizer that refuses a design whose prediction misses would stop the quench fault from building, because quench_w8 was rebuilt with ``make size render`` and its narrow device lifts ANODE only to 1.96 to 2.32 V.
+     - serious
+     - ``make size`` refuses a target that no size can meet, with the figure, the point and the target, and writes nothing. The quench fault scales MQ in ``design/gila_hv.json`` and builds with ``make render layout``, which never size.
+     - ``tests/test_region.py`` (an unmeetable dead time stops ``gila size`` and leaves ``design/`` unchanged), ``tests/test_make.py``, and fault quench_w8 in ``signoff run``
+   * - R26
+     - Parts of the stated SPAD box cannot be served. At vex 0.5 V the avalanche stays under the 0.83 to 1.09 V detection threshold. Near vex 2.8 V the quench target reaches VDDH. With cj 500 fF and rs 5 kOhm the quench delay is 5.2 to 7.2 ns.
+     - serious
+     - The specification takes the box (cj 20 to 500 fF, rs 0.5 to 5 kOhm, vex 0.5 V to VDDH - 0.5 V, a reach of 2 to 100 kOhm) and refuses a value outside it by name. Inside it the sizer checks the four conditions (own rise, detection, recharge against a second avalanche, quench) and refuses with the condition and its figures. Our own cases lie just inside the region's edges and must meet every row. Cases just outside it are refused in tests.
+     - ``tests/test_spec.py`` (each limit just inside and outside), ``tests/test_region.py`` (detection at vex 1.3 V, quench at vex 2.8 V, own rise at cj 200 fF and rs 2 kOhm with vex 1.6 V), ``tests/test_hv_equations.py`` (the detection margin), and the four front-end cases in ``make predict``
+   * - R27
+     - Every own front-end case at every point is 18 pulse, 18 retrigger and 9 each of power-up, idle and VCR runs, about 3.7 minutes of two cores, so eight cases would add about 30 minutes to CI.
+     - minor
+     - In CI each front-end case runs at three points (tt 27 C, ss 125 C, ff -40 C, at each VCR setting). ``make predict-full`` runs every point outside CI and its report names its run.
+     - ``make predict`` and its time in ``doc/predictions.md``

@@ -12,6 +12,7 @@ SCHMITT = cells.get("gila_schmitt")
 
 # Sized by make predict, which holds their predictions and ngspice to their targets; each takes a minute or more
 SIZED_IN_PREDICT = ("sigma_tight", "sigma_wide")
+FRONT_END_CASES = ("slowest_spad", "fastest_spad", "reach_100k", "reach_2k")  # their trigger is the default's
 QUICK = [path for path in SPECS if path.stem not in SIZED_IN_PREDICT]
 
 
@@ -20,8 +21,8 @@ def size_of(table):
 
 
 def test_own_cases_are_kept():
-    assert len(SPECS) == 5
-    assert set(SIZED_IN_PREDICT) <= {path.stem for path in SPECS}
+    assert len(SPECS) == 9
+    assert set(SIZED_IN_PREDICT) | set(FRONT_END_CASES) <= {path.stem for path in SPECS}
 
 
 @pytest.mark.parametrize("path", QUICK, ids=[path.stem for path in QUICK])

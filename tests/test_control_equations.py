@@ -136,7 +136,7 @@ def inverter():
 # A load well above the inverter's own capacitance; the NMOS current averaged between VDD and VDD/2 across it
 def test_inverter_delay_matches_a_hand_calculation():
     circuit, picked, load, vdd = inverter(), rows(), 50e-15, 1.8
-    step = control.Wave(numpy.zeros(1), numpy.full(1, 1e-12), numpy.array([[0.0] + [vdd] * 100]))
+    step = control.Wave(numpy.zeros(1), numpy.full(1, 1e-12), numpy.array([[0.0] + [vdd] * 100]), settled=True)
     nodes = control.Nodes(circuit, picked, ["OUT"], {"IN": step}, {"VDD": vdd, "VSS": 0.0}, loads={"OUT": load})
     waves = control.simulate(nodes, numpy.zeros(1), 1e-9, {"OUT": vdd}, control.crossed("OUT", 0.1 * vdd, False),
                              "the inverter")
@@ -170,6 +170,48 @@ def test_waves_cross_and_join():
     assert joined.at(numpy.array([1.0]))[0] == pytest.approx(1.0)
     assert joined.at(numpy.array([3.0]))[0] == pytest.approx(3.0)
     assert joined.crossing(2.5, False)[0] == pytest.approx(3.25)
+
+
+
+# Towards the Thevenin level vex R / (R + rs), with the time constant (rs || R) C; rs C where R >> rs
+def test_avalanche_rise_matches_a_hand_calculation():
+    vex, rs, resistance, load = 2.0, 1e3, 10e3, 500e-15
+    pulse = control.Pulse.__new__(control.Pulse)
+    pulse.vex, pulse.rs = vex, rs
+    circuit, picked = inverter(), rows()
+    custom = {"ANODE": lambda time, state: pulse.avalanche(time, state) - state["ANODE"] / resistance}
+    nodes = control.Nodes(circuit, picked, ["ANODE"], {}, {"VDD": 1.8, "VSS": 0.0}, custom=custom, loads={"ANODE": load})
+    waves = control.simulate(nodes, numpy.zeros(1), 1e-9, {"ANODE": 0.0}, lambda found: numpy.ones(1, bool),
+                             "the avalanche")
+    level = vex * resistance / (resistance + rs)
+    tau = rs * resistance / (rs + resistance) * load
+    assert waves["ANODE"].last[0] == pytest.approx(level, rel=1e-3)
+    for multiple in (1, 3):
+        by_hand = level * (1 - numpy.exp(-multiple))
+        assert waves["ANODE"].at(numpy.array([multiple * tau]))[0] == pytest.approx(by_hand, rel=0.05)
+
+
+def test_only_a_settled_wave_is_read_past_its_end():
+    values = numpy.array([[0.0, 1.0, 1.0]])
+    moving = control.Wave(numpy.zeros(1), numpy.full(1, 1e-9), values, what="ANODE of the avalanche")
+    assert moving.at(numpy.array([2e-9]))[0] == pytest.approx(1.0)
+    with pytest.raises(GilaError, match="ANODE of the avalanche is read 1 ns past its end"):
+        moving.at(numpy.array([3e-9]))
+    held = control.Wave(numpy.zeros(1), numpy.full(1, 1e-9), values, settled=True)
+    assert held.at(numpy.array([3e-9]))[0] == pytest.approx(1.0)
+    assert held.slope(numpy.array([3e-9]))[0] == 0.0
+
+
+def test_a_stage_runs_on_until_its_node_settles():
+    circuit, picked, load = inverter(), rows(), 500e-15
+    custom = {"N": lambda time, state: (1.0 - state["N"]) / 1e3}
+    nodes = control.Nodes(circuit, picked, ["N"], {}, {"VDD": 1.8, "VSS": 0.0}, custom=custom, loads={"N": load})
+    waves = control.simulate(nodes, numpy.zeros(1), 1e-9, {"N": 0.0}, control.crossed("N", 0.5, True), "the node")
+    assert waves["N"].settled
+    assert waves["N"].last[0] == pytest.approx(1.0, abs=2e-3)
+    quick = control.simulate(nodes, numpy.zeros(1), 1e-9, {"N": 0.0}, control.crossed("N", 0.5, True), "the node",
+                             settle=False)
+    assert not quick["N"].settled and quick["N"].end[0] < waves["N"].end[0]
 
 
 # LEAKAGE
@@ -258,7 +300,7 @@ def test_the_stated_sections_load():
     ("short_pmos", "control.pmos_length_um = 0.15 is out of range 0.25 to 4 um"),
     ("no_margin", "control.rch_margin is missing"),
     ("rvcr_text", "front_end.rvcr_kohm = '10k' must be a non-empty list of numbers"),
-    ("vex_above_vddh", r"\[front_end\] vex_v = 3.5 must lie below vddh_v = 3.3"),
+    ("vex_above_vddh", r"\[front_end\] vex_v = 3.5 V is out of range: at most vddh_v - 0.5 V = 2.8 V"),
     ("strong_pullup", r"\[control\] the pull-up \(pullup_width_um / pullup_length_um = 2.00\) is not weak"),
 ])
 def test_a_garbled_section_names_its_key(case, message, tmp_path, monkeypatch):

@@ -37,32 +37,43 @@ FIGURES = {
     "pulse": ["quench_delay_ns", "dead_time_ns", "sense_rises", "holdoff_ns", "rch_width_ns", "return_ns",
               "overlap_ns", "vtune_v"],
     "retrig": ["recovery_ns", "requench_ns", "sense_rises", "vtune_v"],
-    "vcr": ["r_min_kohm", "vtune_10k_v", "vtune_100k_v", "i_10k_ua", "i_100k_ua"],
+    "vcr": ["r_min_kohm", "vtune_low_v", "vtune_high_v", "i_low_ua", "i_high_ua"],
     "idle": ["iq_ua"],
 }
-# name: (bench, toy_sense, rvcr, changes to the deck's text)
+# The stand-in's VCR is 5 kOhm at VTUNE = VDDH and has no ceiling. A leak of 1 GOhm at ANODE,
+# like a leaky SPAD, caps R at about 1 GOhm for the runs that need a setting above the range.
+LEAK = {"Csense sense 0 5f": "Csense sense 0 5f\nRleak anode 0 1g"}
+# name: (bench, toy_sense, the point's own params, changes to the deck's text)
 RUNS = {
-    "pulse_once": ("pulse", 1, 1e4, {}),
-    "pulse_never": ("pulse", 0, 1e4, {}),
-    "pulse_twice": ("pulse", 2, 1e4, {}),
-    "retrig_once": ("retrig", 1, 1e5, {}),
-    "retrig_never": ("retrig", 0, 1e5, {}),
-    "retrig_twice": ("retrig", 2, 1e5, {}),
-    "retrig_no_fall": ("retrig", 1, 1e5, {"v(anode)=1.5 fall=1": "v(anode)=1.5 fall=9"}),
-    "vcr": ("vcr", 1, None, {}),
-    "idle": ("idle", 1, None, {}),
-    "idle_avalanche": ("idle", 1, None, {"Vev ev 0 0": "Vev ev 0 1"}),
+    "pulse_once": ("pulse", 1, {"rvcr": 1e4}, {}),
+    "pulse_never": ("pulse", 0, {"rvcr": 1e4}, {}),
+    "pulse_twice": ("pulse", 2, {"rvcr": 1e4}, {}),
+    "pulse_below_range": ("pulse", 1, {"rvcr": 4.9e3}, {}),
+    "pulse_above_range": ("pulse", 1, {"rvcr": 2e9}, LEAK),
+    "retrig_once": ("retrig", 1, {"rvcr": 1e5}, {}),
+    "retrig_never": ("retrig", 0, {"rvcr": 1e5}, {}),
+    "retrig_twice": ("retrig", 2, {"rvcr": 1e5}, {}),
+    "retrig_no_fall": ("retrig", 1, {"rvcr": 1e5}, {"v(anode)=1.5 fall=1": "v(anode)=1.5 fall=9"}),
+    "retrig_below_range": ("retrig", 1, {"rvcr": 4.9e3}, {}),
+    "vcr": ("vcr", 1, {}, {}),
+    "vcr_low_5k1": ("vcr", 1, {"rvcr_low": 5.1e3}, {}),
+    "vcr_low_20k": ("vcr", 1, {"rvcr_low": 2e4}, {}),
+    "vcr_low_4k9": ("vcr", 1, {"rvcr_low": 4.9e3}, {}),
+    "vcr_high_500m": ("vcr", 1, {"rvcr_high": 5e8}, LEAK),
+    "vcr_high_2g": ("vcr", 1, {"rvcr_high": 2e9}, LEAK),
+    "idle": ("idle", 1, {}, {}),
+    "idle_avalanche": ("idle", 1, {}, {"Vev ev 0 0": "Vev ev 0 1"}),
 }
 
 
-def deck_text(bench, toy_sense, rvcr, changes):
+def deck_text(bench, toy_sense, point, changes):
     """The deck as signoff assembles it, with the stand-in and the SPAD model in place of its cells."""
     lines = (ROOT / f"benches/{bench}.sp").read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     for old, new in changes.items():
         assert old in body, f"benches/{bench}.sp no longer holds {old!r}"
         body = body.replace(old, new)
-    params = {**CORNER, **({"rvcr": rvcr} if rvcr else {})}
+    params = {**CORNER, **point}
     header = [".option seed=1", ".temp 27", *(f".param {name}={value}" for name, value in params.items()),
               f'.include "{SPAD}"', f'.include "{TOY}"', f".param toy_sense={toy_sense}"]
     tail = [*(f".param {name}={value}" for name, value in params.items()),
@@ -76,11 +87,11 @@ def may_fail(bench):
 
 
 def simulate(folder, name):
-    bench, toy_sense, rvcr, changes = RUNS[name]
+    bench, toy_sense, point, changes = RUNS[name]
     place = folder / name
     place.mkdir()
     (place / ".spiceinit").write_text(SPICEINIT)
-    (place / "run.sp").write_text(deck_text(bench, toy_sense, rvcr, changes))
+    (place / "run.sp").write_text(deck_text(bench, toy_sense, point, changes))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True, timeout=60,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(place)})
     return done.returncode, done.stdout + done.stderr
@@ -192,11 +203,49 @@ def test_retrigger_without_a_second_run_fails_its_row(logs):
 def test_vcr_trims_and_measures_the_vcr_alone(logs):
     got = figures(clean_log(logs, "vcr"), FIGURES["vcr"])
     assert got["r_min_kohm"] == pytest.approx(5, rel=1e-4)
-    assert got["vtune_10k_v"] == pytest.approx(3.3 / 2, rel=1e-4)
-    assert got["vtune_100k_v"] == pytest.approx(3.3 / 20, rel=1e-4)
+    assert got["vtune_low_v"] == pytest.approx(3.3 / 2, rel=1e-4)
+    assert got["vtune_high_v"] == pytest.approx(3.3 / 20, rel=1e-4)
     # at ANODE = VDDH the stand-in's VCR carries 3.3 V / R(VTUNE), and its recharge switch nothing
-    assert got["i_10k_ua"] == pytest.approx(1e6 * 3.3 / (5e3 * 2), rel=1e-3)
-    assert got["i_100k_ua"] == pytest.approx(1e6 * 3.3 / (5e3 * 20), rel=1e-3)
+    assert got["i_low_ua"] == pytest.approx(1e6 * 3.3 / (5e3 * 2), rel=1e-3)
+    assert got["i_high_ua"] == pytest.approx(1e6 * 3.3 / (5e3 * 20), rel=1e-3)
+
+
+@pytest.mark.parametrize("name, setting", [("vcr_low_5k1", 5.1e3), ("vcr", 1e4), ("vcr_low_20k", 2e4)])
+def test_vcr_trims_to_the_low_setting_of_the_point(logs, name, setting):
+    got = figures(clean_log(logs, name), FIGURES["vcr"])
+    assert got["vtune_low_v"] == pytest.approx(3.3 * 5e3 / setting, rel=1e-4)
+    assert got["i_low_ua"] == pytest.approx(1e6 * 3.3 / setting, rel=1e-3)
+    assert got["vtune_high_v"] == pytest.approx(3.3 / 20, rel=1e-4)
+
+
+def test_vcr_trims_lower_for_a_higher_setting(logs):
+    trims = [figures(clean_log(logs, name), FIGURES["vcr"])["vtune_low_v"] for name in ("vcr_low_5k1", "vcr", "vcr_low_20k")]
+    assert trims[0] > trims[1] > trims[2]
+
+
+def test_vcr_gives_no_value_for_a_low_setting_below_its_range(logs):
+    # 4.9 kOhm lies below R at VTUNE = VDDH, so the bisection's top end never moves
+    got = figures(clean_log(logs, "vcr_low_4k9"), FIGURES["vcr"])
+    assert math.isnan(got["vtune_low_v"]) and math.isnan(got["i_low_ua"])
+    assert got["vtune_high_v"] == pytest.approx(3.3 / 20, rel=1e-4)
+    assert got["i_high_ua"] == pytest.approx(1e6 * 3.3 / 1e5, rel=1e-3)
+    assert got["r_min_kohm"] == pytest.approx(5, rel=1e-4)
+
+
+def test_vcr_gives_no_value_for_a_high_setting_above_its_range(logs):
+    # with the leak, 500 MOhm is met at a small VTUNE and 2 GOhm never, so the bottom end never moves
+    reached = figures(clean_log(logs, "vcr_high_500m"), FIGURES["vcr"])
+    assert 0 < reached["vtune_high_v"] < 0.1 and reached["i_high_ua"] > 0
+    got = figures(clean_log(logs, "vcr_high_2g"), FIGURES["vcr"])
+    assert math.isnan(got["vtune_high_v"]) and math.isnan(got["i_high_ua"])
+    assert got["vtune_low_v"] == pytest.approx(3.3 / 2, rel=1e-4)
+    assert got["i_low_ua"] == pytest.approx(1e6 * 3.3 / 1e4, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["pulse_below_range", "pulse_above_range", "retrig_below_range"])
+def test_trim_out_of_range_fails_every_figure(logs, name):
+    got = figures(clean_log(logs, name), FIGURES[RUNS[name][0]])
+    assert all(math.isnan(value) for value in got.values()), got
 
 
 def test_idle_current_only_at_rest(logs):

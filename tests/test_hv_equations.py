@@ -119,16 +119,13 @@ def test_a_stalled_node_and_a_budget_under_the_junction_floor():
     assert quench.least_width(case, floor * 1.5, 100.0, 0.67, 2.0, 2.5) > 5.0
 
 
-def test_the_quench_width_is_written_unchanged(monkeypatch, default):
-    # The quench_w8 fault divides the equation's width; nothing after it may restore the width
-    table, plain = default
+def test_a_quench_device_too_narrow_is_refused_not_written(monkeypatch, default):
+    # One eighth of the width that the equation needs cannot hold the SPAD under breakdown
+    table, _ = default
     original = quench.least_width
     monkeypatch.setattr(quench, "least_width", lambda *arguments: original(*arguments) / 8)
-    faulted = sized(table)
-    assert faulted["devices"]["MQ"]["w"] <= plain["devices"]["MQ"]["w"] / 8 + quench.DRAWN
-    assert faulted["devices"]["MR"]["w"] <= plain["devices"]["MR"]["w"]
-    assert any(row["quench_ns"] is None or row["quench_ns"] > table["hv"]["quench_rise_ns"]
-               for row in faulted["model"]["points"].values())
+    with pytest.raises(GilaError, match=r"quench: at .* with VTUNE = VDDH, MQ \(W = 0.47 um\)"):
+        sized(table)
 
 
 # RECHARGE
@@ -212,22 +209,60 @@ def test_default_sizes_hold_every_budget(default):
     assert worst(point, "recharge_ns") <= section["recharge_ns"]
     rows = point["model"]["points"].values()
     assert max(row["vcr"]["r_min_kohm"] for row in rows) <= front_end["r_min_max_kohm"] / section["r_min_margin"]
-    assert min(row["hold_v"] - row["threshold_v"] for row in rows) >= section["hold_margin_v"]
+    assert min(min(row["avalanche_v"].values()) - row["threshold_v"] for row in rows) >= section["detect_margin_v"]
+    assert min(row["ceiling_v"] for row in rows) > front_end["vex_v"]
     assert max(row["sense"]["fraction"] for row in rows) <= section["sense_fraction"]
     assert min(row["up"]["ratio"] for row in rows) >= section["shifter_ratio"]
     assert all(row["up"]["flip_v"] < table["vdd"] for row in rows)
 
 
-def test_hold_margin_just_past_the_design_is_refused(default):
+def test_detection_margin_just_past_the_design_is_refused(default):
     table, point = default
-    margin = min(row["hold_v"] - row["threshold_v"] for row in point["model"]["points"].values())
+    margin = min(min(row["avalanche_v"].values()) - row["threshold_v"] for row in point["model"]["points"].values())
     under = copy.deepcopy(table)
-    under["hv"]["hold_margin_v"] = margin - 1e-3
-    sized(under)
+    under["hv"]["detect_margin_v"] = margin - 2e-3
+    assert sized(under)["devices"]["MD"] == point["devices"]["MD"]
+    # MD widens first, so a margin past the design's is met by a wider MD or refused with the SPAD named
     over = copy.deepcopy(table)
-    over["hv"]["hold_margin_v"] = margin + 1e-3
-    with pytest.raises(GilaError, match=r"within hv.hold_margin_v"):
-        sized(over)
+    over["hv"]["detect_margin_v"] = margin + 2e-3
+    assert sized(over)["devices"]["MD"]["w"] > point["devices"]["MD"]["w"]
+    far = copy.deepcopy(table)
+    far["hv"]["detect_margin_v"] = 1.0
+    with pytest.raises(GilaError, match=r"detection: at .* the avalanche holds ANODE at .* rs_kohm = 1 kOhm .*"
+                                        r"under hv.detect_margin_v = 1 V, even with MD at W = 20 um"):
+        sized(far)
+
+
+# (label, level, threshold): the avalanche at the lowest setting and at VTUNE = VDDH
+@pytest.mark.parametrize("order", [1, -1])
+def test_detection_picks_the_least_margin_in_either_order(order):
+    cases = [("tt temp=27 at 10 kOhm", 1.95, 1.0), ("ss temp=125 at VTUNE = VDDH", 1.5, 1.25)][::order]
+    worst, holds = hv.detection(cases, 0.25)
+    assert worst[0] == "ss temp=125 at VTUNE = VDDH" and holds
+    worst, holds = hv.detection(cases, 0.25 + 1e-3)
+    assert worst[0] == "ss temp=125 at VTUNE = VDDH" and not holds
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_detection_margin_at_the_highest_setting_in_either_order(order):
+    cases = [("ff temp=-40 at 100 kOhm", 1.25, 1.0), ("ff temp=-40 at VTUNE = VDDH", 1.5, 1.0)][::order]
+    assert hv.detection(cases, 0.25) == (("ff temp=-40 at 100 kOhm", 1.25, 1.0), True)
+    assert hv.detection(cases, 0.25 + 1e-3)[1] is False
+    with pytest.raises(GilaError, match="no case"):
+        hv.detection([], 0.2)
+
+
+# vex R / (R + rs) for a resistive sink: 2 V through 1 kOhm into 4 kOhm settles at 1.6 V
+def test_avalanche_level_matches_a_hand_calculation():
+    assert hv.avalanche_v(2.0, 1.0, lambda level: 1e3 * level / 4.0) == pytest.approx(1.6, abs=1e-5)
+    assert hv.avalanche_v(2.0, 5.0, lambda level: 1e3 * level / 4.0) == pytest.approx(2.0 * 4 / 9, abs=1e-5)
+
+
+def test_a_quench_target_at_vddh_is_refused():
+    table = full_spec()
+    table["front_end"]["vex_v"] = 2.8
+    with pytest.raises(GilaError, match=r"quench: vex_v \+ 0.5 V = 3.3 V, .* does not lie below vddh_v = 3.3 V"):
+        sized(table)
 
 
 def test_vtune_headroom_just_past_the_design_is_refused(default):

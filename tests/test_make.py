@@ -100,3 +100,44 @@ def test_touched_layout_writer_sizes_onwards(tree):
     # The area estimates of the sizer take the writer's spacings
     (tree / "gila/layout/route.py").touch()
     assert planned(tree)[0] == {"size", "render", "layout", "signoff"}
+
+
+# RENDER AND LAYOUT ALONE
+
+def test_touched_design_point_renders_and_draws_without_sizing(tree):
+    (tree / "design/gila_hv.json").touch()
+    assert planned(tree, "render")[0] == {"render"}
+    assert planned(tree, "layout")[0] == {"render", "layout"}
+    assert planned(tree, "render", "layout")[0] == {"render", "layout"}
+
+
+def test_changed_sizing_inputs_are_left_to_make_size(tree):
+    (tree / "specs/default.toml").touch()
+    (tree / "gila/size.py").touch()
+    (tree / "gila/model.py").touch()
+    assert planned(tree, "render")[0] == set()
+    assert planned(tree, "render", "layout")[0] == set()
+    assert planned(tree, "render", "SPEC=tests/cases/sigma_wide.toml")[0] == set()
+
+
+def test_another_goal_beside_render_sizes_as_before(tree):
+    (tree / "specs/default.toml").touch()
+    assert planned(tree, "render", "size")[0] == {"size", "render"}
+    assert planned(tree, "layout", "signoff")[0] == {"size", "render", "layout", "signoff"}
+    assert planned(tree, "size")[0] == {"size"}
+    assert planned(tree, "build")[0] == {"size", "render", "layout"}
+
+
+@pytest.mark.parametrize("goals", [["render"], ["layout"], ["render", "layout"]])
+def test_missing_design_point_under_render_names_make_size(tree, goals):
+    (tree / "design/gila_fe.json").unlink()
+    done = subprocess.run(["make", "-n", *goals], cwd=tree, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "design/gila_fe.json is missing" in done.stderr and "run make size" in done.stderr
+    assert "gila size" not in done.stdout and "gila render" not in done.stdout
+
+
+def test_missing_design_point_is_sized_again_by_make_size(tree):
+    (tree / "design/gila_fe.json").unlink()
+    assert planned(tree, "size")[0] == {"size"}
+    assert planned(tree)[0] == {"size", "render", "layout", "signoff"}

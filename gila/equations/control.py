@@ -17,7 +17,7 @@ SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.IGNORECAS
 INSTANCE = re.compile(r"^X(\S+)((?:[ \t]+[^\s{}]+)+)[ \t]*$", re.MULTILINE)
 SUPPLIES = ("VDD", "VDDH", "VSS")
 
-COUNT = 240  # grid steps of a wave in each window
+COUNT = 240  # grid steps of a wave in each window, a multiple of 4
 STEPS = 20  # most integration steps in a window, per grid step
 MOVE = 0.03  # V, the most that a node moves in one step
 NUDGE = 1e-3  # V, for a node's own conductance
@@ -25,7 +25,9 @@ WINDOWS = 12  # windows before a node that has not switched is an error
 DEPTH = 4  # devices in the longest series stack
 LATCH = spad.STATE_RESISTANCE * spad.STATE_CAPACITANCE  # s, the SPAD model's latch
 QUENCHED = 0.5  # V above vex at which the quench delay ends
-STALL = 1e-3  # V, ANODE moving less than this over a window has settled short of it
+STALL = 1e-3  # V, a node moving less than this over the last part of a window has settled
+SETTLING = 0.25  # of a window, the span over which a node must move less than STALL
+PAST = 1e-15  # s, how far past its end a wave may be read without being settled
 READY = 0.1  # of vex, ANODE's level at which the front end is ready again
 TABLE_STEPS = 48  # levels of the trigger's input and output across the supply
 FAST = 1.0e-9  # s, the first window of a logic stage
@@ -195,10 +197,23 @@ class Rows:
 # WAVES
 
 class Wave:
-    """A node's level in each row on a uniform grid of that row's own: start + step k seconds."""
+    """A node's level in each row on a uniform grid of that row's own: start + step k seconds.
 
-    def __init__(self, start, step, values):
+    Before its start a wave holds its first level, the node's rest level. Past its end only a settled wave
+    can be read, at its last level; reading an unsettled one there is an error.
+    """
+
+    def __init__(self, start, step, values, settled=False, what="a wave"):
         self.start, self.step, self.values = numpy.asarray(start, float), numpy.asarray(step, float), values
+        self.settled, self.what = settled, what
+
+    def check(self, time):
+        if self.settled:
+            return
+        beyond = numpy.asarray(time, float) - self.end
+        if numpy.any(beyond > PAST):
+            raise GilaError(f"{self.what} is read {1e9 * float(numpy.max(beyond)):.3g} ns past its end, where it has "
+                            f"not settled")
 
     @property
     def end(self):
@@ -209,6 +224,7 @@ class Wave:
         return self.values[:, -1]
 
     def at(self, time):
+        self.check(time)
         position = (time - self.start) / self.step
         index = numpy.clip(numpy.floor(position), 0, self.values.shape[1] - 2).astype(int)
         share = numpy.clip(position - index, 0.0, 1.0)
@@ -217,6 +233,7 @@ class Wave:
 
     def slope(self, time):
         """dV/dt in V/s at time, held at zero outside the wave."""
+        self.check(time)
         position = (time - self.start) / self.step
         inside = (position >= 0) & (position <= self.values.shape[1] - 1)
         index = numpy.clip(numpy.floor(position), 0, self.values.shape[1] - 2).astype(int)
@@ -250,8 +267,9 @@ class Wave:
         values = numpy.empty(times.shape)
         for k in range(count):
             moment = times[:, k]
-            values[:, k] = numpy.where(moment < later.start, self.at(moment), later.at(moment))
-        return Wave(self.start, step, values)
+            values[:, k] = numpy.where(moment < later.start, self.at(numpy.minimum(moment, later.start)),
+                                       later.at(numpy.maximum(moment, later.start)))
+        return Wave(self.start, step, values, later.settled, later.what)
 
 
 def level(source, time):
@@ -377,9 +395,20 @@ def resample(times, values, start, span, count):
     return numpy.array([numpy.interp(grid[row], times[row], values[row]) for row in range(len(start))])
 
 
-def simulate(nodes, start, window, initial, done, what, count=COUNT):
+def settled(waves, window):
+    """Where every wave has moved by less than STALL over the last SETTLING of a window."""
+    found = True
+    for wave in waves.values():
+        span = numpy.clip(SETTLING * window, 0.0, wave.end - wave.start)
+        found = found & (numpy.abs(wave.last - wave.at(wave.end - span)) < STALL) & (wave.end - wave.start >= span)
+    return found
+
+
+def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True):
     """Waves of the nodes from start (s, each row), window by window, until done(waves) holds in every row.
 
+    With settle, the nodes must also have settled, and their waves can then be read past their ends. A stage
+    whose nodes are still moving when it ends (a delay node, ANODE stalled on its way) is run without.
     initial maps each net to its level at start. Each node takes a linearly implicit Euler step, with its own
     conductance taken by a small difference so that a node much faster than the step stays stable. A step is
     at most a count-th of the window and moves no node by more than MOVE.
@@ -389,8 +418,11 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT):
     state = {net: numpy.broadcast_to(numpy.asarray(initial[net], float), start.shape).copy() for net in nodes.nets}
     time = start.copy()
     times, columns = [time.copy()], {net: [state[net].copy()] for net in nodes.nets}
-    for passed in range(1, WINDOWS + 1):
-        end = start + window * passed
+    # Whole windows until done holds, then quarters of a window until the nodes have settled
+    quarters, finished = 0, False
+    for _ in range(WINDOWS):
+        quarters += 1 if finished else 4
+        end = start + window * quarters / 4
         for _ in range(STEPS * count):
             remaining = end - time
             if numpy.all(remaining <= 0):
@@ -407,11 +439,14 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT):
         else:
             raise GilaError(f"{what} took more than {STEPS * count} steps in one window")
         recorded = numpy.stack(times, axis=1)
-        span = window * passed
-        waves = {net: Wave(start, span / (count * passed),
-                           resample(recorded, numpy.stack(columns[net], axis=1), start, span, count * passed))
+        span, points = window * quarters / 4, count * quarters // 4
+        waves = {net: Wave(start, span / points, resample(recorded, numpy.stack(columns[net], axis=1), start, span, points),
+                           what=f"{net} of {what}")
                  for net in nodes.nets}
-        if numpy.all(done(waves)):
+        finished = finished or bool(numpy.all(done(waves)))
+        if finished and (not settle or numpy.all(settled(waves, window))):
+            for wave in waves.values():
+                wave.settled = settle
             return waves
     raise GilaError(f"{what} has not settled after {WINDOWS} windows")
 
@@ -489,13 +524,17 @@ class Pulse:
     def nodes(self, nets, inputs, extra=None, custom=None):
         return Nodes(self.circuit, self.rows, nets, inputs, self.supplies, extra, custom, self.loads)
 
-    def run(self, nets, inputs, start, window, initial, done, what, extra=None, custom=None):
-        return simulate(self.nodes(nets, inputs, extra, custom), start, window, initial, done, what)
+    def run(self, nets, inputs, start, window, initial, done, what, extra=None, custom=None, settle=True):
+        return simulate(self.nodes(nets, inputs, extra, custom), start, window, initial, done, what, settle=settle)
 
     def time(self, wave, level_at, rising, what, after=None):
         return first(wave, level_at, rising, what, self.rows, after)
 
     # SET
+
+    def anyway(self, waves):
+        """Done at once, so that a stage ends only once its nodes have settled."""
+        return numpy.ones(len(self.rows), bool)
 
     def avalanche(self, time, state):
         latched = numpy.where(time > 0, 1 - numpy.exp(-numpy.maximum(time, 0.0) / LATCH), 0.0)
@@ -507,10 +546,15 @@ class Pulse:
     def set(self):
         vdd, half = self.vdd, self.half
         fixed = {"VTUNE": self.vtune, "RCH": 0.0}
-        anode = self.run(["ANODE"], fixed | {"QN": self.vddh}, self.zero, FAST, {"ANODE": 0.0},
-                         crossed("ANODE", self.vex / 2, True), "the avalanche", {"ANODE": self.avalanche})["ANODE"]
-        det = self.run(["DET"], {"ANODE": anode}, self.zero, FAST, {"DET": vdd}, crossed("DET", 0.1 * vdd, False),
-                       "DET falling")["DET"]
+        # ANODE and DET together, so that a slow SPAD's rise is followed until the detection fires or ANODE settles
+        found = self.run(["ANODE", "DET"], fixed | {"QN": self.vddh}, self.zero, 2 * FAST, {"ANODE": 0.0, "DET": vdd},
+                         self.anyway, "the avalanche", {"ANODE": self.avalanche})
+        det = found["DET"]
+        if numpy.isnan(crossing := det.crossing(half, False)).any():
+            index = int(numpy.flatnonzero(numpy.isnan(crossing))[0])
+            corner, temp, setting = self.rows.keys[index]
+            raise GilaError(f"at {point_name(corner, {'rvcr': setting, 'temp': temp})} the avalanche settles ANODE at "
+                            f"{found['ANODE'].last[index]:.3f} V, where DET does not fall: the event is never detected")
         start = self.time(det, half, False, "DET falling") - LEAD
         sout = self.run(["SOUT"], {"DET": det}, start, FAST, {"SOUT": 0.0}, crossed("SOUT", 0.9 * vdd, True),
                         "SOUT rising", custom={"SOUT": self.sout(det)})["SOUT"]
@@ -532,7 +576,7 @@ class Pulse:
         # A quench device too weak for the VCR stalls ANODE below vex + 0.5 V: that row has no quench delay
         anode = self.run(["ANODE"], fixed | {"QN": shifter["QN"]}, self.zero, 2 * FAST, {"ANODE": 0.0},
                          crossed_or_stalled("ANODE", self.vex + QUENCHED, True, FAST), "the quench",
-                         {"ANODE": self.avalanche})["ANODE"]
+                         {"ANODE": self.avalanche}, settle=False)["ANODE"]
         self.waves |= {"ANODE": anode, "DET": det, "L": latch["L"], "LN": sense["LN"], "QN": shifter["QN"]}
         self.times["sense"] = self.time(sense["SENSE"], half, True, "SENSE rising")
         self.times["quenched"] = anode.crossing(self.vex + QUENCHED, True)
@@ -585,9 +629,10 @@ class Pulse:
         vdd, waves, times = self.vdd, self.waves, self.times
         settle = times["qon_off"]
         ended = waves["ANODE"].end
-        held = self.run(["ANODE"], {"VTUNE": self.vtune, "QN": waves["QN"], "RCH": 0.0}, ended, settle - ended,
+        held = self.run(["ANODE"], {"VTUNE": self.vtune, "QN": waves["QN"], "RCH": 0.0}, ended,
+                        numpy.maximum(settle - ended, 0.1 * FAST),
                         {"ANODE": waves["ANODE"].last}, lambda found: found["ANODE"].end >= settle - 1e-15,
-                        "ANODE held by the quench")["ANODE"]
+                        "ANODE held by the quench", settle=False)["ANODE"]
         anode = self.run(["ANODE"], {"VTUNE": self.vtune, "QN": waves["QN_OFF"], "RCH": waves["RCH"]}, settle,
                          4 * FAST, {"ANODE": held.last}, crossed("ANODE", READY * self.vex, False), "the recharge")["ANODE"]
         det = self.run(["DET"], {"ANODE": anode}, settle, 2 * FAST, {"DET": waves["DET"].last},
@@ -595,7 +640,7 @@ class Pulse:
         start = self.time(det, self.half, True, "DET rising") - 2 * LEAD
         sout = self.run(["SOUT"], {"DET": det}, start, FAST, {"SOUT": vdd}, crossed("SOUT", 0.1 * vdd, False),
                         "SOUT falling", custom={"SOUT": self.sout(det)})["SOUT"]
-        times["ready"] = self.time(anode, READY * self.vex, False, "the recharge", times["rch"])
+        times["ready"] = self.time(anode, READY * self.vex, False, "the recharge")
         times["return"] = self.time(sout, self.half, False, "SOUT falling")
 
     # REARM

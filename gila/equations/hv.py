@@ -11,6 +11,8 @@ THICK_OXIDE = 3.9 * 8.854e-12 / 11.6e-9  # F/m2, thick gate oxide of the kit's c
 QUENCHED_V = 0.5  # V above vex, where the quench delay takes ANODE as quenched
 READY = 0.1  # of vex, ANODE's level at the end of the dead time
 ITERATIONS = 20  # of the widths on ANODE, a count rather than a time
+WIDEST_DOWN = 20.0  # um, the widest MD that the detection margin may ask for
+DOUBLINGS = 8  # of MD's width while the detection margin fails
 NMOS = devices.find("n", "thick")
 PMOS = devices.find("p", "thick")
 PULLUP = devices.find("p", "thin")
@@ -27,7 +29,7 @@ SPEC = {
     "vtune_headroom_v": ("number", 0.0, 1.0, "V"),
     "quench_rise_ns": ("number", 0.05, 3.0, "ns"),
     "recharge_ns": ("number", 0.1, 40.0, "ns"),
-    "hold_margin_v": ("number", 0.0, 1.0, "V"),
+    "detect_margin_v": ("number", 0.0, 1.0, "V"),
     "detect_fall_ns": ("number", 0.01, 3.0, "ns"),
     "shifter_ratio": ("number", 1.0, 10.0, ""),
     "sense_fraction": ("number", 0.01, 1.0, ""),
@@ -179,18 +181,70 @@ def v_lh(trigger, label):
         raise GilaError(f"the design point of {TRIGGER} predicts no V_LH at {label}") from None
 
 
-def size_down(points, trigger, hv, vex, pullup_width, least):
-    """MD's width from DET's fall with ANODE at vex, and its switching point referred to ANODE at every point."""
-    junction = hv["junction_ff_per_um"]
+def thresholds_at(points, trigger, width):
+    """{point: ANODE's level at which MD of this width pulls DET down to the trigger's V_LH against the pull-up}."""
+    found = {}
+    for point in points:
+        bottom = v_lh(trigger, point.label)
+        found[point.label] = shifters.level(lambda anode: point.nmos_ua(anode, bottom, width), point.pullup_ua(bottom),
+                                            0.0, point.vddh, f"down shifter at {point.label}")
+    return found
+
+
+def avalanche_v(vex, rs_kohm, sink_ua):
+    """ANODE's level while an avalanche feeds (vex - V) / rs against a sink; vex R / (R + rs) for a resistor R."""
+    return recharge.hold_v(0.0, lambda level: 0.0, sink_ua, vex, rs_kohm)
+
+
+def detection(cases, margin):
+    """The case with the least margin of the avalanche level over the detection threshold: (label, level,
+    threshold), from cases of the same shape, and whether it clears margin."""
+    if not cases:
+        raise GilaError("the detection margin has no case to judge")
+    worst = min(cases, key=lambda case: case[1] - case[2])
+    return worst, worst[1] - worst[2] >= margin
+
+
+def levels_at(points, front_end, vcr_width, settings):
+    """[(label, setting, ANODE's avalanche level)] at every point, VCR setting and VTUNE = VDDH."""
+    found = []
+    for point in points:
+        tunes = dict(settings[point.label]["vtune_v"]) | {"VTUNE = VDDH": point.vddh}
+        for setting, vtune in tunes.items():
+            where = setting if isinstance(setting, str) else f"{setting:g} kOhm"
+            found.append((point.label, where, avalanche_v(front_end["vex_v"], front_end["rs_kohm"],
+                                                          point.sink(vtune, vcr_width))))
+    return found
+
+
+def size_down(points, trigger, hv, front_end, pullup_width, levels, least):
+    """MD's width from DET's fall with ANODE at vex, widened until the avalanche level clears the detection
+    threshold by hv.detect_margin_v at every point and VCR setting, and its threshold referred to ANODE."""
+    junction, vex = hv["junction_ff_per_um"], front_end["vex_v"]
     det = det_capacitance_ff(trigger, pullup_width, junction)
     cases = [(point.label, det, lambda level, point=point: point.nmos_ua(vex, level, 1.0), point.pullup_ua, point.vdd,
               v_lh(trigger, point.label)) for point in points]
     width = shifters.down_width(cases, hv["detect_fall_ns"], junction, least)
-    thresholds = {}
-    for point in points:
-        bottom = v_lh(trigger, point.label)
-        thresholds[point.label] = shifters.level(lambda anode: point.nmos_ua(anode, bottom, width), point.pullup_ua(bottom), 0.0,
-                                                 point.vddh, f"down shifter at {point.label}")
+
+    def judged(trial):
+        thresholds = thresholds_at(points, trigger, trial)
+        worst, holds = detection([(f"{label} at {where}", level, thresholds[label]) for label, where, level in levels],
+                                 hv["detect_margin_v"])
+        return thresholds, worst, holds
+
+    thresholds, worst, holds = judged(width)
+    for _ in range(DOUBLINGS):
+        if holds or width >= WIDEST_DOWN:
+            break
+        width = min(quench.drawn(2 * width, least), WIDEST_DOWN)
+        thresholds, worst, holds = judged(width)
+    if not holds:
+        label, level, threshold = worst
+        raise GilaError(f"detection: at {label} the avalanche holds ANODE at {level:.3f} V (vex_v = {vex:g} V through "
+                        f"rs_kohm = {front_end['rs_kohm']:g} kOhm against the VCR), which clears the detection threshold "
+                        f"{threshold:.3f} V by {level - threshold:.3f} V, under hv.detect_margin_v = "
+                        f"{hv['detect_margin_v']:g} V, even with MD at W = {width:g} um; this SPAD would sit in an "
+                        f"avalanche that is never detected")
     return width, det, thresholds
 
 
@@ -219,6 +273,12 @@ def sensed(point, widths, replica, least):
                         1.0, 0.0, point.vddh, f"replica at {point.label}")
     residue = point.pmos_ua(point.vddh - qn, point.vddh, widths["MQ"])
     return qs, qn, residue, residue / point.nmos_ua(point.vdd, point.vddh, widths["MR"])
+
+
+def quench_ceiling(point, width, sink):
+    """ANODE's level at which MQ, fully on, sources what the VCR sinks."""
+    return shifters.level(lambda level: point.pmos_ua(point.vddh, point.vddh - level, width) - sink(level), 1e-9, 0.0,
+                          point.vddh, f"quench ceiling at {point.label}")
 
 
 def size_sense(points, widths, hv, least):
@@ -269,9 +329,16 @@ def design(spec, fits, cell, sized=None):
     points = [Point(fits, corner, temp, hv, front_end, pullup, spec["vdd"]) for corner in spec["corners"]
               for temp in spec["temperatures"]]
 
+    # Quench target under VDDH: ANODE never reaches VDDH while the VCR draws current
+    if vex + QUENCHED_V >= vddh:
+        raise GilaError(f"quench: vex_v + {QUENCHED_V:g} V = {vex + QUENCHED_V:g} V, where the SPAD is held under "
+                        f"breakdown, does not lie below vddh_v = {vddh:g} V, which ANODE never reaches while the VCR "
+                        f"draws current")
+
     # VCR, DOWN SHIFTER, UP SHIFTER
     vcr_width, settings = size_vcr(points, hv, front_end, least)
-    down_width, det_ff, thresholds = size_down(points, trigger, hv, vex, pullup[0], least)
+    levels = levels_at(points, front_end, vcr_width, settings)
+    down_width, det_ff, thresholds = size_down(points, trigger, hv, front_end, pullup[0], levels, least)
     up_width, up_pmos, flips = size_up(points, hv, least)
 
     # ANODE
@@ -281,13 +348,17 @@ def design(spec, fits, cell, sized=None):
     anode_ff = fixed_ff + junction * (widths["MQ"] + widths["MR"])
 
     # AVALANCHE DURING RECHARGE, AND THE FIGURES AT EACH POINT
+    # A second avalanche during the RCH pulse is held at hold_v against MR. Below the detection threshold it is
+    # detected once the pulse ends and MR lets go, at the level that the detection margin holds, so the hold
+    # level decides only when it is seen and is not a condition of its own.
     rows = {}
     for point, (_, source, sink), (_, pull, against) in zip(points, quench_cases, recharge_cases):
         hold = recharge.hold_v(widths["MR"], pull, sink, vex, front_end["rs_kohm"])
-        if hold < thresholds[point.label] + hv["hold_margin_v"]:
-            raise GilaError(f"at {point.label} an avalanche during recharge holds ANODE at {hold:.3f} V, within "
-                            f"hv.hold_margin_v = {hv['hold_margin_v']:g} V of the detection threshold "
-                            f"{thresholds[point.label]:.3f} V; MR (W = {widths['MR']:g} um) from hv.recharge_ns is too strong")
+        ceiling = quench_ceiling(point, widths["MQ"], point.sink(point.vddh, vcr_width))
+        if ceiling <= vex:
+            raise GilaError(f"quench: at {point.label} with VTUNE = VDDH, MQ (W = {widths['MQ']:g} um) and the VCR "
+                            f"settle ANODE at {ceiling:.3f} V, not above vex_v = {vex:g} V, so the SPAD is never held "
+                            f"under breakdown")
         qs, qn, residue, fraction = sensed(point, widths, widths["MS"], least)
         currents = {setting: point.sink(vtune, vcr_width)(vddh) for setting, vtune in settings[point.label]["vtune_v"].items()}
         rows[point.label] = {
@@ -296,7 +367,9 @@ def design(spec, fits, cell, sized=None):
                                         vex, vex + QUENCHED_V),
             "recharge_ns": quench.slew_ns(widths["MR"], anode_ff - junction * widths["MR"], junction, pull, against,
                                           vddh, READY * vex),
-            "threshold_v": thresholds[point.label], "hold_v": hold, "up": flips[point.label],
+            "threshold_v": thresholds[point.label], "hold_v": hold, "ceiling_v": ceiling,
+            "avalanche_v": {where: level for label, where, level in levels if label == point.label},
+            "up": flips[point.label],
             "sense": {"qs_v": qs, "qn_v": qn, "residue_ua": residue, "fraction": fraction}}
 
     sizes = {"MVCR": (NMOS, vcr_width, hv["vcr_length_um"]), "MQ": (PMOS, widths["MQ"], hv["length_um"]),

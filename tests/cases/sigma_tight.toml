@@ -18,7 +18,7 @@ r_min_margin = 1.1        # fitted R at VTUNE = VDDH under the row by this facto
 vtune_headroom_v = 0.05   # least VTUNE above the fitted VT at the highest setting
 quench_rise_ns = 0.3      # ANODE from vex to vex + 0.5 V with QN low, against the VCR at its lowest setting
 recharge_ns = 1.5         # ANODE from VDDH to 0.1 vex with RCH at VDD
-hold_margin_v = 0.2       # an avalanche during recharge holds ANODE this far above the detection threshold
+detect_margin_v = 0.2     # an avalanche lifts ANODE this far above the detection threshold, VTUNE up to VDDH
 detect_fall_ns = 0.2      # DET from VDD to the trigger's V_LH with ANODE at vex
 shifter_ratio = 3.0       # up shifter's NMOS over its PMOS, QN at VDDH/2; the skewed corners are not fitted
 sense_fraction = 0.2      # quench current at the sensed point over the recharge current

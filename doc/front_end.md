@@ -42,7 +42,7 @@ RCH waits for the quench device to be sensed off. MS is a small copy of MQ with 
 
 With E and QOFF high, RCH rises and MR pulls ANODE to VSS. The recharge delay DR ends the pulse. It is charged by the same weak PMOS as DET's pull-up, so its width tracks the time that the pull-up takes to return DET and SOUT after the recharge, and its capacitor is sized so that the pulse lasts twice that return at every corner and temperature (`rch_margin`). At the end of the pulse RCH falls and the latch resets, so SENSE falls. The VCR then holds ANODE at VSS until the next avalanche.
 
-After SENSE falls, the arming delay DL keeps the set gate closed for a minimum SENSE low time. An avalanche that arrives during the recharge holds ANODE near 1.5 V against MR, above the detection threshold, so SOUT is still high when the pulse ends. The latch resets, and once ARM rises it sets again: SENSE rises a second time and the avalanche is quenched and counted. A latch that wakes up set runs the same chain from its own level and resets itself, so no state outlives one cycle.
+After SENSE falls, the arming delay DL keeps the set gate closed for a minimum SENSE low time. An avalanche that arrives during the recharge holds ANODE against MR, near 1.5 V for the default SPAD, which is above the detection threshold, so SOUT is still high when the pulse ends. With a SPAD of higher rs the held level can lie under the threshold, and the avalanche is then detected when the pulse ends and MR lets go. Either way the latch resets, and once ARM rises it sets again: SENSE rises a second time and the avalanche is quenched and counted. A latch that wakes up set runs the same chain from its own level and resets itself, so no state outlives one cycle.
 
 Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pfet_01v8` at L = 0.15 um leaks 160 nA per micron at ff and 125 C and only 39 pA per micron at L = 0.25 um. Every template passes the drain and source areas and perimeters as Magic draws them (0.29 um of diffusion along the channel for all four device kinds).
 
@@ -54,19 +54,32 @@ Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pf
 |---|---|---|
 | MVCR | 0.9/1 | R at ANODE = 0.1 V and VTUNE = VDDH under the row's 10 kOhm by the margin `r_min_margin` (1.1) at the worst point, and the 100 kOhm setting at least 50 mV above the fitted VT (`gila/equations/vcr.py`) |
 | MQ | 3.71/0.5 | ANODE lifted from vex to vex + 0.5 V within `quench_rise_ns` (0.3 ns) against the VCR at its 10 kOhm setting, from the integral of C dV / I with ANODE's capacitance (cj and 0.67 fF per um of thick drain) (`quench.py`) |
-| MR | 4.19/0.5 | ANODE from VDDH to 0.1 vex within `recharge_ns` (1.5 ns) with RCH at 1.8 V, against what MQ still passes at the sensed point (`recharge.py`); an avalanche during recharge must then hold ANODE at least 0.2 V above the detection threshold |
-| MD | 1.33/0.5 | DET from VDD to the trigger's V_LH within 0.2 ns with ANODE at vex, against the pull-up (`shifters.py`) |
+| MR | 4.19/0.5 | ANODE from VDDH to 0.1 vex within `recharge_ns` (1.5 ns) with RCH at 1.8 V, against what MQ still passes at the sensed point (`recharge.py`) |
+| MD | 1.33/0.5 | DET from VDD to the trigger's V_LH within 0.2 ns with ANODE at vex, against the pull-up (`shifters.py`), and wider where the detection margin asks for it (below) |
 | MUN1, MUN2 | 1.71/0.5 | three times the current of the cross-coupled PMOS with QN at VDDH/2 (`shifters.py`); the skewed corners sf and fs are not fitted, so the ratio is not held there |
 | MUP1, MUP2, MSD | 0.42/0.5 | the kit's least width |
 | MS | 0.43/0.5 | at the sensed point MQ passes at most 0.2 of MR's current (`shifters.py`) |
 | MSP | 0.42/2 | weak, so that QS falls only once MS is nearly off |
 | MPUD, MPUQ and the three delay chargers | 1/2 | weak and fitted exactly; a 0.42 um PMOS carries 0.95 to 1.33 times the current of the 1 um fit per micron, which the fits cannot follow |
 | MCDH | 2/4.43 | a hold-off of at least `holdoff_min_ns` (5 ns) at the fastest point (`holdoff.py`) |
-| MCDR | 2/4.31 | an RCH pulse of `rch_margin` (2.0) times the trigger's return, or of the time to bring ANODE below 0.1 vex if that is longer, at every point (`recharge.py`) |
+| MCDR | 2/4.35 | an RCH pulse of `rch_margin` (2.0) times the trigger's return, or of the time to bring ANODE below 0.1 vex if that is longer, at every point (`recharge.py`) |
 | MCDL | 2/0.27 | a SENSE low time of at least `sense_low_min_ns` (1 ns) before the latch can set again |
 | logic | 0.42/0.15 and 0.84/0.25 | NMOS and PMOS of every gate; the set and quench stacks' NMOS 0.84/0.15, the SENSE, QON and RCH drivers 1/0.15 and 2/0.25 |
 
 The timing figures come from `gila/equations/control.py`, which integrates the front end's nets stage by stage through one event (set, hold-off, release, recharge and the latch setting again) with the fitted currents, the devices' gate and junction capacitances and the trigger's own output current. `gila/equations/leakage.py` sums the current of every device that is off at rest at each corner and temperature against `iq_max_ua`. `make size` also estimates the front end's bounding box from Magic-generated device boxes (`gila/area.py`): one p+ ring around the thick NMOS, one VDDH well with its ring around the thick PMOS, the 2.0 um moats, the thin devices in rows and a routing allowance of half the bare row height. The estimate is 650 um2 against the row's 900 um2 (`design/gila_fe.json`, key `area_um2`).
+
+## Any SPAD
+
+GILA sizes the front end for the SPAD and the VCR settings that the specification states. `[front_end]` takes cj 20 to 500 fF, rs 0.5 to 5 kOhm, vex from 0.5 V to VDDH - 0.5 V, any vbd, a VCR reach (`r_min_max_kohm`) of 2 to 100 kOhm and settings (`rvcr_kohm`) at or above the reach, and refuses a value outside these ranges by name. Inside them the sizer checks four conditions and refuses with the condition and its figures where one cannot hold:
+
+| Condition | What is checked | Refusal starts with |
+|---|---|---|
+| Own rise | The pulse timing follows ANODE through rs and cj until DET falls or ANODE settles, and the quench delay must meet `quench_delay_max_ns` at every point. The refusal gives rs C ln(L / (L - V_det)) at the failing point. | `no size of gila_fe meets its targets` |
+| Detection | The avalanche's level on ANODE against the VCR, vex R / (R + rs) for a resistor and solved on the fitted VCR here, clears the detection threshold by `detect_margin_v` (0.2 V) at every point, every setting and VTUNE = VDDH. MD is widened up to 20 um until it holds. | `detection:` |
+| Recharge against a second avalanche | An avalanche during the RCH pulse is held where its current through rs meets MR's. The retrigger row needs it detected, either then or once the pulse ends and MR lets go, and the detection margin already covers the second case. So the held level (`hold_v` in `design/gila_hv.json`) is reported and not a condition of its own. The recharge time is sized by `recharge_ns` and the dead time is held to `dead_time_max_ns`. | `no size of gila_fe meets its targets` |
+| Quench | vex + 0.5 V must lie below VDDH, MQ is sized to reach it against the VCR at its lowest setting, and with VTUNE = VDDH MQ and the VCR must settle ANODE above vex, so that the SPAD is held under breakdown. | `quench:` |
+
+A target that no size can meet stops `make size` with the figure, the point and the target, and nothing is written. Parts of the box lie outside the region for this circuit. At vex 1.3 V with the default rs the avalanche against the VCR at VTUNE = VDDH clears the threshold by only 0.17 V. At vex 2.8 V the quench target reaches VDDH. cj 200 fF with rs 2 kOhm at vex 1.6 V puts the quench delay over 3 ns at ss and 125 C. These three and an unmeetable dead time are the refused cases of `tests/test_region.py`, and the four own cases of `make predict` lie just inside the edges (`doc/predictions.md`).
 
 ## The SPAD model
 
@@ -81,11 +94,11 @@ It leaves out detection probability, dark counts, afterpulsing, jitter, build-up
 
 ## Benches
 
-Each bench that runs a transient first trims VTUNE in its control section, so that the VCR is 10 or 100 kOhm at ANODE = 0.1 V at every corner (the row parameter `rvcr`).
+Each bench that runs a transient first trims VTUNE in its control section by bisection, so that the VCR is at the row's setting at ANODE = 0.1 V at every corner (the row parameter `rvcr`, 10 or 100 kOhm in the default design). A setting outside the VCR's range leaves one end of the bisection where it started, at VDDH or at 0 V. The bench then prints nan for every figure and skips its run, because the run would be at the wrong resistance.
 
 | Bench | What it prints |
 |---|---|
-| `benches/vcr.sp` | `r_min_kohm` at VTUNE = VDDH, `vtune_10k_v` and `vtune_100k_v`, and the VCR's current at ANODE = VDDH for each trim, `i_10k_ua` and `i_100k_ua` |
+| `benches/vcr.sp` | `r_min_kohm` at VTUNE = VDDH, `vtune_low_v` and `vtune_high_v` at the lowest and the highest setting (the deck parameters `rvcr_low` and `rvcr_high` in ohms, 10 and 100 kOhm by default), and the VCR's current at ANODE = VDDH for each trim, `i_low_ua` and `i_high_ua`. A setting out of range prints nan for its VTUNE and its current. |
 | `benches/pulse.sp` | `quench_delay_ns`, `dead_time_ns`, `sense_rises`, `holdoff_ns`, `rch_width_ns`, `return_ns`, `overlap_ns` |
 | `benches/retrig.sp` | `recovery_ns` for a second event as ANODE falls through 1.5 V, `sense_rises` |
 | `benches/idle.sp` | `iq_ua`, VDD and VDDH together, with ANODE settled and VTUNE at VDDH |
