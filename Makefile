@@ -36,7 +36,7 @@ $(shell mkdir -p build && echo '$(SPEC)' | cmp -s - build/spec || echo '$(SPEC)'
 all: build signoff  ## virtual environment, fit, size, render, layout, then signoff; only what changed is made again
 
 help:  ## this list
-	@sed -nE 's/^([a-z0-9]+):.*## (.*)/\1\t\2/p' $(firstword $(MAKEFILE_LIST)) | expand -t 12
+	@sed -nE 's/^([a-z0-9-]+):.*## (.*)/\1\t\2/p' $(firstword $(MAKEFILE_LIST)) | expand -t 14
 
 venv: $(VENV)/.installed  ## the virtual environment in .venv, with GILA, pytest and pytest-xdist
 
@@ -110,6 +110,9 @@ tables: venv  ## write the result tables of the cell documents from the last sig
 
 predict: venv  ## compare the predictions with the benches; writes doc/predictions.md
 	$(PY) -m gila predict
+
+predict-full: venv  ## the same, with the front-end cases at every corner and temperature; not part of CI
+	$(PY) -m gila predict --full
 
 crosscheck: venv  ## each threshold bench against a triangle sweep at tt and 27 C
 	$(PY) -m gila crosscheck

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gila import cells, predict, results
+from gila import cells, predict, results, spec
 from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
@@ -159,8 +159,8 @@ def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):
                                              'v_hl_sigma,"tt temp=27.0, sigma of 40 samples",6.0,mV,layout\n')
 
     monkeypatch.setattr(predict, "simulate", simulate)
-    found, sources, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
-    assert calls == [("hyst", {"tt"}, {"temp": {27.0}}, 40, False)]
+    found, sources, _, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
+    assert calls == [(["hyst"], {"tt"}, {"temp": {27.0}}, 40, False)]
     assert found == {("default/hyst.hysteresis_mv", "ff temp=125"): pytest.approx(554.19),
                      ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 6.0}
     assert sources == {"extracted"}
@@ -170,13 +170,13 @@ def test_nothing_is_simulated_where_the_run_measured_all(monkeypatch, tmp_path):
     rows = results.rows(ROOT / "signoff/gila.toml")
     first = predict.measured(FIXTURE, cells.load(), rows)
     monkeypatch.setattr(predict, "simulate", lambda *args, **kwargs: pytest.fail("simulated"))
-    found, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
+    found, _, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
     assert list(found) == [("default/hyst.v_lh_mv", "ff temp=-40")]
 
 
 def test_two_swept_parameters_fail_before_any_run(tmp_path):
     with pytest.raises(GilaError, match="one parameter with --at; pulse needs rvcr, temp"):
-        predict.simulate("c", "pulse", {"tt"}, {"temp": {27.0}, "rvcr": {1e4}}, 0, tmp_path / "out", False)
+        predict.simulate("c", ["pulse"], {"tt"}, {"temp": {27.0}, "rvcr": {1e4}}, 0, tmp_path / "out", False)
     assert not (tmp_path / "out").exists()
 
 
@@ -245,3 +245,224 @@ def test_area_estimated_twice_fails():
     sized = {"gila_fe": {"cell_area_um2": {"gila_hv": 233.1}}, "gila_hv": {"cell_area_um2": {"gila_hv": 200.0}}}
     with pytest.raises(GilaError, match="two design points estimate the area of gila_hv"):
         predict.areas(sized, {"figures": {"gila_hv.area_um2": 158.64}})
+
+
+# FRONT-END CASES
+LIMITS = ROOT / "signoff/gila.limits.toml"
+
+
+def front_end_case(**changes):
+    table = spec.load(ROOT / "specs/default.toml")
+    table["front_end"] = table["front_end"] | changes
+    return table
+
+
+def test_front_end_config_holds_the_case_and_the_spad_model(tmp_path):
+    table = front_end_case(cj_ff=150, vex_v=2.5, rs_kohm=2.0, vddh_v=3.6, vbd_v=12, rvcr_kohm=[80, 12])
+    path = predict.front_end_config(tmp_path, cells.load(), ("gila_fe",), table)
+    data = tomllib.loads(path.read_text())
+    locked = tomllib.loads(LIMITS.read_text())
+    assert "include" not in data
+    assert (data["kind"], data["kit"]) == (locked["kind"], locked["kit"])
+    assert data["spice"]["include"] == ["models/spad.spice"]
+    assert data["library"]["layout"] == "" and data["library"]["schematic"] == f"{tmp_path.as_posix()}/cells/{{cell}}.spice"
+
+    # Corners: the table's, with the case's params
+    assert [corner["name"] for corner in data["corner"]] == [corner["name"] for corner in locked["corner"]]
+    for mine, theirs in zip(data["corner"], locked["corner"]):
+        assert {key: value for key, value in mine.items() if key != "params"} == \
+            {key: value for key, value in theirs.items() if key != "params"}
+        assert mine["params"] == {"vbd": 12.0, "vex": 2.5, "cj": 1.5e-13, "rs": 2000.0, "vddh": 3.6,
+                                  "rvcr_low": 12000.0, "rvcr_high": 80000.0}
+
+    # Rows of the front end's benches, with the case's settings; the project's power-up row
+    rows = {row["name"]: row for row in data["spec"]}
+    assert sorted(rows) == ["dead_time", "powerup", "quench_delay", "quiescent_current", "retrigger_recovery", "vcr_r_min"]
+    for name in ("quench_delay", "dead_time", "retrigger_recovery"):
+        assert rows[name]["at"] == {"temp": [-40, 27, 125], "rvcr": [80000.0, 12000.0]}
+    assert rows["quench_delay"]["max"] == 3.0 and rows["powerup"]["min"] == rows["powerup"]["max"] == 1
+    project = {entry["name"]: entry for entry in tomllib.loads((ROOT / "signoff/gila.toml").read_text())["bench"]}
+    assert data["bench"] == [project[name] for name in ("vcr", "pulse", "retrig", "idle", "powerup")]
+    predict.check_models(path)
+
+
+def test_front_end_config_holds_a_row_to_the_case_s_own_limit(tmp_path):
+    table = front_end_case(r_min_max_kohm=100, rvcr_kohm=[100, 300], quench_delay_max_ns=2.5)
+    rows = {row["name"]: row for row in tomllib.loads(predict.front_end_config(
+        tmp_path, cells.load(), ("gila_fe",), table).read_text())["spec"]}
+    assert rows["vcr_r_min"]["max"] == 100 and rows["quench_delay"]["max"] == 2.5
+    assert rows["retrigger_recovery"]["max"] == 80.0 and rows["powerup"]["max"] == 1
+    with pytest.raises(GilaError, match="row dead_time has 2 bounds and 1 keys"):
+        predict.stated({"name": "dead_time", "figure": "pulse.dead_time_ns", "min": 1, "max": 40},
+                       table["front_end"], {"dead_time_max_ns": ["pulse.dead_time_ns"]})
+
+
+def test_front_end_config_without_the_spad_model_fails_before_any_run(tmp_path, monkeypatch):
+    text = (ROOT / "signoff/gila.toml").read_text().replace('[spice]\ninclude = ["models/spad.spice"]\n', "")
+    assert "spad.spice" not in text
+    (tmp_path / "gila.toml").write_text(text)
+    (tmp_path / "cases").mkdir()
+    (tmp_path / "cases/bigger_spad.toml").write_text(
+        (ROOT / "specs/default.toml").read_text().replace("cj_ff = 100\n", "cj_ff = 150\n"))
+    monkeypatch.setattr(predict, "CASES", tmp_path / "cases")
+    monkeypatch.setattr(predict, "simulate", lambda *args, **kwargs: pytest.fail("simulated"))
+    monkeypatch.setattr(predict, "size_case", lambda *args, **kwargs: pytest.fail("sized"))
+    with pytest.raises(GilaError, match=r"bench vcr instantiates spad, which no cell of the library and no \[spice\] include"):
+        predict.plan(ROOT / "specs/default.toml", tmp_path / "runs", cells.load(), tmp_path / "gila.toml")
+
+
+def test_an_include_that_is_missing_fails(tmp_path):
+    (tmp_path / "gila.toml").write_text('[library]\ncells = ["gila_fe"]\n\n[spice]\ninclude = ["models/nothing.spice"]\n')
+    with pytest.raises(GilaError, match="include models/nothing.spice is missing"):
+        predict.check_models(tmp_path / "gila.toml")
+
+
+def test_instances_skip_the_title_and_the_control_section():
+    deck = "Xtitle line gila_schmitt\nXspad k a ev spad vbd={vbd}\n.control\nxnot here\n.endc\nXdut a b gila_fe\n"
+    assert predict.instances(deck) == {"spad", "gila_fe"}
+    assert predict.subcircuits(".subckt spad K A EV vbd=10\n.ends\n  .SUBCKT Other a b\n") == {"spad", "other"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "the specification table, is missing"),
+    ("kind = \"analog\"\nkit = [\n", "not TOML"),
+    ('kind = "analog"\nkit = "sky130"\n', "corner is missing"),
+    ('kind = "analog"\nkit = "sky130"\n[[corner]]\nname = "tt"\n[[spec]]\nname = "a"\nfigure = "b.c"\n',
+     "a corner without a name or a params table"),
+    ('kind = "analog"\n[[corner]]\nname = "tt"\nparams = {}\n[[spec]]\nname = "a"\nfigure = "b.c"\n', "kit is missing"),
+    ('kind = "analog"\nkit = "sky130"\n[[corner]]\nname = "tt"\nparams = {}\n[[spec]]\nname = "a"\n',
+     "a \\[\\[spec\\]\\] row without a name or figure"),
+])
+def test_missing_or_garbled_limits_table_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    (tmp_path / "gila.toml").write_text(f'include = "{path.as_posix()}"\n' + (ROOT / "signoff/gila.toml").read_text()
+                                        .split("\n", 1)[1])
+    with pytest.raises(GilaError, match=message):
+        predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(), tmp_path / "gila.toml")
+
+
+def test_a_corner_param_that_a_case_cannot_state_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace("params = {vddh = 3.3,", "params = {vdd_io = 3.0, vddh = 3.3,", 1))
+    (tmp_path / "gila.toml").write_text(f'include = "{path.as_posix()}"\n')
+    with pytest.raises(GilaError, match="corner tt sets vdd_io, which a case cannot state"):
+        predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(), tmp_path / "gila.toml")
+
+
+def test_a_project_that_includes_two_tables_fails(tmp_path):
+    (tmp_path / "gila.toml").write_text('include = ["signoff/gila.limits.toml", "other.toml"]\n')
+    with pytest.raises(GilaError, match="includes 2 files, not the one specification table"):
+        predict.specification_table(tmp_path / "gila.toml")
+
+
+def test_a_schmitt_case_keeps_the_included_table_and_a_thick_cell_is_measured_on_the_front_end():
+    table = cells.load()
+    assert predict.measured_on(table, ("gila_schmitt",)) == ("gila_schmitt",)
+    assert predict.measured_on(table, ("gila_hv",)) == ("gila_control", "gila_fe", "gila_hv")
+    assert predict.front_ends(table) == ("gila_fe",)
+
+
+# POINTS OF A FRONT-END CASE
+def test_the_three_points_are_asked_for_with_every_bench(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(config, benches, corners, params, samples, out, schematic):
+        calls.append((list(benches), corners, params, samples, schematic))
+        (out / "spec").mkdir(parents=True)
+        corner, = corners or {"tt"}
+        temp, = params.get("temp", {27.0})
+        (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
+                                             f"quench_delay,{corner} rvcr=10000.0 temp={temp},2.0,ns,schematic\n")
+        return "signoff sim"
+
+    monkeypatch.setattr(predict, "simulate", simulate)
+    path = predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case())
+    study = predict.Study("case", {}, path, ("gila_fe",), ("gila_fe",), front_end=True)
+    predicted = {("case/pulse.quench_delay_ns", "ss rvcr=10000 temp=125"): 2.1}
+    found, sources, commands, have = predict.gather_front_end(study, predicted, tmp_path, cells.load())
+    benches = ["vcr", "pulse", "retrig", "idle", "powerup"]
+    expected = [(benches, {"tt"}, {"temp": {27.0}}, 0, True), (benches, {"ss"}, {"temp": {125.0}}, 0, True),
+                (benches, {"ff"}, {"temp": {-40.0}}, 0, True)]
+    assert len(calls) == 3 and all(call in calls for call in expected)
+    assert found == {("case/pulse.quench_delay_ns", "ss rvcr=10000 temp=125"): 2.0} and sources == {"schematic"}
+    assert ("pulse.quench_delay_ns", "ff rvcr=10000 temp=-40") in have and len(commands) == 3
+
+    calls.clear()
+    predict.gather_front_end(study, predicted, tmp_path / "full", cells.load(), None)
+    assert calls == [(benches, set(), {}, 0, True)]
+
+
+@pytest.mark.parametrize("where, asked", [("tt rvcr=10000 temp=27", True), ("ss temp=125", True), ("ff temp=-40", True),
+                                          ("tt temp=125", False), ("ss rvcr=100000 temp=27", False)])
+def test_only_the_three_points_are_compared(where, asked):
+    assert predict.asked_at(where, predict.CI_POINTS) == asked
+    assert predict.asked_at(where, None)
+
+
+def test_row_points_at_the_three_points_and_at_every_point():
+    entry = {"name": "quench_delay", "at": {"temp": [-40, 27, 125], "rvcr": [1e4, 1e5]}}
+    assert predict.row_points(entry, ["tt", "ss", "ff"], (("ss", 125.0),)) == ["ss rvcr=10000 temp=125",
+                                                                               "ss rvcr=100000 temp=125"]
+    assert len(predict.row_points(entry, ["tt", "ss", "ff"])) == 18
+    assert predict.row_points({"name": "r", "corners": ["tt"]}, ["tt", "ss"]) == ["tt"]
+
+
+# ROWS OF A FRONT-END CASE
+DEAD_TIME = results.Row("dead_time", "pulse.dead_time_ns", "gila_fe", 0, high=40.0, unit="ns")
+POWERUP = results.Row("powerup", "powerup.sense_rises", "gila_fe", 0, low=1, high=1, unit="edges")
+WHERE = ["ss rvcr=10000 temp=125", "ff rvcr=10000 temp=-40"]
+
+
+@pytest.mark.parametrize("value, holds", [(40.01, False), (39.99, True)])
+def test_a_row_just_past_its_limit(value, holds):
+    check = predict.held("case", DEAD_TIME, WHERE, {("pulse.dead_time_ns", WHERE[0]): 20.0,
+                                                    ("pulse.dead_time_ns", WHERE[1]): value})
+    assert (check.value, check.where, check.holds) == (value, WHERE[1], holds)
+    assert ("case/spec/dead_time" in predict.row_accounts([check])) != holds
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("values, worst, holds", [((1.0, 2.0), 2.0, False), ((1.0, 0.0), 0.0, False), ((1.0, 1.0), 1.0, True)])
+def test_the_worst_point_of_a_row_in_both_orders(order, values, worst, holds):
+    simulated = {("powerup.sense_rises", WHERE[index]): values[index] for index in order}
+    check = predict.held("case", POWERUP, [WHERE[index] for index in order], simulated)
+    assert (check.value, check.holds) == (worst, holds)
+
+
+def test_a_row_without_a_value_is_a_miss_not_a_crash():
+    check = predict.held("case", DEAD_TIME, WHERE, {("pulse.dead_time_ns", WHERE[0]): 20.0})
+    assert (check.value, check.holds, check.missing) == (None, False, (WHERE[1],))
+    accounts = predict.row_accounts([check])
+    assert accounts == {"case/spec/dead_time": f"has no value at {WHERE[1]}"}
+    assert predict.judge(accounts, set(), {"case/spec/dead_time"}) == [
+        f"case/spec/dead_time has no value at {WHERE[1]} and has no miss:predict/case/spec/dead_time row"]
+    assert predict.judge(accounts, {"case/spec/dead_time"}, {"case/spec/dead_time"}) == []
+    with pytest.raises(GilaError, match="asked for at no point"):
+        predict.held("case", DEAD_TIME, [], {})
+
+
+def test_a_row_figure_that_a_log_prints_as_nan_is_left_to_the_row(tmp_path):
+    shutil.copytree(FIXTURE, tmp_path / "run")
+    log = tmp_path / "run/spec/hyst/tt_temp_27/run.log"
+    log.write_text(log.read_text() + "\nhysteresis_mv = nan\n")
+    path = tmp_path / "run/spec/values.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("hysteresis,tt temp=27,")))
+    found = predict.measured(tmp_path / "run", cells.load(), results.rows(ROOT / "signoff/gila.toml"))
+    assert ("hyst.hysteresis_mv", "tt temp=27") not in found
+    assert ("hyst.v_hl_mv", "tt temp=27") in found
+
+
+def test_case_rows_are_judged_at_the_asked_points(tmp_path):
+    path = predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(rvcr_kohm=[12, 80]))
+    study = predict.Study("case", {}, path, ("gila_fe",), ("gila_fe",), front_end=True)
+    asked = (("ss", 125.0),)
+    have = {("pulse.quench_delay_ns", "ss rvcr=12000 temp=125"): (3.2, "schematic"),
+            ("pulse.quench_delay_ns", "ss rvcr=80000 temp=125"): (2.1, "schematic")}
+    checks = {check.key: check for check in predict.case_rows(study, have, asked)}
+    assert sorted(checks) == ["case/spec/dead_time", "case/spec/powerup", "case/spec/quench_delay",
+                              "case/spec/quiescent_current", "case/spec/retrigger_recovery", "case/spec/vcr_r_min"]
+    assert (checks["case/spec/quench_delay"].value, checks["case/spec/quench_delay"].holds) == (3.2, False)
+    assert checks["case/spec/dead_time"].missing == ("ss rvcr=12000 temp=125", "ss rvcr=80000 temp=125")
+    assert checks["case/spec/powerup"].missing == ("ss temp=125",)
