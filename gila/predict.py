@@ -1,5 +1,4 @@
 import glob
-import itertools
 import json
 import math
 import multiprocessing
@@ -118,60 +117,51 @@ def promises(study, cell, wanted, predicted):
             for figure, target, extreme, holds in claims(study, wanted, predicted) if not holds]
 
 
-# SPECIFICATION ROWS OF A CASE
+# SIGNOFF'S VERDICTS ON A CASE'S ROWS
+
+VERDICT = re.compile(r"^(?:signoff sim: )?row (\S+), ([^:]+): (.+)$")
+MET = ("met", "met on the schematic")  # signoff's statuses of a row that holds
+
 
 @dataclass(frozen=True)
-class Check:
+class Verdict:
     key: str  # STUDY/spec/ROW
-    figure: str
-    limit: str
-    value: float | None  # the worst value, None where a point gave none
-    where: str  # its point, or the first point without a value
-    holds: bool
-    missing: tuple = ()  # points at which the row gave no value
+    run: str  # the run folder that signoff sim judged it in
+    status: str  # as signoff printed it
+    detail: str
+
+    @property
+    def holds(self):
+        return self.status in MET
 
 
-def margin(row, value):
-    """How far a value lies inside its row's limits, in the row's unit; negative past one of them."""
-    return min(([value - row.low] if row.low is not None else []) + ([row.high - value] if row.high is not None else []),
-               default=math.inf)
-
-
-def held(study, row, wanted, simulated):
-    """One row against ngspice at the points that were asked for; simulated maps (figure, point) to a value."""
-    if not wanted:
-        raise GilaError(f"row {row.name} of {study} was asked for at no point")
-    key = f"{study}/spec/{row.name}"
-    if missing := tuple(where for where in wanted if (row.figure, where) not in simulated):
-        return Check(key, row.figure, row.limit, None, missing[0], False, missing)
-    values = [(simulated[(row.figure, where)], where) for where in wanted]
-    value, where = min(values, key=lambda pair: margin(row, pair[0]))
-    return Check(key, row.figure, row.limit, value, where, margin(row, value) >= 0)
-
-
-def row_points(entry, corners, asked=None):
-    """The points of one [[spec]] row as gila.points names them: each corner and combination of its conditions,
-    or each asked (corner, temperature) with the row's other conditions."""
-    at = {key.lower(): value if isinstance(value, list) else [value] for key, value in entry.get("at", {}).items()}
-    if asked is None:
-        places = [(corner, at) for corner in entry.get("corners") or corners]
-    else:
-        places = [(corner, at | {"temp": [temp]}) for corner, temp in asked]
-    return [points.name(corner, dict(zip(sweep, values))) for corner, sweep in places
-            for values in itertools.product(*sweep.values())]
-
-
-def row_accounts(checks):
-    found = {}
-    for check in checks:
-        if check.holds:
+def verdicts(study, out, names):
+    """[Verdict] of each named row in one signoff sim run, from its log; a row that it did not judge is not met."""
+    path = Path(out, "sim.log")
+    if not path.is_file():
+        raise GilaError(f"{path} is missing")
+    printed = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not re.match(r"^(signoff sim: )?row ", line):
             continue
-        if check.value is None:
-            more = len(check.missing) - 1
-            found[check.key] = f"has no value at {check.where}" + f" and {more} more points" * (more > 0)
-        else:
-            found[check.key] = f"misses its row ({check.value:.4g} at {check.where}, against {check.limit})"
-    return found
+        if not (found := VERDICT.match(line)):
+            raise GilaError(f"{path}:{number}: cannot read the row verdict {line!r}")
+        name, status, detail = found.groups()
+        if name in printed:
+            raise GilaError(f"{path}:{number}: row {name} is judged twice")
+        printed[name] = (status.strip(), detail.strip())
+    return [Verdict(f"{study}/spec/{name}", Path(out).name,
+                    *printed.get(name, ("not judged", "signoff sim printed no verdict for it")))
+            for name in names]
+
+
+def verdict_accounts(found):
+    accounts = {}
+    for verdict in found:
+        if not verdict.holds:
+            account = f"{verdict.status} in {verdict.run}: {verdict.detail}"
+            accounts[verdict.key] = f"{accounts[verdict.key]}; {account}" if verdict.key in accounts else account
+    return accounts
 
 
 # PREDICTIONS
@@ -604,7 +594,8 @@ def size_case(path, fits_folder, folder, needed, committed=()):
 # SIMULATION
 
 def gather(study, predicted, config, folder, cell_table, rows, first=None):
-    """{('STUDY/FIGURE', point): value}, the netlist sources, the commands and all that was measured of one study.
+    """{('STUDY/FIGURE', point): value}, the netlist sources, the commands, all that was measured of one study, and
+    signoff's verdicts on the rows of a case, none here.
 
     What no earlier run measured is simulated, in one signoff sim for the benches that are asked for alike.
     """
@@ -623,7 +614,7 @@ def gather(study, predicted, config, folder, cell_table, rows, first=None):
         for key, value in measured(out, cell_table, rows).items():
             have.setdefault(key, value)
     found = {(f"{study}/{figure}", where): value for (figure, where), (value, _) in have.items() if (figure, where) in wants}
-    return found, {have[key][1] for key in wants if key in have}, commands, have
+    return found, {have[key][1] for key in wants if key in have}, commands, have, []
 
 
 def asked_at(where, asked):
@@ -634,8 +625,11 @@ def asked_at(where, asked):
 
 def gather_front_end(study, predicted, folder, cell_table, asked=CI_POINTS):
     """As gather, for a case that studies the front end: every bench of the case in one signoff sim at each asked
-    (corner, temperature), or one at each row's own corners and temperatures where asked is None."""
+    (corner, temperature), or one at each row's own corners and temperatures where asked is None, with signoff's
+    verdict on each binding row of the case in each run."""
     rows = results.rows(study.config)
+    binding = [entry["name"] for entry in tomlfile.read(study.config, f"{study.config} is missing").get("spec", [])
+               if not entry.get("stretch")]
     benches = [bench for name in study.studied for bench in cell_table[name].benches]
 
     def one(point):
@@ -648,15 +642,16 @@ def gather_front_end(study, predicted, folder, cell_table, asked=CI_POINTS):
     asked = [None] if asked is None else list(asked)
     with ThreadPoolExecutor(len(asked)) as pool:
         done = list(pool.map(one, asked))
-    have, commands = {}, []
+    have, commands, judged = {}, [], []
     for command, out in done:
         commands.append(command)
+        judged += verdicts(study.name, out, binding)
         for key, value in measured(out, cell_table, rows, "schematic").items():
             have.setdefault(key, value)
     wants = {(name.split("/", 1)[1], where) for name, where in predicted}
     found = {(f"{study.name}/{figure}", where): value for (figure, where), (value, _) in have.items()
              if (figure, where) in wants}
-    return found, {have[key][1] for key in wants if key in have}, commands, have
+    return found, {have[key][1] for key in wants if key in have}, commands, have, judged
 
 
 def predicted_by(study, cell_table):
@@ -707,16 +702,6 @@ def run_studies(found, args, cell_table, rows, first, clock):
     return outcomes
 
 
-def case_rows(study, have, asked):
-    """[Check] of every binding row in a front-end case's configuration, at the points that were asked for."""
-    data = tomlfile.read(study.config, f"{study.config} is missing")
-    table = results.rows(study.config)
-    corners = [corner["name"] for corner in data.get("corner", [])]
-    values = {key: value for key, (value, _) in have.items()}
-    return [held(study.name, table[entry["name"]], row_points(entry, corners, asked), values)
-            for entry in data.get("spec", []) if not entry.get("stretch")]
-
-
 # REPORT
 
 def kept(text):
@@ -724,7 +709,7 @@ def kept(text):
     return text[text.index(ATTEMPTS):] if ATTEMPTS in text else ""
 
 
-def report(found, rows, missed, checked, held_rows, problems, notes, written=""):
+def report(found, rows, missed, checked, judged, problems, notes, written=""):
     points_run = ("every corner and temperature of the specification table (`python -m gila predict --full`)"
                   if notes["full"] else
                   "three points, " + ", ".join(f"{corner} at {temp:g} C" for corner, temp in CI_POINTS[:-1]) +
@@ -738,8 +723,8 @@ def report(found, rows, missed, checked, held_rows, problems, notes, written="")
              f"simulated by `signoff sim` on the same netlists. Each "
              f"specification in `{CASES}` is sized afresh from the fits in `build/fit`, rendered, and simulated by "
              f"`signoff sim` on its schematic. A case that studies the front end runs on a configuration written from "
-             f"the specification table with the case's SPAD, supply and VCR settings, at {points_run}, and must meet "
-             f"every row of its benches. Benches: {', '.join(f'`{deck}`' for deck in notes['benches'])}. A sigma "
+             f"the specification table with the case's SPAD, supply and VCR settings, at {points_run}, and "
+             f"`signoff sim` must find every row of its benches met. Benches: {', '.join(f'`{deck}`' for deck in notes['benches'])}. A sigma "
              f"is taken over the samples of the specification row that gives it, with signoff's draws. The area that "
              f"`make size` estimates for a drawn cell is set beside the bounding box that signoff measured of its "
              f"layout (point `layout`). A prediction more than {LIMIT:.0%} from what was measured is a miss, and so is a specification whose worst simulated figure "
@@ -767,17 +752,16 @@ def report(found, rows, missed, checked, held_rows, problems, notes, written="")
         lines += [f"| {figure.split('/', 2)[2]} | {target:.4g} | {extreme:.4g} | {'yes' if holds else 'no'} |"
                   for figure, target, extreme, holds in checked if figure.startswith(f"{name}/")]
         if study.front_end:
-            lines += ["", "| Row | Limit | Worst in ngspice | Point | Met |", "|---|---|---|---|---|"]
-            lines += [f"| {check.key.split('/', 2)[2]} | {check.limit} | "
-                      f"{'none' if check.value is None else f'{check.value:.4g}'} | {check.where} | "
-                      f"{'yes' if check.holds else 'no'} |" for check in held_rows if check.key.startswith(f"{name}/")]
+            lines += ["", "| Row | Run | signoff sim | Worst, limit and point |", "|---|---|---|---|"]
+            lines += [f"| {verdict.key.split('/', 2)[2]} | {verdict.run} | {verdict.status} | {verdict.detail} |"
+                      for verdict in judged if verdict.key.startswith(f"{name}/")]
         lines.append("")
     lines += ["## Misses", ""]
     lines += [f"- {figure}: worst {row[4]:+.1%} at {row[1]} ({row[2]:.4g} predicted, {row[3]:.4g} measured)"
               for figure, row in sorted(missed.items())]
     lines += [f"- {figure}: {extreme:.4g} in ngspice against a sized target of {target:.4g}"
               for figure, target, extreme, holds in checked if not holds]
-    lines += [f"- {key}: {account}" for key, account in sorted(row_accounts(held_rows).items())]
+    lines += [f"- {key}: {account}" for key, account in sorted(verdict_accounts(judged).items())]
     if lines[-1] == "":
         lines.append("None.")
     if problems:
@@ -813,20 +797,22 @@ def run(args):
     found = plan(args.spec, args.runs, cell_table, args.config)
     outcomes = run_studies(found, args, cell_table, rows, first, lambda: time.monotonic() - start)
     asked = None if args.full else CI_POINTS
-    predicted, simulated, sources, runs, checked, unkept, held_rows, unmeasured = {}, {}, {}, {}, [], [], [], []
+    predicted, simulated, sources, runs, checked, unkept, judged, unmeasured = {}, {}, {}, {}, [], [], [], []
     for study in found:
         mine = predicted_by(study, cell_table)
-        values, sources[study.name], commands, have = outcomes[study.name]
+        values, sources[study.name], commands, have, verdicts_of = outcomes[study.name]
+        judged += verdicts_of
         compared, excused = mine, set()
         if study.name == DEFAULT:
             estimated, drawn = areas(study.sized, signoff_report)
             compared = mine | estimated
             values |= drawn
         elif study.front_end:
-            # A point where a row gave no value is a miss of that row, and its figure is not compared there
-            study_rows = case_rows(study, have, asked)
-            held_rows += study_rows
-            excused = {(f"{study.name}/{check.figure}", where) for check in study_rows for where in check.missing}
+            # A point without a value, of a row that signoff did not find met, is left to that row's miss
+            table = results.rows(study.config)
+            unmet_rows = {table[verdict.key.split("/", 2)[2]].figure for verdict in verdicts_of if not verdict.holds}
+            excused = {key for key in mine if asked_at(key[1], asked) and key[0].split("/", 1)[1] in unmet_rows
+                       and (key[0].split("/", 1)[1], key[1]) not in have}
             compared = {key: value for key, value in mine.items() if asked_at(key[1], asked) and key not in excused}
         if study.name != DEFAULT:
             unmeasured += unpredicted(mine, have, study.name)
@@ -846,22 +832,21 @@ def run(args):
     rows_compared = compare(predicted, simulated)
     missed = misses(rows_compared)
     failed = accounts(missed) | {figure: f"misses its sized target ({extreme:.4g} against {target:.4g})"
-                                 for figure, target, extreme, holds in checked if not holds} | row_accounts(held_rows)
-    known = {figure for figure, *_ in rows_compared} | {figure for figure, *_ in checked} | {check.key for check in held_rows}
+                                 for figure, target, extreme, holds in checked if not holds} | verdict_accounts(judged)
+    known = {figure for figure, *_ in rows_compared} | {figure for figure, *_ in checked} | {verdict.key for verdict in judged}
     problems = judge(failed, listed(PENDING.read_text()), known) + unpredicted(predicted, first) + unmeasured + unkept
     notes = {"revision": results.revision(), "signoff": signoff_commit, "sources": sources, "runs": runs,
              "benches": sorted({os.path.relpath(deck) for cell in cell_table.values() for deck in cell.benches.values()}),
              "full": args.full, "seconds": time.monotonic() - start}
     written = kept(REPORT.read_text()) if REPORT.is_file() else ""
-    REPORT.write_text(report(found, rows_compared, missed, checked, held_rows, problems, notes, written))
+    REPORT.write_text(report(found, rows_compared, missed, checked, judged, problems, notes, written))
 
     for figure, where, value, simulated_value, relative in rows_compared:
         print(f"{figure:40} {where:14} {value:10.4g} {simulated_value:10.4g} {relative:+7.1%}")
     for figure, target, extreme, holds in checked:
         print(f"{figure:40} target {target:8.4g} worst {extreme:8.4g} {'held' if holds else 'MISSED'}")
-    for check in held_rows:
-        worst = "no value" if check.value is None else f"worst {check.value:8.4g}"
-        print(f"{check.key:40} {check.limit} {worst} at {check.where} {'held' if check.holds else 'MISSED'}")
+    for verdict in judged:
+        print(f"{verdict.key:40} {verdict.run:14} {verdict.status}: {verdict.detail}")
     print("misses:" if failed else "misses: none")
     for figure, account in sorted(failed.items()):
         print(f"  {figure}: {account}")

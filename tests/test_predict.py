@@ -9,6 +9,7 @@ from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
 FIXTURE = ROOT / "tests/fixtures/signoff"
+SIM_LOGS = ROOT / "tests/fixtures/signoff_sim"
 
 
 def rows(pairs, figure="default/hyst.v_hl_mv"):
@@ -159,7 +160,7 @@ def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):
                                              'v_hl_sigma,"tt temp=27.0, sigma of 40 samples",6.0,mV,layout\n')
 
     monkeypatch.setattr(predict, "simulate", simulate)
-    found, sources, _, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
+    found, sources, _, _, _ = predict.gather("default", asked, "signoff/gila.toml", tmp_path, table, rows, first)
     assert calls == [(["hyst"], {"tt"}, {"temp": {27.0}}, 40, False)]
     assert found == {("default/hyst.hysteresis_mv", "ff temp=125"): pytest.approx(554.19),
                      ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 6.0}
@@ -170,7 +171,7 @@ def test_nothing_is_simulated_where_the_run_measured_all(monkeypatch, tmp_path):
     rows = results.rows(ROOT / "signoff/gila.toml")
     first = predict.measured(FIXTURE, cells.load(), rows)
     monkeypatch.setattr(predict, "simulate", lambda *args, **kwargs: pytest.fail("simulated"))
-    found, _, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
+    found, _, _, _, _ = predict.gather("default", {("default/hyst.v_lh_mv", "ff temp=-40"): 480.0}, "c", tmp_path, cells.load(), rows, first)
     assert list(found) == [("default/hyst.v_lh_mv", "ff temp=-40")]
 
 
@@ -375,19 +376,21 @@ def test_the_three_points_are_asked_for_with_every_bench(tmp_path, monkeypatch):
         temp, = params.get("temp", {27.0})
         (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
                                              f"quench_delay,{corner} rvcr=10000.0 temp={temp},2.0,ns,schematic\n")
+        shutil.copy(SIM_LOGS / "met.log", out / "sim.log")
         return "signoff sim"
 
     monkeypatch.setattr(predict, "simulate", simulate)
     path = predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case())
     study = predict.Study("case", {}, path, ("gila_fe",), ("gila_fe",), front_end=True)
     predicted = {("case/pulse.quench_delay_ns", "ss rvcr=10000 temp=125"): 2.1}
-    found, sources, commands, have = predict.gather_front_end(study, predicted, tmp_path, cells.load())
+    found, sources, commands, have, judged = predict.gather_front_end(study, predicted, tmp_path, cells.load())
     benches = ["vcr", "pulse", "retrig", "idle", "powerup"]
     expected = [(benches, {"tt"}, {"temp": {27.0}}, 0, True), (benches, {"ss"}, {"temp": {125.0}}, 0, True),
                 (benches, {"ff"}, {"temp": {-40.0}}, 0, True)]
     assert len(calls) == 3 and all(call in calls for call in expected)
     assert found == {("case/pulse.quench_delay_ns", "ss rvcr=10000 temp=125"): 2.0} and sources == {"schematic"}
     assert ("pulse.quench_delay_ns", "ff rvcr=10000 temp=-40") in have and len(commands) == 3
+    assert len(judged) == 18 and all(verdict.holds for verdict in judged)
 
     calls.clear()
     predict.gather_front_end(study, predicted, tmp_path / "full", cells.load(), None)
@@ -401,46 +404,70 @@ def test_only_the_three_points_are_compared(where, asked):
     assert predict.asked_at(where, None)
 
 
-def test_row_points_at_the_three_points_and_at_every_point():
-    entry = {"name": "quench_delay", "at": {"temp": [-40, 27, 125], "rvcr": [1e4, 1e5]}}
-    assert predict.row_points(entry, ["tt", "ss", "ff"], (("ss", 125.0),)) == ["ss rvcr=10000 temp=125",
-                                                                               "ss rvcr=100000 temp=125"]
-    assert len(predict.row_points(entry, ["tt", "ss", "ff"])) == 18
-    assert predict.row_points({"name": "r", "corners": ["tt"]}, ["tt", "ss"]) == ["tt"]
+# SIGNOFF'S VERDICTS ON A CASE'S ROWS
+CASE_ROWS = ["quench_delay", "dead_time", "retrigger_recovery", "quiescent_current", "vcr_r_min", "powerup"]
 
 
-# ROWS OF A FRONT-END CASE
-DEAD_TIME = results.Row("dead_time", "pulse.dead_time_ns", "gila_fe", 0, high=40.0, unit="ns")
-POWERUP = results.Row("powerup", "powerup.sense_rises", "gila_fe", 0, low=1, high=1, unit="edges")
-WHERE = ["ss rvcr=10000 temp=125", "ff rvcr=10000 temp=-40"]
+def sim_log(tmp_path, text, label="tt_temp_27"):
+    out = tmp_path / label
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(text)
+    return out
 
 
-@pytest.mark.parametrize("value, holds", [(40.01, False), (39.99, True)])
-def test_a_row_just_past_its_limit(value, holds):
-    check = predict.held("case", DEAD_TIME, WHERE, {("pulse.dead_time_ns", WHERE[0]): 20.0,
-                                                    ("pulse.dead_time_ns", WHERE[1]): value})
-    assert (check.value, check.where, check.holds) == (value, WHERE[1], holds)
-    assert ("case/spec/dead_time" in predict.row_accounts([check])) != holds
+def test_signoff_verdicts_are_read_from_its_log(tmp_path):
+    out = sim_log(tmp_path, (SIM_LOGS / "met.log").read_text())
+    found = predict.verdicts("case", out, CASE_ROWS)
+    assert [verdict.key for verdict in found] == [f"case/spec/{name}" for name in CASE_ROWS]
+    assert all(verdict.holds and verdict.run == "tt_temp_27" for verdict in found)
+    assert found[0].detail.startswith("2.31916 ns (at most 3) at tt rvcr=10000.0 temp=27.0")
+    assert predict.verdict_accounts(found) == {}
+
+
+def test_rows_that_signoff_missed_or_did_not_judge_are_misses(tmp_path):
+    out = sim_log(tmp_path, (SIM_LOGS / "missed.log").read_text())
+    found = {verdict.key: verdict for verdict in predict.verdicts("case", out, CASE_ROWS)}
+    assert [key for key, verdict in found.items() if verdict.holds] == []
+    assert found["case/spec/dead_time"].status == "missed on the schematic"
+    assert found["case/spec/powerup"].status == "not judged"
+    accounts = predict.verdict_accounts(found.values())
+    assert accounts["case/spec/quench_delay"].startswith("missed on the schematic in tt_temp_27: 2.31916 ns (at most 2.25)")
+    assert predict.judge(accounts, set(), set(accounts))[0].endswith("has no miss:predict/case/spec/dead_time row")
+    assert predict.judge(accounts, set(accounts), set(accounts)) == []
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-@pytest.mark.parametrize("values, worst, holds", [((1.0, 2.0), 2.0, False), ((1.0, 0.0), 0.0, False), ((1.0, 1.0), 1.0, True)])
-def test_the_worst_point_of_a_row_in_both_orders(order, values, worst, holds):
-    simulated = {("powerup.sense_rises", WHERE[index]): values[index] for index in order}
-    check = predict.held("case", POWERUP, [WHERE[index] for index in order], simulated)
-    assert (check.value, check.holds) == (worst, holds)
+def test_a_row_missed_in_one_of_two_runs_is_a_miss_in_both_orders(tmp_path, order):
+    logs = ["row dead_time, missed on the schematic: 41 ns (at most 40) at ss temp=125\n",
+            "row dead_time, met on the schematic: 39 ns (at most 40) at ff temp=-40\n"]
+    found = []
+    for index in order:
+        found += predict.verdicts("case", sim_log(tmp_path, logs[index], f"run{index}"), ["dead_time"])
+    assert predict.verdict_accounts(found) == {
+        "case/spec/dead_time": "missed on the schematic in run0: 41 ns (at most 40) at ss temp=125"}
+    found += predict.verdicts("case", sim_log(tmp_path, logs[0].replace("41", "42"), "run2"), ["dead_time"])
+    account = predict.verdict_accounts(found)["case/spec/dead_time"]
+    assert "run0: 41 ns" in account and "run2: 42 ns" in account
 
 
-def test_a_row_without_a_value_is_a_miss_not_a_crash():
-    check = predict.held("case", DEAD_TIME, WHERE, {("pulse.dead_time_ns", WHERE[0]): 20.0})
-    assert (check.value, check.holds, check.missing) == (None, False, (WHERE[1],))
-    accounts = predict.row_accounts([check])
-    assert accounts == {"case/spec/dead_time": f"has no value at {WHERE[1]}"}
-    assert predict.judge(accounts, set(), {"case/spec/dead_time"}) == [
-        f"case/spec/dead_time has no value at {WHERE[1]} and has no miss:predict/case/spec/dead_time row"]
-    assert predict.judge(accounts, {"case/spec/dead_time"}, {"case/spec/dead_time"}) == []
-    with pytest.raises(GilaError, match="asked for at no point"):
-        predict.held("case", DEAD_TIME, [], {})
+def test_a_status_that_is_not_met_does_not_hold(tmp_path):
+    out = sim_log(tmp_path, "signoff sim: row powerup, met? (at least 1): 1 edges at tt temp=27\n")
+    verdict, = predict.verdicts("case", out, ["powerup"])
+    assert not verdict.holds
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row quench_delay met 2.3 ns\n", "cannot read the row verdict"),
+    ("row powerup, met: 1 edges\nrow powerup, met: 1 edges\n", "judged twice"),
+])
+def test_a_garbled_log_fails(tmp_path, text, message):
+    with pytest.raises(GilaError, match=message):
+        predict.verdicts("case", sim_log(tmp_path, text), ["powerup"])
+
+
+def test_a_run_without_its_log_fails(tmp_path):
+    with pytest.raises(GilaError, match="sim.log is missing"):
+        predict.verdicts("case", tmp_path, ["powerup"])
 
 
 def test_a_row_figure_that_a_log_prints_as_nan_is_left_to_the_row(tmp_path):
@@ -452,17 +479,3 @@ def test_a_row_figure_that_a_log_prints_as_nan_is_left_to_the_row(tmp_path):
     found = predict.measured(tmp_path / "run", cells.load(), results.rows(ROOT / "signoff/gila.toml"))
     assert ("hyst.hysteresis_mv", "tt temp=27") not in found
     assert ("hyst.v_hl_mv", "tt temp=27") in found
-
-
-def test_case_rows_are_judged_at_the_asked_points(tmp_path):
-    path = predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(rvcr_kohm=[12, 80]))
-    study = predict.Study("case", {}, path, ("gila_fe",), ("gila_fe",), front_end=True)
-    asked = (("ss", 125.0),)
-    have = {("pulse.quench_delay_ns", "ss rvcr=12000 temp=125"): (3.2, "schematic"),
-            ("pulse.quench_delay_ns", "ss rvcr=80000 temp=125"): (2.1, "schematic")}
-    checks = {check.key: check for check in predict.case_rows(study, have, asked)}
-    assert sorted(checks) == ["case/spec/dead_time", "case/spec/powerup", "case/spec/quench_delay",
-                              "case/spec/quiescent_current", "case/spec/retrigger_recovery", "case/spec/vcr_r_min"]
-    assert (checks["case/spec/quench_delay"].value, checks["case/spec/quench_delay"].holds) == (3.2, False)
-    assert checks["case/spec/dead_time"].missing == ("ss rvcr=12000 temp=125", "ss rvcr=80000 temp=125")
-    assert checks["case/spec/powerup"].missing == ("ss temp=125",)

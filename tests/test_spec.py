@@ -61,9 +61,11 @@ def test_cross_key_check_names_the_section(tmp_path):
         spec.load(write(tmp_path, text))
 
 
-def test_missing_key_is_named(tmp_path):
-    text = "\n".join(line for line in DEFAULT.read_text().splitlines() if not line.startswith("sigma_max_mv"))
-    with pytest.raises(GilaError, match="schmitt.sigma_max_mv is missing"):
+@pytest.mark.parametrize("key, message", [("sigma_max_mv", r"schmitt\.sigma_max_mv is missing"),
+                                          ("rs_kohm", r"front_end\.rs_kohm is missing")])
+def test_missing_key_is_named(tmp_path, key, message):
+    text = "\n".join(line for line in DEFAULT.read_text().splitlines() if not line.startswith(key))
+    with pytest.raises(GilaError, match=message):
         spec.load(write(tmp_path, text))
 
 
@@ -135,28 +137,28 @@ def test_size_writes_nothing_without_fits(tmp_path, capsys):
 
 
 # THE SPAD AND VCR BOX
-# (key's line in the default, a value just inside, one just outside, what the refusal names)
+# (key's line in the default, a value just inside, one just outside, what the refusal names, the VCR settings);
+# the settings must lie within the reach, so a reach of 100 kOhm takes its own
+SETTINGS = "rvcr_kohm = [10, 100]"
 BOX = [
-    ("cj_ff = 100", "cj_ff = 20", "cj_ff = 19.9", r"front_end\.cj_ff = 19\.9 is out of range 20 to 500 fF"),
-    ("cj_ff = 100", "cj_ff = 500", "cj_ff = 500.1", r"front_end\.cj_ff = 500\.1 is out of range 20 to 500 fF"),
-    ("rs_kohm = 1.0", "rs_kohm = 0.5", "rs_kohm = 0.49", r"front_end\.rs_kohm = 0\.49 is out of range 0\.5 to 5 kOhm"),
-    ("rs_kohm = 1.0", "rs_kohm = 5.0", "rs_kohm = 5.01", r"front_end\.rs_kohm = 5\.01 is out of range 0\.5 to 5 kOhm"),
-    ("vex_v = 2.0", "vex_v = 0.5", "vex_v = 0.49", r"front_end\.vex_v = 0\.49 is out of range 0\.5 to 5 V"),
-    ("vex_v = 2.0", "vex_v = 2.8", "vex_v = 2.81", r"\[front_end\] vex_v = 2\.81 V is out of range: at most vddh_v - 0\.5 V = 2\.8 V"),
+    ("cj_ff = 100", "cj_ff = 20", "cj_ff = 19.9", r"front_end\.cj_ff = 19\.9 is out of range 20 to 500 fF", SETTINGS),
+    ("cj_ff = 100", "cj_ff = 500", "cj_ff = 500.1", r"front_end\.cj_ff = 500\.1 is out of range 20 to 500 fF", SETTINGS),
+    ("rs_kohm = 1.0", "rs_kohm = 0.5", "rs_kohm = 0.49", r"front_end\.rs_kohm = 0\.49 is out of range 0\.5 to 5 kOhm", SETTINGS),
+    ("rs_kohm = 1.0", "rs_kohm = 5.0", "rs_kohm = 5.01", r"front_end\.rs_kohm = 5\.01 is out of range 0\.5 to 5 kOhm", SETTINGS),
+    ("vex_v = 2.0", "vex_v = 0.5", "vex_v = 0.49", r"front_end\.vex_v = 0\.49 is out of range 0\.5 to 5 V", SETTINGS),
+    ("vex_v = 2.0", "vex_v = 2.8", "vex_v = 2.81", r"\[front_end\] vex_v = 2\.81 V is out of range: at most vddh_v - 0\.5 V = 2\.8 V", SETTINGS),
     ("r_min_max_kohm = 10", "r_min_max_kohm = 2", "r_min_max_kohm = 1.99",
-     r"front_end\.r_min_max_kohm = 1\.99 is out of range 2 to 100 kOhm"),
+     r"front_end\.r_min_max_kohm = 1\.99 is out of range 2 to 100 kOhm", SETTINGS),
     ("r_min_max_kohm = 10", "r_min_max_kohm = 100", "r_min_max_kohm = 100.1",
-     r"front_end\.r_min_max_kohm = 100\.1 is out of range 2 to 100 kOhm"),
+     r"front_end\.r_min_max_kohm = 100\.1 is out of range 2 to 100 kOhm", "rvcr_kohm = [100, 300]"),
 ]
 
 
-@pytest.mark.parametrize("line, inside, outside, message", BOX)
-def test_each_limit_of_the_box_just_inside_and_just_outside(tmp_path, line, inside, outside, message):
+@pytest.mark.parametrize("line, inside, outside, message, settings", BOX)
+def test_each_limit_of_the_box_just_inside_and_just_outside(tmp_path, line, inside, outside, message, settings):
     text = DEFAULT.read_text()
     assert text.count(f"\n{line}") == 1
-    # The settings must lie within the VCR's reach, so a reach of 100 kOhm takes settings of its own
-    settings = "rvcr_kohm = [100, 300]" if "100" in inside.split("=")[1] and "r_min" in line else "rvcr_kohm = [10, 100]"
-    base = text.replace("rvcr_kohm = [10, 100]", settings)
+    base = text.replace(SETTINGS, settings)
     spec.load(write(tmp_path, base.replace(f"\n{line}", f"\n{inside}")))
     with pytest.raises(GilaError, match=message):
         spec.load(write(tmp_path, base.replace(f"\n{line}", f"\n{outside}")))
@@ -167,8 +169,3 @@ def test_a_setting_below_the_reach_is_refused(tmp_path):
     with pytest.raises(GilaError, match=r"rvcr_kohm holds a setting below r_min_max_kohm = 20"):
         spec.load(write(tmp_path, text))
 
-
-def test_a_missing_front_end_key_is_named(tmp_path):
-    text = "\n".join(line for line in DEFAULT.read_text().splitlines() if not line.startswith("rs_kohm"))
-    with pytest.raises(GilaError, match=r"front_end\.rs_kohm is missing"):
-        spec.load(write(tmp_path, text))
