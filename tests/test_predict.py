@@ -436,6 +436,14 @@ def test_rows_that_signoff_missed_or_did_not_judge_are_misses(tmp_path):
     assert predict.judge(accounts, set(accounts), set(accounts)) == []
 
 
+def test_a_row_that_gave_no_value_at_a_point_is_a_miss(tmp_path):
+    out = sim_log(tmp_path, (SIM_LOGS / "no_value.log").read_text())
+    found = {verdict.key: verdict for verdict in predict.verdicts("case", out, ["quench_delay", "dead_time"])}
+    assert [verdict.status for verdict in found.values()] == ["not measured", "not measured"]
+    account = predict.verdict_accounts(found.values())["case/spec/quench_delay"]
+    assert account.startswith("not measured in tt_temp_27: 1 of 2 runs gave no value: at tt rvcr=100000.0 temp=27.0")
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_a_row_missed_in_one_of_two_runs_is_a_miss_in_both_orders(tmp_path, order):
     logs = ["row dead_time, missed on the schematic: 41 ns (at most 40) at ss temp=125\n",
