@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gila import cells, design, points, render, results, sim, size, spec, tomlfile
+from gila import cells, design, netlist, points, render, results, sim, size, spec, tomlfile
 from gila.errors import GilaError
 
 LIMIT = 0.20  # relative miss
@@ -345,7 +345,8 @@ def specification_table(project=results.CONFIG):
 
 
 def locked(path):
-    """kind, kit, corners and rows of the specification table; a missing or garbled table is an error."""
+    """kind, kit, corners and rows of the specification table; a missing or garbled table is an error. Its rows
+    are read with the project's in front_end_config."""
     data = tomlfile.read(path, f"{path}, the specification table, is missing")
     for key in ("kind", "kit"):
         if not isinstance(data.get(key), str):
@@ -357,11 +358,6 @@ def locked(path):
     for corner in data["corner"]:
         if not isinstance(corner.get("name"), str) or not isinstance(corner.get("params"), dict):
             raise GilaError(f"{path}: a corner without a name or a params table")
-    for row in data["spec"]:
-        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
-            raise GilaError(f"{path}: a [[spec]] row without a name or figure")
-        if not isinstance(row.get("at", {}), dict):
-            raise GilaError(f"{path}: row {row['name']} has an at that is not a table")
     return data
 
 
@@ -431,8 +427,10 @@ def front_end_config(folder, cell_table, studied, table, project=results.CONFIG)
     rows = []
     for source, entries_of in ((limits, data["spec"]), (project, settings.get("spec", []))):
         for row in entries_of:
-            if not isinstance(row, dict) or not isinstance(row.get("figure"), str):
-                raise GilaError(f"{source}: a [[spec]] row without a figure")
+            if not isinstance(row, dict) or not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+                raise GilaError(f"{source}: a [[spec]] row without a name or figure")
+            if not isinstance(row.get("at", {}), dict):
+                raise GilaError(f"{source}: row {row['name']} has an at that is not a table")
             if row["figure"].split(".", 1)[0] not in names:
                 continue
             if SETTING in row.get("at", {}):
@@ -460,7 +458,7 @@ def front_end_config(folder, cell_table, studied, table, project=results.CONFIG)
 # SUBCIRCUITS OF THE BENCHES
 
 def subcircuits(text):
-    return {name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    return {found[1].lower() for line in text.splitlines() if (found := netlist.SUBCKT.match(line.strip()))}
 
 
 def instances(text):

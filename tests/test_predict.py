@@ -333,6 +333,8 @@ def test_instances_skip_the_title_and_the_control_section():
     ('kind = "analog"\n[[corner]]\nname = "tt"\nparams = {}\n[[spec]]\nname = "a"\nfigure = "b.c"\n', "kit is missing"),
     ('kind = "analog"\nkit = "sky130"\n[[corner]]\nname = "tt"\nparams = {}\n[[spec]]\nname = "a"\n',
      "a \\[\\[spec\\]\\] row without a name or figure"),
+    ('kind = "analog"\nkit = "sky130"\n[[corner]]\nname = "tt"\nparams = {}\n[[spec]]\nname = "a"\nfigure = "b.c"\nat = "tt"\n',
+     "row a has an at that is not a table"),
 ])
 def test_missing_or_garbled_limits_table_fails(tmp_path, text, message):
     path = tmp_path / "limits.toml"
@@ -341,6 +343,12 @@ def test_missing_or_garbled_limits_table_fails(tmp_path, text, message):
     (tmp_path / "gila.toml").write_text(f'include = "{path.as_posix()}"\n' + (ROOT / "signoff/gila.toml").read_text()
                                         .split("\n", 1)[1])
     with pytest.raises(GilaError, match=message):
+        predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(), tmp_path / "gila.toml")
+
+
+def test_a_project_row_without_a_figure_fails(tmp_path):
+    (tmp_path / "gila.toml").write_text((ROOT / "signoff/gila.toml").read_text() + '\n[[spec]]\nname = "loose"\n')
+    with pytest.raises(GilaError, match=r"gila.toml: a \[\[spec\]\] row without a name or figure"):
         predict.front_end_config(tmp_path / "case", cells.load(), ("gila_fe",), front_end_case(), tmp_path / "gila.toml")
 
 
