@@ -791,4 +791,4 @@ This section is written, not generated. `make predict-full` (`python -m gila pre
 | reach_100k | 2.37, ss 125 C, 100 kOhm | 17.91, ss 27 C, 300 kOhm | 23.87, ss 27 C | 16.8 of 100 | 3.7 | 1 |
 | reach_2k | 2.51, ss 125 C, 2 kOhm | 18.38, ss 125 C | 25.70, ss 125 C | 1.46 of 2 | 3.7 | 1 |
 
-The prediction misses are the rows of the three CI points. Two are larger over every point: vcr.r_min_kohm of fastest_spad and slowest_spad +26.8 % at ss -40 C (5.08 against 4.01 kOhm), as for the default, and of reach_2k +36.3 % at ss -40 C (1.02 against 0.75 kOhm). Their `miss:predict` rows name the CI figures.
+The prediction misses are the rows of the three CI points. Two are larger over every point: vcr.r_min_kohm of fastest_spad and slowest_spad +26.8 % at ss -40 C (5.08 against 4.01 kOhm), as for the default, and of reach_2k +36.3 % at ss -40 C (1.02 against 0.75 kOhm). Their `miss:predict` rows name the CI figures and these.
