@@ -1,5 +1,8 @@
 import json
 import math
+import os
+import shutil
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +13,7 @@ from gila.layout.magic import (DIFF_SPACING, IMPLANT_ENCLOSURE, SPACING, WELL_EN
                                nanometres, union)
 
 FOLDER = Path("build/area")
-SCRIPT, RESULTS, LOG = FOLDER / "boxes.tcl", FOLDER / "boxes.txt", FOLDER / "boxes.log"
+SCRIPT, RESULTS, LOG = "boxes.tcl", "boxes.txt", "boxes.log"  # in a run folder of its own under FOLDER
 DONE = "gila area: device boxes written"
 CELLS = ("gila_hv", "gila_control", "gila_schmitt")
 NETS = {"d": "d", "g": "g", "s": "s", "b": "b"}
@@ -113,7 +116,12 @@ def thick_boxes(wanted, root="."):
 
 
 def generate(missing, root):
-    lines = ["units internal", f"set out [open {RESULTS.as_posix()} w]", 'puts $out "unit [cif scale out]"']
+    # Sizing workers run side by side, each in a run folder of its own; one that draws cleanly is removed
+    Path(root, FOLDER).mkdir(parents=True, exist_ok=True)
+    made = tempfile.mkdtemp(prefix=f"run_{os.getpid()}_", dir=Path(root, FOLDER))
+    run = Path(os.path.relpath(made, root))
+    script, results, log = run / SCRIPT, run / RESULTS, run / LOG
+    lines = ["units internal", f"set out [open {results.as_posix()} w]", 'puts $out "unit [cif scale out]"']
     for index, (model, w, l, nf) in enumerate(missing):
         channel = devices.of_model(model).layer
         # Magic names a generated cell by a weak hash of its parameter values, and two devices can share a
@@ -135,14 +143,14 @@ def generate(missing, root):
                   f'    puts $out "{key(model, w, l, nf)} $guard $whole $core $gate"',
                   "}"]
     lines += ["close $out", f'puts "{DONE}"', "quit -noprompt", ""]
-    script = Path(root, SCRIPT)
-    script.parent.mkdir(parents=True, exist_ok=True)
-    script.write_text("\n".join(lines))
-    layout.run_magic(SCRIPT, LOG, [RESULTS], DONE, root)
-    return read_results(Path(root, RESULTS), missing)
+    Path(root, script).write_text("\n".join(lines))
+    layout.run_magic(script, log, [results], DONE, root)
+    found = read_results(Path(root, results), missing, log)
+    shutil.rmtree(made)
+    return found
 
 
-def read_results(path, missing):
+def read_results(path, missing, log):
     """Check each drawn gate against its sizes and cache the boxes; returns {(model, w, l, nf): Thick}."""
     lines = path.read_text().splitlines()
     try:
@@ -152,21 +160,24 @@ def read_results(path, missing):
             name, guard, *values = line.split()
             rows[name, int(guard)] = [round(int(value) * unit) for value in values]
     except (IndexError, ValueError):
-        raise GilaError(f"{path}: unreadable line from Magic; see {LOG}") from None
+        raise GilaError(f"{path}: unreadable line from Magic; see {log}") from None
 
     found = {}
     for (model, w, l, nf), target in missing.items():
         name = key(model, w, l, nf)
         if (name, 0) not in rows or (name, 1) not in rows or any(len(rows[name, guard]) != 12 for guard in (0, 1)):
-            raise GilaError(f"Magic drew no boxes of {name}; see {LOG}")
+            raise GilaError(f"Magic drew no boxes of {name}; see {log}")
         _, core, gate = (Box(*rows[name, 0][index:index + 4]) for index in (0, 4, 8))
         ring = Box(*rows[name, 1][:4])
         # The generator prints its own errors and draws on, so a device is checked by its gate.
         if abs(gate.height - nanometres(w / nf)) > 5 or gate.width < nf * nanometres(l) - 5 or not ring.covers(core):
-            raise GilaError(f"Magic's generator drew {name} with a gate of {gate.width} x {gate.height} nm; see {LOG}")
+            raise GilaError(f"Magic's generator drew {name} with a gate of {gate.width} x {gate.height} nm; see {log}")
         entry = {"model": model, "w": w, "l": l, "nf": nf, "parameters": parameters(w, l, nf),
                  "core": [core.left, core.bottom, core.right, core.top], "ring": [ring.left, ring.bottom, ring.right, ring.top]}
-        target.write_text(json.dumps(entry, indent=2) + "\n")
+        # Written whole and then renamed, as another worker may be reading the cache
+        partial = target.with_name(f"{target.name}.{os.getpid()}")
+        partial.write_text(json.dumps(entry, indent=2) + "\n")
+        os.replace(partial, target)
         found[(model, w, l, nf)] = Thick(core, ring)
     return found
 

@@ -3,6 +3,7 @@ import json
 import re
 import shutil
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -203,7 +204,7 @@ def test_bad_magic_results_fail(tmp_path, lines, message):
     path = tmp_path / "boxes.txt"
     path.write_text("\n".join(line.replace("NAME", name) for line in lines) + "\n")
     with pytest.raises(GilaError, match=message):
-        area.read_results(path, {(NMOS, 1.0, 0.5, 1): tmp_path / "entry.json"})
+        area.read_results(path, {(NMOS, 1.0, 0.5, 1): tmp_path / "entry.json"}, tmp_path / "boxes.log")
     assert not (tmp_path / "entry.json").exists()
 
 
@@ -211,7 +212,7 @@ def test_good_magic_results_are_cached(tmp_path):
     name = area.key(NMOS, 1.0, 0.5, 1)
     (tmp_path / "boxes.txt").write_text(f"unit 0.005\n{name} 0 -108 -157 108 157 -108 -157 108 157 -50 -131 50 69\n"
                                         f"{name} 1 -278 -327 278 327 -278 -327 278 327 -50 -131 50 69\n")
-    found = area.read_results(tmp_path / "boxes.txt", {(NMOS, 1.0, 0.5, 1): tmp_path / "entry.json"})
+    found = area.read_results(tmp_path / "boxes.txt", {(NMOS, 1.0, 0.5, 1): tmp_path / "entry.json"}, tmp_path / "boxes.log")
     assert found[(NMOS, 1.0, 0.5, 1)] == area.Thick(Box(-540, -785, 540, 785), Box(-1390, -1635, 1390, 1635))
     assert area.load_entry(tmp_path / "entry.json", area.parameters(1.0, 0.5, 1)) == found[(NMOS, 1.0, 0.5, 1)]
 
@@ -254,7 +255,23 @@ def test_devices_drawn_in_one_batch_keep_their_own_boxes(tmp_path):
 
 
 @needs_magic
+def test_workers_drawing_side_by_side_keep_their_own_boxes(tmp_path):
+    # make predict sizes its cases in worker processes that share build/area; two workers once wrote one
+    # script and one results file, and a clean-clone CI run stopped with "Magic drew no boxes"
+    wanted = [[(NMOS, 1.0, 0.5, 1), (PMOS, 4.0, 0.5, 1)], [(NMOS, 2.0, 0.5, 1), (PMOS, 0.42, 0.5, 1)]]
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda group: area.thick_boxes(group, tmp_path), wanted))
+    for group, boxes in zip(wanted, found):
+        assert sorted(boxes) == sorted(group)
+        for (model, w, l, nf), drawn in boxes.items():
+            reference = json.loads((FIXTURES / "area_boxes" / f"{area.key(model, w, l, nf)}.json").read_text())
+            assert [drawn.core.left, drawn.core.bottom, drawn.core.right, drawn.core.top] == reference["core"]
+    assert not list((tmp_path / area.FOLDER).glob("run_*"))
+
+
+@needs_magic
 def test_failed_generator_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(area, "parameters", lambda w, l, nf: f"w x{w} l {l:.3f} nf {nf} m 1 topc 1 botc 0")
-    with pytest.raises(GilaError, match="Magic's generator drew .* with a gate of 5 x 5 nm"):
+    with pytest.raises(GilaError, match="Magic's generator drew .* with a gate of 5 x 5 nm; see build/area/run_.*/boxes.log"):
         area.thick_boxes([(NMOS, 1.0, 0.5, 1)], tmp_path)
+    assert len(list((tmp_path / area.FOLDER).glob("run_*/boxes.log"))) == 1
