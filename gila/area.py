@@ -174,8 +174,8 @@ def read_results(path, missing, log):
             raise GilaError(f"Magic's generator drew {name} with a gate of {gate.width} x {gate.height} nm; see {log}")
         entry = {"model": model, "w": w, "l": l, "nf": nf, "parameters": parameters(w, l, nf),
                  "core": [core.left, core.bottom, core.right, core.top], "ring": [ring.left, ring.bottom, ring.right, ring.top]}
-        # Written whole and then renamed, as another worker may be reading the cache
-        partial = target.with_name(f"{target.name}.{os.getpid()}")
+        # Written whole in the run folder and then renamed, as another worker may be reading the cache
+        partial = path.parent / target.name
         partial.write_text(json.dumps(entry, indent=2) + "\n")
         os.replace(partial, target)
         found[(model, w, l, nf)] = Thick(core, ring)

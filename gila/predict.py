@@ -126,6 +126,7 @@ MET = ("met", "met on the schematic")  # signoff's statuses of a row that holds
 @dataclass(frozen=True)
 class Verdict:
     key: str  # STUDY/spec/ROW
+    figure: str  # the row's figure
     run: str  # the run folder that signoff sim judged it in
     status: str  # as signoff printed it
     detail: str
@@ -135,14 +136,15 @@ class Verdict:
         return self.status in MET
 
 
-def verdicts(study, out, names):
-    """[Verdict] of each named row in one signoff sim run, from its log; a row that it did not judge is not met."""
+def verdicts(study, out, figures):
+    """[Verdict] of each row of figures {row: figure} in one signoff sim run, from its log; a row that it did not
+    judge is not met."""
     path = Path(out, "sim.log")
     if not path.is_file():
         raise GilaError(f"{path} is missing")
     printed = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not re.match(r"^(signoff sim: )?row ", line):
+        if not line.startswith(("row ", "signoff sim: row ")):
             continue
         if not (found := VERDICT.match(line)):
             raise GilaError(f"{path}:{number}: cannot read the row verdict {line!r}")
@@ -150,9 +152,9 @@ def verdicts(study, out, names):
         if name in printed:
             raise GilaError(f"{path}:{number}: row {name} is judged twice")
         printed[name] = (status.strip(), detail.strip())
-    return [Verdict(f"{study}/spec/{name}", Path(out).name,
+    return [Verdict(f"{study}/spec/{name}", figure, Path(out).name,
                     *printed.get(name, ("not judged", "signoff sim printed no verdict for it")))
-            for name in names]
+            for name, figure in figures.items()]
 
 
 def verdict_accounts(found):
@@ -626,8 +628,8 @@ def gather_front_end(study, predicted, folder, cell_table, asked=CI_POINTS):
     (corner, temperature), or one at each row's own corners and temperatures where asked is None, with signoff's
     verdict on each binding row of the case in each run."""
     rows = results.rows(study.config)
-    binding = [entry["name"] for entry in tomlfile.read(study.config, f"{study.config} is missing").get("spec", [])
-               if not entry.get("stretch")]
+    binding = {entry["name"]: rows[entry["name"]].figure
+               for entry in tomlfile.read(study.config, f"{study.config} is missing").get("spec", []) if not entry.get("stretch")}
     benches = [bench for name in study.studied for bench in cell_table[name].benches]
 
     def one(point):
@@ -807,11 +809,10 @@ def run(args):
             values |= drawn
         elif study.front_end:
             # A point without a value, of a row that signoff did not find met, is left to that row's miss
-            table = results.rows(study.config)
-            unmet_rows = {table[verdict.key.split("/", 2)[2]].figure for verdict in verdicts_of if not verdict.holds}
-            excused = {key for key in mine if asked_at(key[1], asked) and key[0].split("/", 1)[1] in unmet_rows
-                       and (key[0].split("/", 1)[1], key[1]) not in have}
-            compared = {key: value for key, value in mine.items() if asked_at(key[1], asked) and key not in excused}
+            unmet = {verdict.figure for verdict in verdicts_of if not verdict.holds}
+            asked_keys = {key for key in mine if asked_at(key[1], asked)}
+            excused = {key for key in asked_keys if (figure := key[0].split("/", 1)[1]) in unmet and (figure, key[1]) not in have}
+            compared = {key: value for key, value in mine.items() if key in asked_keys - excused}
         if study.name != DEFAULT:
             unmeasured += unpredicted(mine, have, study.name)
         runs[study.name] = ([f"`signoff run {args.config}` at {signoff_commit}"] if study.name == DEFAULT else []) + \

@@ -413,7 +413,13 @@ def test_only_the_three_points_are_compared(where, asked):
 
 
 # SIGNOFF'S VERDICTS ON A CASE'S ROWS
-CASE_ROWS = ["quench_delay", "dead_time", "retrigger_recovery", "quiescent_current", "vcr_r_min", "powerup"]
+CASE_ROWS = {"quench_delay": "pulse.quench_delay_ns", "dead_time": "pulse.dead_time_ns",
+             "retrigger_recovery": "retrig.recovery_ns", "quiescent_current": "idle.iq_ua", "vcr_r_min": "vcr.r_min_kohm",
+             "powerup": "powerup.sense_rises"}
+
+
+def rows_of(*names):
+    return {name: CASE_ROWS[name] for name in names}
 
 
 def sim_log(tmp_path, text, label="tt_temp_27"):
@@ -428,6 +434,7 @@ def test_signoff_verdicts_are_read_from_its_log(tmp_path):
     found = predict.verdicts("case", out, CASE_ROWS)
     assert [verdict.key for verdict in found] == [f"case/spec/{name}" for name in CASE_ROWS]
     assert all(verdict.holds and verdict.run == "tt_temp_27" for verdict in found)
+    assert [verdict.figure for verdict in found] == list(CASE_ROWS.values())
     assert found[0].detail.startswith("2.31916 ns (at most 3) at tt rvcr=10000.0 temp=27.0")
     assert predict.verdict_accounts(found) == {}
 
@@ -446,7 +453,7 @@ def test_rows_that_signoff_missed_or_did_not_judge_are_misses(tmp_path):
 
 def test_a_row_that_gave_no_value_at_a_point_is_a_miss(tmp_path):
     out = sim_log(tmp_path, (SIM_LOGS / "no_value.log").read_text())
-    found = {verdict.key: verdict for verdict in predict.verdicts("case", out, ["quench_delay", "dead_time"])}
+    found = {verdict.key: verdict for verdict in predict.verdicts("case", out, rows_of("quench_delay", "dead_time"))}
     assert [verdict.status for verdict in found.values()] == ["not measured", "not measured"]
     account = predict.verdict_accounts(found.values())["case/spec/quench_delay"]
     assert account.startswith("not measured in tt_temp_27: 1 of 2 runs gave no value: at tt rvcr=100000.0 temp=27.0")
@@ -458,17 +465,17 @@ def test_a_row_missed_in_one_of_two_runs_is_a_miss_in_both_orders(tmp_path, orde
             "row dead_time, met on the schematic: 39 ns (at most 40) at ff temp=-40\n"]
     found = []
     for index in order:
-        found += predict.verdicts("case", sim_log(tmp_path, logs[index], f"run{index}"), ["dead_time"])
+        found += predict.verdicts("case", sim_log(tmp_path, logs[index], f"run{index}"), rows_of("dead_time"))
     assert predict.verdict_accounts(found) == {
         "case/spec/dead_time": "missed on the schematic in run0: 41 ns (at most 40) at ss temp=125"}
-    found += predict.verdicts("case", sim_log(tmp_path, logs[0].replace("41", "42"), "run2"), ["dead_time"])
+    found += predict.verdicts("case", sim_log(tmp_path, logs[0].replace("41", "42"), "run2"), rows_of("dead_time"))
     account = predict.verdict_accounts(found)["case/spec/dead_time"]
     assert "run0: 41 ns" in account and "run2: 42 ns" in account
 
 
 def test_a_status_that_is_not_met_does_not_hold(tmp_path):
     out = sim_log(tmp_path, "signoff sim: row powerup, met? (at least 1): 1 edges at tt temp=27\n")
-    verdict, = predict.verdicts("case", out, ["powerup"])
+    verdict, = predict.verdicts("case", out, rows_of("powerup"))
     assert not verdict.holds
 
 
@@ -478,12 +485,12 @@ def test_a_status_that_is_not_met_does_not_hold(tmp_path):
 ])
 def test_a_garbled_log_fails(tmp_path, text, message):
     with pytest.raises(GilaError, match=message):
-        predict.verdicts("case", sim_log(tmp_path, text), ["powerup"])
+        predict.verdicts("case", sim_log(tmp_path, text), rows_of("powerup"))
 
 
 def test_a_run_without_its_log_fails(tmp_path):
     with pytest.raises(GilaError, match="sim.log is missing"):
-        predict.verdicts("case", tmp_path, ["powerup"])
+        predict.verdicts("case", tmp_path, rows_of("powerup"))
 
 
 def test_a_row_figure_that_a_log_prints_as_nan_is_left_to_the_row(tmp_path):
