@@ -1,7 +1,6 @@
 import numpy
 
 BOLTZMANN = 8.617333e-5  # eV/K
-VDSAT_SMOOTHING = 4  # exponent of the smooth minimum of VDS and VDSsat
 SURFACE_FLOOR = 0.05  # V, least phi + VSB, so a forward-biased source keeps the root real
 
 # Source-referenced EKV: I = IS (if - ir) / (1 + theta vov + theta_vds vdse) (1 + clm (vds - vdse)),
@@ -26,23 +25,43 @@ def threshold(device, vds, vsb):
     return device["vt"] + device["gamma"] * (numpy.sqrt(surface) - numpy.sqrt(device["phi"])) - device["dibl"] * vds
 
 
+class Channel:
+    """A device's drain current as a function of VGS and VDS at a fixed body bias, size and temperature.
+
+    What depends on none of VGS and VDS is taken once, so that a transient that calls it every step for the same
+    devices pays only for the rest.
+    """
+
+    def __init__(self, device, vsb, w, l, temp):
+        self.device = device
+        self.ut, self.n = thermal_voltage(temp), device["n"]
+        self.scale = 2 * self.n * self.ut
+        surface = numpy.maximum(device["phi"] + numpy.asarray(vsb, float), SURFACE_FLOOR)
+        self.vt = device["vt"] + device["gamma"] * (numpy.sqrt(surface) - numpy.sqrt(device["phi"]))
+        self.specific = 2 * self.n * device["ucox"] * w / l * self.ut**2
+
+    def __call__(self, vgs, vds):
+        """Drain current for VDS >= 0, magnitudes, in A."""
+        device, n, ut, scale = self.device, self.n, self.ut, self.scale
+        vgs, vds = (numpy.asarray(value, float) for value in (vgs, vds))
+        drive = vgs - (self.vt - device["dibl"] * vds)
+        inverted = softplus(drive / scale)
+        forward = inverted**2
+        reverse = softplus((drive - n * vds) / scale) ** 2
+
+        # Mobility falls with the overdrive. The VDS term lowers the current in saturation where velocity
+        # saturation rules (theta_vds > 0), and raises it where the drain's series resistance does (theta_vds < 0).
+        # The floor keeps a negative theta_vds from driving the current through zero.
+        overdrive = scale * inverted
+        vdsat = overdrive / n + 4 * ut
+        effective = vds / numpy.sqrt(numpy.sqrt(1 + numpy.square(numpy.square(vds / vdsat))))  # fourth-power smooth minimum
+        degradation = numpy.maximum(1 + device["theta"] * overdrive + device["theta_vds"] * effective, 0.2)
+        return self.specific * (forward - reverse) / degradation * (1 + device["clm"] * (vds - effective))
+
+
 def channel(device, vgs, vds, vsb, w, l, temp):
     """Drain current for VDS >= 0, magnitudes, in A."""
-    vgs, vds, vsb = (numpy.asarray(value, float) for value in (vgs, vds, vsb))
-    ut, n = thermal_voltage(temp), device["n"]
-    drive = vgs - threshold(device, vds, vsb)
-    forward = softplus(drive / (2 * n * ut)) ** 2
-    reverse = softplus((drive - n * vds) / (2 * n * ut)) ** 2
-    specific = 2 * n * device["ucox"] * w / l * ut**2
-
-    # Mobility falls with the overdrive. The VDS term lowers the current in saturation where velocity
-    # saturation rules (theta_vds > 0), and raises it where the drain's series resistance does (theta_vds < 0).
-    # The floor keeps a negative theta_vds from driving the current through zero.
-    overdrive = 2 * n * ut * softplus(drive / (2 * n * ut))
-    vdsat = overdrive / n + 4 * ut
-    effective = vds / (1 + (vds / vdsat) ** VDSAT_SMOOTHING) ** (1 / VDSAT_SMOOTHING)
-    degradation = numpy.maximum(1 + device["theta"] * overdrive + device["theta_vds"] * effective, 0.2)
-    return specific * (forward - reverse) / degradation * (1 + device["clm"] * (vds - effective))
+    return Channel(device, vsb, w, l, temp)(vgs, vds)
 
 
 def current(device, gate, drain, source, w, l, temp):

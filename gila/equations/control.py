@@ -1,4 +1,6 @@
+import json
 import re
+import weakref
 from pathlib import Path
 
 import numpy
@@ -21,12 +23,14 @@ COUNT = 240  # grid steps of a wave in each window, a multiple of 4
 STEPS = 20  # most integration steps in a window, per grid step
 MOVE = 0.03  # V, the most that a node moves in one step
 NUDGE = 1e-3  # V, for a node's own conductance
-WINDOWS = 12  # windows before a node that has not switched is an error
+WINDOWS = 12  # windows of time that a stage may run for
+MOST_NAMED = 4  # points named in one message
 DEPTH = 4  # devices in the longest series stack
 LATCH = spad.STATE_RESISTANCE * spad.STATE_CAPACITANCE  # s, the SPAD model's latch
 QUENCHED = 0.5  # V above vex at which the quench delay ends
 STALL = 1e-3  # V, a node moving less than this over the last part of a window has settled
 SETTLING = 0.25  # of a window, the span over which a node must move less than STALL
+TAIL = 4  # grid steps in one integration step, once a stage is done and its nodes only settle
 PAST = 1e-15  # s, how far past its end a wave may be read without being settled
 READY = 0.1  # of vex, ANODE's level at which the front end is ready again
 TABLE_STEPS = 48  # levels of the trigger's input and output across the supply
@@ -37,6 +41,8 @@ EARLY = 0.3  # of VDD, where a delay node hands over to the gates that it drives
 FLOOR = 1e-30  # A, keeps an off stack's resistance finite
 TRIODE = 0.5  # of a gate's area coupled to a diffusion in triode
 SATURATED = 0.4 * 2 / 3  # and to the drain in saturation
+SET_NETS = ("ANODE", "DET", "SOUT", "SN", "L", "Q2", "LN", "SENSE", "QONB", "QON", "QN", "QNB", "QS", "QOFF")
+TIMED_BEFORE = weakref.WeakKeyDictionary()  # fits: {what was timed: its result}
 
 
 # CIRCUIT
@@ -206,6 +212,8 @@ class Wave:
     def __init__(self, start, step, values, settled=False, what="a wave"):
         self.start, self.step, self.values = numpy.asarray(start, float), numpy.asarray(step, float), values
         self.settled, self.what = settled, what
+        self.rows = numpy.arange(values.shape[0])
+        self.end = self.start + self.step * (values.shape[1] - 1)
 
     def check(self, time):
         if self.settled:
@@ -216,10 +224,6 @@ class Wave:
                             f"not settled")
 
     @property
-    def end(self):
-        return self.start + self.step * (self.values.shape[1] - 1)
-
-    @property
     def last(self):
         return self.values[:, -1]
 
@@ -228,17 +232,22 @@ class Wave:
         position = (time - self.start) / self.step
         index = numpy.clip(numpy.floor(position), 0, self.values.shape[1] - 2).astype(int)
         share = numpy.clip(position - index, 0.0, 1.0)
-        rows = numpy.arange(self.values.shape[0])
-        return self.values[rows, index] * (1 - share) + self.values[rows, index + 1] * share
+        return self.values[self.rows, index] * (1 - share) + self.values[self.rows, index + 1] * share
 
     def slope(self, time):
         """dV/dt in V/s at time, held at zero outside the wave."""
+        return self.both(time)[1]
+
+    def both(self, time):
+        """The level and dV/dt at time; the slope is held at zero outside the wave."""
         self.check(time)
         position = (time - self.start) / self.step
-        inside = (position >= 0) & (position <= self.values.shape[1] - 1)
-        index = numpy.clip(numpy.floor(position), 0, self.values.shape[1] - 2).astype(int)
-        rows = numpy.arange(self.values.shape[0])
-        return numpy.where(inside, (self.values[rows, index + 1] - self.values[rows, index]) / self.step, 0.0)
+        last = self.values.shape[1] - 1
+        index = numpy.minimum(numpy.maximum(numpy.floor(position), 0), last - 1).astype(int)
+        below, above = self.values[self.rows, index], self.values[self.rows, index + 1]
+        share = numpy.minimum(numpy.maximum(position - index, 0.0), 1.0)
+        inside = (position >= 0) & (position <= last)
+        return below * (1 - share) + above * share, numpy.where(inside, (above - below) / self.step, 0.0)
 
     def crossing(self, level, rising, after=None):
         """The first time in each row at which the node crosses level in the given sense, NaN where it does not."""
@@ -272,6 +281,39 @@ class Wave:
         return Wave(self.start, step, values, later.settled, later.what)
 
 
+class Bundle:
+    """Several waves read together at one time in each row: their rows stacked, each padded with its last level.
+
+    Each wave keeps its own grid, end and settling, so a read gives what each wave's own both() gives.
+    """
+
+    def __init__(self, waves):
+        self.waves = list(waves)
+        longest = max(wave.values.shape[1] for wave in self.waves)
+        self.values = numpy.concatenate([numpy.pad(wave.values, ((0, 0), (0, longest - wave.values.shape[1])), mode="edge")
+                                         for wave in self.waves])
+        self.start, self.step, self.end = (numpy.concatenate([getattr(wave, key) for wave in self.waves])
+                                           for key in ("start", "step", "end"))
+        self.last = numpy.concatenate([numpy.full(wave.values.shape[0], wave.values.shape[1] - 1) for wave in self.waves])
+        self.moving = numpy.concatenate([numpy.full(wave.values.shape[0], not wave.settled) for wave in self.waves])
+        self.rows = numpy.arange(self.values.shape[0])
+        self.shape = (len(self.waves), self.values.shape[0] // len(self.waves))
+
+    def both(self, time):
+        """(levels, dV/dt) of every wave at time, one row of waves each."""
+        time = numpy.tile(time, self.shape[0])
+        if numpy.any(self.moving & (time - self.end > PAST)):
+            for wave, part in zip(self.waves, numpy.split(time, self.shape[0])):
+                wave.check(part)
+        position = (time - self.start) / self.step
+        index = numpy.minimum(numpy.maximum(numpy.floor(position), 0), self.last - 1).astype(int)
+        below, above = self.values[self.rows, index], self.values[self.rows, index + 1]
+        share = numpy.minimum(numpy.maximum(position - index, 0.0), 1.0)
+        inside = (position >= 0) & (position <= self.last)
+        return ((below * (1 - share) + above * share).reshape(self.shape),
+                numpy.where(inside, (above - below) / self.step, 0.0).reshape(self.shape))
+
+
 def level(source, time):
     return source.at(time) if isinstance(source, Wave) else source
 
@@ -287,22 +329,113 @@ def first(wave, level_at, rising, what, rows, after=None):
 
 # NODES
 
+def stacked(tables, key):
+    """One parameter of several fitted devices as rows of an array."""
+    return numpy.array([numpy.broadcast_to(table[key], table["vt"].shape) for table in tables], float)
+
+
 class Nodes:
-    """Nets of the circuit integrated together; every gate that they see is a wave, a level or one of them."""
+    """Nets of the circuit integrated together; every gate that they see is a wave, a level or one of them.
+
+    Every device of every net is evaluated in one model call per step, for every row, with the nets at their
+    levels and each net nudged by NUDGE on a second layer, which gives each node its own conductance.
+    """
 
     def __init__(self, circuit, rows, nets, inputs, supplies, extra=None, custom=None, loads=None):
         self.rows, self.nets = rows, list(nets)
         self.inputs, self.supplies, self.extra, self.custom = dict(inputs), dict(supplies), extra or {}, custom or {}
-        self.paths, self.fixed, self.caps, self.couplings = {}, {}, {}, {}
+        count, index = len(rows), {net: place for place, net in enumerate(self.nets)}
+
+        # Sources of a gate: the nets, each input wave, then each fixed level
+        self.waves = list({id(source): source for source in self.inputs.values() if isinstance(source, Wave)}.values())
+        wave_of = {id(wave): len(self.nets) + place for place, wave in enumerate(self.waves)}
+        fixed, fixed_of = [], {}
+
+        def source(net):
+            if net in index:
+                return index[net]
+            if net in self.supplies:
+                given = self.supplies[net]
+            elif isinstance(self.inputs[net], Wave):
+                return wave_of[id(self.inputs[net])]
+            else:
+                given = self.inputs[net]
+            if net not in fixed_of:
+                fixed_of[net] = len(self.nets) + len(self.waves) + len(fixed)
+                fixed.append(numpy.broadcast_to(numpy.asarray(given, float), (count,)))
+            return fixed_of[net]
+
+        # Series stacks, entered device by device, stack by stack
+        devices, self.stack_net, self.stack_top, self.stack_sign, starts = [], [], [], [], []
         for net in self.nets:
-            self.fixed[net] = circuit.capacitance(net) + (loads or {}).get(net, 0.0)
-            self.caps[net] = [(device.kind, device.w, device.l, rows.device(device.kind, device.l)["vt"], device.nmos,
-                               supplies[device.b]) for device in circuit.gates(net)]
-            self.couplings[net] = [(device.g, device.kind, device.w, device.l, rows.device(device.kind, device.l)["vt"],
-                                    device.nmos, supplies[device.b]) for device in circuit.devices.values()
-                                   if net in (device.d, device.s) and not device.capacitor
-                                   and isinstance(self.inputs.get(device.g), Wave)]
-            self.paths[net] = [] if net in self.custom else self.stacks(circuit, rows, net)
+            if net in self.custom:
+                continue
+            for supply, nmos, stack in self.stacks(circuit, rows, net):
+                starts.append(len(devices))
+                self.stack_net.append(index[net])
+                self.stack_top.append(self.supplies[supply])
+                self.stack_sign.append(1.0 if nmos else -1.0)
+                devices += [(fitted, w, l, source(gate), len(starts) - 1) for fitted, w, l, gate in stack]
+        self.starts = numpy.array(starts, int)
+        self.stack_net = numpy.array(self.stack_net, int)
+        self.stack_top = numpy.array(self.stack_top, float)[:, None]
+        self.stack_sign = numpy.array(self.stack_sign, float)[:, None]
+        if devices:
+            tables = [fitted for fitted, *_ in devices]
+            self.channel = model.Channel({key: stacked(tables, key) for key in model.PARAMETERS + ("phi",)}, 0.0,
+                                         numpy.array([[w] for _, w, *_ in devices], float),
+                                         numpy.array([[l] for _, _, l, *_ in devices], float), rows.temp)
+            self.gate_source = numpy.array([place for *_, place, _ in devices], int)
+            self.device_stack = numpy.array([stack for *_, stack in devices], int)
+            self.device_sign = self.stack_sign[self.device_stack]
+            self.device_top = self.stack_top[self.device_stack]
+            # A gate on the stack's own net moves with that net's nudge; every other gate stays
+            own = NUDGE * (self.gate_source == self.stack_net[self.device_stack])[:, None]
+            self.own_gate = numpy.stack([numpy.zeros(own.shape), own])
+        # Each net's stacks summed into its current, pull-downs taken negative
+        self.net_stacks = numpy.zeros((len(self.nets), len(starts)))
+        for stack, net in enumerate(self.stack_net):
+            self.net_stacks[net, stack] = -self.stack_sign[stack, 0]
+
+        # Gates on each net, and devices whose diffusion on a net is coupled to a moving input gate
+        gates, couplings = [], []
+        self.fixed = numpy.zeros((len(self.nets), 1))
+        for net in self.nets:
+            self.fixed[index[net], 0] = circuit.capacitance(net) + (loads or {}).get(net, 0.0)
+            gates += [(index[net], device, supplies[device.b]) for device in circuit.gates(net)]
+            couplings += [(index[net], device, supplies[device.b]) for device in circuit.devices.values()
+                          if net in (device.d, device.s) and not device.capacitor
+                          and isinstance(self.inputs.get(device.g), Wave)]
+        self.gates = self.table(gates, rows, len(self.nets))
+        self.couplings = self.table(couplings, rows, len(self.nets))
+        if couplings:
+            self.coupling_wave = numpy.array([wave_of[id(self.inputs[device.g])] - len(self.nets)
+                                              for _, device, _ in couplings], int)
+        self.fixed_levels = numpy.array(fixed, float).reshape(len(fixed), count)
+        self.bundle = Bundle(self.waves) if self.waves else None
+
+    @staticmethod
+    def table(entries, rows, nets):
+        """Arrays of gate entries (net, device, bulk level): sizes and constants as columns, VT in each row."""
+        if not entries:
+            return None
+        kinds = [device.kind for _, device, _ in entries]
+        column = lambda values: numpy.array(values, float)[:, None]
+        found = {"w": column([device.w for _, device, _ in entries]), "l": column([device.l for _, device, _ in entries]),
+                 "sign": column([1.0 if device.nmos else -1.0 for _, device, _ in entries]),
+                 "bulk": column([bulk for *_, bulk in entries]),
+                 "inversion": column([holdoff.INVERSION_FF_UM2[kind] for kind in kinds]),
+                 "depletion": column([holdoff.DEPLETION_FF_UM2[kind] for kind in kinds]),
+                 "vt": numpy.array([rows.device(device.kind, device.l)["vt"] for _, device, _ in entries], float),
+                 "net": numpy.array([net for net, *_ in entries], int)}
+        found["sum"] = numpy.zeros((nets, len(entries)))
+        found["sum"][found["net"], numpy.arange(len(entries))] = 1.0
+        found["spread"] = holdoff.CV_SPREAD * model.thermal_voltage(rows.temp)
+        found["swing"] = found["inversion"] - found["depletion"]
+        found["scale"] = 1e-15 * found["w"]
+        found["area"] = 1e-15 * found["w"] * found["l"] * found["inversion"]
+        found["edge"] = 1e-15 * found["w"] * holdoff.GATE_EDGE_FF_UM / 2
+        return found
 
     def stacks(self, circuit, rows, net):
         found = []
@@ -317,76 +450,69 @@ class Nodes:
                                                  for device in path]))
         return found
 
-    def gate(self, net, time, state):
-        if net in state:
-            return state[net]
-        if net in self.supplies:
-            return self.supplies[net]
-        return level(self.inputs[net], time)
-
-    def coupled(self, net, time, state):
-        """Capacitance in F from a node to the moving gates of devices on it, and the current that they inject.
+    def coupled(self, levels, inputs, slopes):
+        """Capacitance in F from each node to the moving gates of devices on it, and the current that they inject.
 
         A device couples half its channel to each diffusion in triode, and 40 % of the channel charge to its
         drain in saturation (the kit's xpart = 0), so an input that turns such a device on or off kicks the node
         the other way first. The device's far side is taken at its rail.
         """
-        capacitance, injected = 0.0, 0.0
-        for gate, kind, w, l, vt, nmos, bulk in self.couplings[net]:
-            source = self.inputs[gate]
-            drive = source.at(time) - bulk if nmos else bulk - source.at(time)
-            across = numpy.abs(state[net] - bulk)
-            triode = holdoff.inverted(drive - across, vt, self.rows.temp)
-            saturated = numpy.maximum(holdoff.inverted(drive, vt, self.rows.temp) - triode, 0.0)
-            area = 1e-15 * w * l * holdoff.INVERSION_FF_UM2[kind]
-            edge = 1e-15 * w * holdoff.GATE_EDGE_FF_UM / 2
+        table = self.couplings
+        if table is None:
+            return 0.0, 0.0
+        drive = table["sign"] * (inputs[self.coupling_wave] - table["bulk"])
+        across = numpy.abs(levels[:, table["net"]] - table["bulk"])
+        triode = holdoff.occupied(drive - across, table["vt"], table["spread"])
+        saturated = numpy.maximum(holdoff.occupied(drive, table["vt"], table["spread"]) - triode, 0.0)
+        area, edge = table["area"], table["edge"]
 
-            # The saturated channel's share does not follow the drain, so it only injects
-            share = edge + area * TRIODE * triode
-            capacitance = capacitance + share
-            injected = injected + (share + area * SATURATED * saturated) * source.slope(time)
-        return capacitance, injected
+        # The saturated channel's share does not follow the drain, so it only injects
+        share = edge + area * TRIODE * triode
+        injected = (share + area * SATURATED * saturated) * slopes[self.coupling_wave]
+        return table["sum"] @ share, table["sum"] @ injected
 
-    def current(self, net, time, state):
-        """Net current in A into a node."""
-        if net in self.custom:
-            return self.custom[net](time, state)
-        total = 0.0
-        for supply, nmos, stack in self.paths[net]:
+    def capacitance(self, levels):
+        table = self.gates
+        if table is None:
+            return self.fixed
+        drive = table["sign"] * (levels[:, table["net"]] - table["bulk"])
+        area = table["depletion"] + table["swing"] * holdoff.occupied(drive, table["vt"], table["spread"])
+        return self.fixed + table["sum"] @ (table["scale"] * (table["l"] * area + holdoff.GATE_EDGE_FF_UM))
+
+    def current(self, time, levels, sources):
+        """Net current in A into each node, at the nets' levels and with each nudged alone; sources holds the
+        level of every gate's source, unnudged."""
+        total = numpy.zeros(levels.shape)
+        if len(self.starts):
             # A stack passes the harmonic sum of its devices' currents, each taken with the whole drop across it
-            top = self.supplies[supply]
-            drop = state[net] - top if nmos else top - state[net]
-            resistance = 0.0
-            for fitted, w, l, gate in stack:
-                drive = self.gate(gate, time, state) - top if nmos else top - self.gate(gate, time, state)
-                flowing = model.current(fitted, drive, numpy.abs(drop), 0.0, w, l, self.rows.temp)
-                resistance = resistance + 1 / numpy.maximum(flowing, FLOOR)
-            flowing = numpy.sign(drop) / resistance
-            total = total - flowing if nmos else total + flowing
-        if net in self.extra:
-            total = total + self.extra[net](time, state)
+            drop = self.stack_sign * (levels[:, self.stack_net] - self.stack_top)
+            gates = sources[self.gate_source] + self.own_gate
+            drive = self.device_sign * (gates - self.device_top)
+            flowing = self.channel(drive, numpy.abs(drop)[:, self.device_stack])
+            resistance = numpy.add.reduceat(1 / numpy.maximum(flowing, FLOOR), self.starts, axis=1)
+            total = self.net_stacks @ (numpy.sign(drop) / resistance)
+        # A custom or extra current sees its own net on both layers at once and every other net unnudged
+        for place, net in enumerate(self.nets):
+            if net in self.custom or net in self.extra:
+                state = dict(zip(self.nets, levels[0])) | {net: levels[:, place]}
+                if net in self.custom:
+                    total[:, place] = self.custom[net](time, state)
+                else:
+                    total[:, place] = total[:, place] + self.extra[net](time, state)
         return total
-
-    def capacitance(self, net, state):
-        total = self.fixed[net]
-        for kind, w, l, vt, nmos, bulk in self.caps[net]:
-            drive = state[net] - bulk if nmos else bulk - state[net]
-            total = total + holdoff.gate(kind, w, l, vt, drive, self.rows.temp)
-        return total
-
-    def rate(self, net, time, state):
-        """dV/dt of a node in V/s."""
-        capacitance, injected = self.coupled(net, time, state)
-        return (self.current(net, time, state) + injected) / (self.capacitance(net, state) + capacitance)
 
     def rates(self, time, state):
-        """dV/dt of every node, and its derivative in its own level (1/s), by a small difference."""
-        found, gains = {}, {}
-        for net in self.nets:
-            found[net] = self.rate(net, time, state)
-            nudged = self.rate(net, time, state | {net: state[net] + NUDGE})
-            gains[net] = numpy.minimum((nudged - found[net]) / NUDGE, 0.0)
-        return found, gains
+        """dV/dt of every node in V/s, and its derivative in its own level (1/s), by a small difference."""
+        levels = numpy.empty((2,) + state.shape)
+        levels[0], levels[1] = state, state + NUDGE
+        if self.bundle is None:
+            inputs = slopes = numpy.zeros((0, len(self.rows)))
+        else:
+            inputs, slopes = self.bundle.both(time)
+        sources = numpy.concatenate([state, inputs, self.fixed_levels])
+        coupled, injected = self.coupled(levels, inputs, slopes)
+        found = (self.current(time, levels, sources) + injected) / (self.capacitance(levels) + coupled)
+        return found[0], numpy.minimum((found[1] - found[0]) / NUDGE, 0.0)
 
 
 def resample(times, values, start, span, count):
@@ -404,23 +530,31 @@ def settled(waves, window):
     return found
 
 
-def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True):
+def label(rows, index):
+    corner, temp, *extra = rows.keys[index]
+    return point_name(corner, {"rvcr": extra[0], "temp": temp} if extra else {"temp": temp})
+
+
+def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True, limit=None):
     """Waves of the nodes from start (s, each row), window by window, until done(waves) holds in every row.
 
     With settle, the nodes must also have settled, and their waves can then be read past their ends. A stage
     whose nodes are still moving when it ends (a delay node, ANODE stalled on its way) is run without.
     initial maps each net to its level at start. Each node takes a linearly implicit Euler step, with its own
     conductance taken by a small difference so that a node much faster than the step stays stable. A step is
-    at most a count-th of the window and moves no node by more than MOVE.
+    at most a count-th of the window and moves no node by more than MOVE. Whole windows run until done holds,
+    then quarters until the nodes have settled, for at most WINDOWS windows or, where limit is given as (time
+    in s, what sets it), up to that time. A stage that has not ended by then is a fault of the circuit at that
+    point, and the error names the nets' levels there.
     """
     start = numpy.broadcast_to(numpy.asarray(start, float), (len(nodes.rows),)).copy()
     window = numpy.broadcast_to(numpy.asarray(window, float), start.shape).copy()
-    state = {net: numpy.broadcast_to(numpy.asarray(initial[net], float), start.shape).copy() for net in nodes.nets}
+    state = numpy.array([numpy.broadcast_to(numpy.asarray(initial[net], float), start.shape) for net in nodes.nets])
+    longest = numpy.maximum(WINDOWS * window, limit[0] if limit else 0.0)
     time = start.copy()
-    times, columns = [time.copy()], {net: [state[net].copy()] for net in nodes.nets}
-    # Whole windows until done holds, then quarters of a window until the nodes have settled
+    times, columns = [time], [state]
     quarters, finished = 0, False
-    for _ in range(WINDOWS):
+    while numpy.all(window * (quarters + (1 if finished else 4)) / 4 <= longest * (1 + 1e-9)):
         quarters += 1 if finished else 4
         end = start + window * quarters / 4
         for _ in range(STEPS * count):
@@ -428,27 +562,51 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True
             if numpy.all(remaining <= 0):
                 break
             rates, gains = nodes.rates(time, state)
-            fastest = numpy.max([numpy.abs(rates[net]) for net in nodes.nets], axis=0)
-            step = numpy.minimum(numpy.minimum(window / count, remaining), MOVE / numpy.maximum(fastest, 1.0))
+            fastest = numpy.max(numpy.abs(rates), axis=0)
+            widest = window / count * (TAIL if finished else 1)
+            step = numpy.minimum(numpy.minimum(widest, remaining), MOVE / numpy.maximum(fastest, 1.0))
             step = numpy.where(remaining > 0, step, 0.0)
-            state = {net: state[net] + step * rates[net] / (1 - step * gains[net]) for net in nodes.nets}
+            state = state + step * rates / (1 - step * gains)
             time = time + step
-            times.append(time.copy())
-            for net in nodes.nets:
-                columns[net].append(state[net].copy())
+            times.append(time)
+            columns.append(state)
         else:
             raise GilaError(f"{what} took more than {STEPS * count} steps in one window")
-        recorded = numpy.stack(times, axis=1)
+        recorded, values = numpy.stack(times, axis=1), numpy.stack(columns, axis=2)
         span, points = window * quarters / 4, count * quarters // 4
-        waves = {net: Wave(start, span / points, resample(recorded, numpy.stack(columns[net], axis=1), start, span, points),
+        waves = {net: Wave(start, span / points, resample(recorded, values[place], start, span, points),
                            what=f"{net} of {what}")
-                 for net in nodes.nets}
+                 for place, net in enumerate(nodes.nets)}
         finished = finished or bool(numpy.all(done(waves)))
         if finished and (not settle or numpy.all(settled(waves, window))):
             for wave in waves.values():
                 wave.settled = settle
             return waves
-    raise GilaError(f"{what} has not settled after {WINDOWS} windows")
+    raise GilaError(unended(nodes, waves, done, what, window, limit, finished))
+
+
+def unended(nodes, waves, done, what, window, limit, finished):
+    """Why a stage did not end: its nodes stalled short of the event, still moving, or not yet settled."""
+    ran = 1e9 * float(next(iter(waves.values())).end[0] - next(iter(waves.values())).start[0])
+    bound = f", the longest that {limit[1]} allows" if limit else ""
+
+    def moved(index, span):
+        return {net: float(wave.last[index] - wave.at(wave.end - span)[index]) for net, wave in waves.items()}
+
+    if not finished:
+        missing = numpy.flatnonzero(numpy.logical_not(done(waves)))
+        index = int(missing[0])
+        where = ", ".join(label(nodes.rows, row) for row in missing[:MOST_NAMED]) + (" and more" if len(missing) > MOST_NAMED else "")
+        levels = ", ".join(f"{net} at {wave.last[index]:.3f} V" for net, wave in waves.items())
+        if all(abs(value) < STALL for value in moved(index, window).values()):
+            return f"{what} never happens at {where}: the stage stalls with {levels}"
+        return f"{what} has not happened {ran:.3g} ns into its stage at {where}{bound}: the stage ends with {levels}"
+    unsettled = numpy.flatnonzero(numpy.logical_not(settled(waves, window)))
+    index = int(unsettled[0])
+    span = SETTLING * window[index]
+    net, change = max(moved(index, span).items(), key=lambda item: abs(item[1]))
+    return (f"{what} has not settled {ran:.3g} ns into its stage at {label(nodes.rows, index)}{bound}: {net} stands at "
+            f"{waves[net].last[index]:.3f} V and moved by {1e3 * change:+.2f} mV in the last {1e9 * span:.3g} ns")
 
 
 # TRIGGER
@@ -463,13 +621,19 @@ class Trigger:
             raise GilaError("the trigger's equations take one length for all six devices")
         length = lengths.pop()
         widths = {name: device["w"] for name, device in sizes.items()}
-        nmos = {key: value[:, None] for key, value in rows.device(schmitt.kind_of("MN1"), length).items()}
-        pmos = {key: value[:, None] for key, value in rows.device(schmitt.kind_of("MP1"), length).items()}
+
+        # Once for each corner and temperature, whatever else a row sets
+        pairs = [(corner, temp) for corner, temp, *_ in rows.keys]
+        unique = list(dict.fromkeys(pairs))
+        picked = Rows(rows.fits, unique)
+        nmos = {key: value[:, None] for key, value in picked.device(schmitt.kind_of("MN1"), length).items()}
+        pmos = {key: value[:, None] for key, value in picked.device(schmitt.kind_of("MP1"), length).items()}
         self.levels = numpy.linspace(0.0, vdd, TABLE_STEPS + 1)
-        vin, vout = (numpy.broadcast_to(grid.ravel(), (len(rows), grid.size))
+        vin, vout = (numpy.broadcast_to(grid.ravel(), (len(unique), grid.size))
                      for grid in numpy.meshgrid(self.levels, self.levels, indexing="ij"))
-        trigger = schmitt.Trigger(vdd, nmos, pmos, widths, length, rows.temp[:, None])
-        self.table = schmitt.output_current(trigger, vin, vout).reshape(len(rows), len(self.levels), len(self.levels))
+        trigger = schmitt.Trigger(vdd, nmos, pmos, widths, length, picked.temp[:, None])
+        table = schmitt.output_current(trigger, vin, vout).reshape(len(unique), len(self.levels), len(self.levels))
+        self.table = table[[unique.index(pair) for pair in pairs]]
 
     def current(self, vin, vout):
         """Current in A into the output node, by bilinear interpolation in each row."""
@@ -493,12 +657,14 @@ def crossed(net, level_at, rising):
     return done
 
 
-def crossed_or_stalled(net, level_at, rising, window):
-    """Done where the net has crossed level_at, or has moved by less than STALL over the last window."""
+def crossed_or_stalled(net, level_at, rising, window, after):
+    """Done where the net has crossed level_at, or has moved by less than STALL over the last window, which
+    must begin at or after the instant (s, each row) from which the net could move on."""
     def done(waves):
         wave = waves[net]
         moved = numpy.abs(wave.last - wave.at(wave.end - window))
-        return numpy.isfinite(wave.crossing(level_at, rising)) | ((wave.end - wave.start > window) & (moved < STALL))
+        begun = wave.end - numpy.maximum(wave.start, after) > window
+        return numpy.isfinite(wave.crossing(level_at, rising)) | (begun & (moved < STALL))
     return done
 
 
@@ -518,6 +684,7 @@ class Pulse:
         self.rs = 1e3 * section["rs_kohm"]
         self.loads = {"ANODE": 1e-15 * section["cj_ff"], "SENSE": 1e-15 * section["sense_load_ff"]}
         self.supplies = supplies(spec)
+        self.limit = (1e-9 * section["dead_time_max_ns"], f"front_end.dead_time_max_ns = {section['dead_time_max_ns']:g} ns")
         self.waves, self.times = {}, {}
         self.zero = numpy.zeros(len(rows))
 
@@ -525,7 +692,9 @@ class Pulse:
         return Nodes(self.circuit, self.rows, nets, inputs, self.supplies, extra, custom, self.loads)
 
     def run(self, nets, inputs, start, window, initial, done, what, extra=None, custom=None, settle=True):
-        return simulate(self.nodes(nets, inputs, extra, custom), start, window, initial, done, what, settle=settle)
+        # No stage of one event can outlast the dead time that the specification allows
+        return simulate(self.nodes(nets, inputs, extra, custom), start, window, initial, done, what, settle=settle,
+                        limit=self.limit)
 
     def time(self, wave, level_at, rising, what, after=None):
         return first(wave, level_at, rising, what, self.rows, after)
@@ -573,9 +742,11 @@ class Pulse:
         shifter = self.run(["QN", "QNB", "QS", "QOFF"], {"QON": quench["QON"], "QONB": quench["QONB"]}, start, FAST,
                            {"QN": self.vddh, "QNB": 0.0, "QS": 0.0, "QOFF": vdd}, crossed("QOFF", 0.1 * vdd, False),
                            "the up shifter setting")
-        # A quench device too weak for the VCR stalls ANODE below vex + 0.5 V: that row has no quench delay
+        # A quench device too weak for the VCR stalls ANODE below vex + 0.5 V: that row has no quench delay. ANODE
+        # rests at the avalanche level until QN falls, which is no stall.
+        falls = self.time(shifter["QN"], self.vddh / 2, False, "QN falling")
         anode = self.run(["ANODE"], fixed | {"QN": shifter["QN"]}, self.zero, 2 * FAST, {"ANODE": 0.0},
-                         crossed_or_stalled("ANODE", self.vex + QUENCHED, True, FAST), "the quench",
+                         crossed_or_stalled("ANODE", self.vex + QUENCHED, True, FAST, falls), "the quench",
                          {"ANODE": self.avalanche}, settle=False)["ANODE"]
         self.waves |= {"ANODE": anode, "DET": det, "L": latch["L"], "LN": sense["LN"], "QN": shifter["QN"]}
         self.times["sense"] = self.time(sense["SENSE"], half, True, "SENSE rising")
@@ -657,8 +828,8 @@ class Pulse:
         times["sense_again"] = self.time(again["SENSE"], half, True, "SENSE rising again")
 
     def figures(self):
-        """{figure: values in each row} of the pulse bench, and of the control's own timing."""
-        self.set()
+        """{figure: values in each row} of the pulse bench, and of the control's own timing, from the waves and
+        times of set()."""
         self.hold()
         self.release()
         self.recharge()
@@ -757,12 +928,43 @@ def point(spec, section, lengths):
 
 # TIMING
 
+def remembered(fits, key, make):
+    """What make() gives, timed once for each key and set of fits; the result must not be changed."""
+    found = TIMED_BEFORE.setdefault(fits, {})
+    if key not in found:
+        found[key] = make()
+    return found[key]
+
+
 def pulse(spec, fits, points):
-    """(rows, circuit, {figure: values in each row}) of one event at every point of the pulse bench."""
-    rows = pulse_rows(spec, fits)
-    circuit = Circuit(points)
-    run = Pulse(spec, rows, circuit, Trigger(rows, points[schmitt.CELL], spec["vdd"]), vtunes(spec, rows, circuit))
-    return rows, circuit, run.figures()
+    """(rows, circuit, {figure: values in each row}) of one event at every point of the pulse bench.
+
+    A pulse is timed once for the same fits, specification and devices. The trigger's table, and the set up to
+    the quench, are shared by pulses whose circuits differ in the delay capacitors alone, because no net of the
+    set carries a capacitor.
+    """
+    devices = {name: point.get("devices") for name, point in points.items()}
+
+    def timed():
+        rows = pulse_rows(spec, fits)
+        circuit = Circuit(points)
+        trigger = remembered(fits, json.dumps(["trigger", rows.keys, devices[schmitt.CELL], spec["vdd"]], sort_keys=True),
+                             lambda: Trigger(rows, points[schmitt.CELL], spec["vdd"]))
+        run = Pulse(spec, rows, circuit, trigger, vtunes(spec, rows, circuit))
+        carried = {net for name in CHARGERS for net in (circuit.devices[name].d, circuit.devices[name].g)}
+        shared = devices
+        if not carried & set(SET_NETS):
+            shared = devices | {CELL: {name: device for name, device in devices[CELL].items() if name not in CHARGERS}}
+
+        def quench():
+            run.set()
+            return dict(run.waves), dict(run.times)
+
+        waves, times = remembered(fits, json.dumps(["set", spec, shared], sort_keys=True), quench)
+        run.waves, run.times = dict(waves), dict(times)
+        return rows, circuit, run.figures()
+
+    return remembered(fits, json.dumps(["pulse", spec, devices], sort_keys=True), timed)
 
 
 def node_capacitance(circuit, rows, net, levels):
@@ -793,12 +995,14 @@ def threshold(circuit, rows, output, nmos_name, pmos_name, vdd):
     return holdoff.switching_point(picked[0], picked[1], rows.temp, vdd)
 
 
-def charging(circuit, rows, capacitor, vdd, levels):
-    """Time in s in each row for the delay node of a capacitor to charge to the switching level of its gate."""
+def charging(circuit, rows, capacitor, vdd, levels, stop=None):
+    """Time in s in each row for the delay node of a capacitor to charge to the switching level of its gate,
+    or to stop (V in each row) where given."""
     net, output, nmos_name, pmos_name = DELAYS[capacitor]
     charger = circuit.devices[CHARGERS[capacitor]]
     fitted = rows.device(charger.kind, charger.l)
-    stop = threshold(circuit, rows, output, nmos_name, pmos_name, vdd)
+    if stop is None:
+        stop = threshold(circuit, rows, output, nmos_name, pmos_name, vdd)
     return holdoff.delay_time((fitted, charger.w, charger.l, rows.temp), node_capacitance(circuit, rows, net, levels),
                               stop, vdd)
 
@@ -870,11 +1074,13 @@ def design(spec, fits, cell, sized=None):
         targets = {"MCDH": 1e-9 * section["holdoff_min_ns"], "MCDR": needed, "MCDL": 1e-9 * section["sense_low_min_ns"]}
         chosen = {}
         for capacitor, figure in TIMED.items():
-            around = 1e-9 * figures[figure] - charging(circuit, rows, capacitor, vdd, levels)
+            # The gate that a delay node drives switches at a level that its capacitor does not move
+            stop = threshold(circuit, rows, *DELAYS[capacitor][1:], vdd)
+            around = 1e-9 * figures[figure] - charging(circuit, rows, capacitor, vdd, levels, stop)
 
-            def slack(length, capacitor=capacitor, around=around):
+            def slack(length, capacitor=capacitor, around=around, stop=stop):
                 trial = Circuit(others | {CELL: point(spec, section, dict(lengths, **{capacitor: length}))})
-                return charging(trial, rows, capacitor, vdd, levels) + around - targets[capacitor]
+                return charging(trial, rows, capacitor, vdd, levels, stop) + around - targets[capacitor]
 
             chosen[capacitor] = holdoff.size_length(slack, section["pmos_length_um"], LABELS[capacitor])
 

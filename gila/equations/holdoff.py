@@ -23,7 +23,12 @@ LONGEST = 40.0  # um, the longest capacitor searched
 
 def inverted(drive, vt, temp):
     """Share of a gate's area in inversion at a gate drive (VGS, or VSG of a PMOS) in V."""
-    return 1 / (1 + numpy.exp(-(drive - vt) / (CV_SPREAD * model.thermal_voltage(temp))))
+    return occupied(drive, vt, CV_SPREAD * model.thermal_voltage(temp))
+
+
+def occupied(drive, vt, spread):
+    """The same, with the spread of the fall in V given."""
+    return 1 / (1 + numpy.exp(-(drive - vt) / spread))
 
 
 def gate(kind, w, l, vt, drive, temp):
@@ -111,14 +116,26 @@ def size_length(slack_of, least, label):
     def worst(length):
         return float(numpy.min(slack_of(length)))
 
-    if worst(least) >= 0:
+    at_low = worst(least)
+    if at_low >= 0:
         return least
-    if worst(LONGEST) < 0:
+    at_high = worst(LONGEST)
+    if at_high < 0:
         raise GilaError(f"{label}: no capacitor up to L = {LONGEST:g} um is long enough")
-    low, high = least, LONGEST
+
+    # The slack is close to linear in the length, so the bracket closes by regula falsi (Illinois)
+    low, high, side = least, LONGEST, 0
     while high - low > GRID / 2:
-        middle = (low + high) / 2
-        low, high = (middle, high) if worst(middle) < 0 else (low, middle)
+        guess = min(max(low + (high - low) * at_low / (at_low - at_high), low + GRID / 4), high - GRID / 4)
+        found = worst(guess)
+        if found < 0:
+            low, at_low = guess, found
+            at_high = at_high / 2 if side == -1 else at_high
+            side = -1
+        else:
+            high, at_high = guess, found
+            at_low = at_low / 2 if side == 1 else at_low
+            side = 1
     length = round(math.ceil(round(high / GRID, 6)) * GRID, 3)
     while worst(length) < 0:
         length = round(length + GRID, 3)

@@ -307,7 +307,9 @@ def size_anode(points, hv, front_end, fixed_ff, vcr_width, settings, least):
                                    lambda level, helps=helps, residue=residues[point.label]: residue - helps(level)))
         widths["MR"] = recharge.device(recharge_cases, hv["recharge_ns"], fixed_ff + junction * widths["MQ"], junction,
                                        vddh, READY * vex, least)
-        if widths == previous:
+
+        # Settled once no width moves by more than a drawing step, so a swing between two grid values ends too
+        if all(abs(widths[name] - previous[name]) <= quench.DRAWN + 1e-9 for name in widths):
             return widths, quench_cases, recharge_cases
     raise GilaError(f"the widths on ANODE did not settle within {ITERATIONS} rounds: {widths}")
 

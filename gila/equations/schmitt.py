@@ -86,6 +86,19 @@ class Trigger:
         columns = [numpy.asarray(value) for value in (temp, *offsets.values(), *nmos.values(), *pmos.values())]
         self.rows = max((column.shape[0] for column in columns if column.ndim), default=1)
 
+    def doubled(self):
+        """The same trigger with its rows taken twice, one block after the other."""
+        def twice(value):
+            return numpy.concatenate([value, value]) if numpy.ndim(value) else value
+
+        other = Trigger.__new__(Trigger)
+        other.vdd, other.length, other.rows = self.vdd, self.length, 2 * self.rows
+        other.temp = twice(numpy.asarray(self.temp, float))
+        other.widths = {name: twice(numpy.asarray(width, float)) for name, width in self.widths.items()}
+        other.devices = {name: {key: twice(numpy.asarray(value, float)) for key, value in fitted.items()}
+                         for name, fitted in self.devices.items()}
+        return other
+
     def current(self, name, nodes):
         """Current into the drain and out of the source of one device."""
         drain, gate, source = (nodes[terminal] for terminal in DEVICES[name])
@@ -167,13 +180,14 @@ def output_current(trigger, vin, vout):
 def ramped(trigger, vin, vout, sense, rate, capacitance):
     """Input level at which the output crosses VDD/2, with the input ramping at rate (V/s) from a fold.
 
-    sense is +1 for V_HL (input rising, output falling) and -1 for V_LH. Each step moves the output by dV and
+    sense is +1 for V_HL (input rising, output falling) and -1 for V_LH, in each row. Each step moves the output by dV and
     the input on until the output current has done it in the time the ramp takes: |dVIN| I = rate C |dV|, with I
     the logarithmic mean of the currents at both ends of the step, since the current grows about exponentially.
     """
     vin, vout = vin[:, None], vout[:, None]
+    sense = numpy.broadcast_to(numpy.asarray(sense, float), vin.shape[:1])[:, None]
     levels = vout + (trigger.vdd / 2 - vout) * numpy.concatenate([[0.0], numpy.geomspace(FIRST, 1.0, RAMP_STEPS)])
-    end = trigger.vdd if sense > 0 else 0.0
+    end = numpy.where(sense > 0, trigger.vdd, 0.0)
 
     def flowing(level_in, level_out):
         return numpy.maximum(-sense * output_current(trigger, level_in, level_out), FLOOR)
@@ -201,27 +215,37 @@ def output_capacitance(widths, length, load):
     return load + 2 / 3 * OXIDE * length * (widths["MN3"] + widths["MP3"]) * 1e-12
 
 
-def thresholds(trigger, where, ramp=None):
+def thresholds(trigger, where, ramp=None, static=False):
     """(V_HL, V_LH) in V for each row, from the fold windows of folds(); at the static folds, or where the
-    output crosses VDD/2 on a ramp given as (rate in V/s, output capacitance in F)."""
+    output crosses VDD/2 on a ramp given as (rate in V/s, output capacitance in F). With static, the pair at the
+    static folds follows the pair on the ramp."""
     low, high = where
     (v_hl, out_hl), (v_lh, out_lh) = extreme(trigger, high, +1), extreme(trigger, low, -1)
     if ramp is None:
         return v_hl, v_lh
-    return ramped(trigger, v_hl, out_hl, +1, *ramp), ramped(trigger, v_lh, out_lh, -1, *ramp)
+
+    # Both edges ramp together, on the trigger taken twice
+    rate, capacitance = ramp
+    count = len(v_hl)
+    both = trigger.doubled()
+    sense = numpy.repeat([1.0, -1.0], count)
+    found = ramped(both, numpy.concatenate([v_hl, v_lh]), numpy.concatenate([out_hl, out_lh]), sense, rate,
+                   numpy.concatenate([numpy.broadcast_to(capacitance, (count, 1))] * 2))
+    return (found[:count], found[count:]) + ((v_hl, v_lh) if static else ())
 
 
 def per_point(values, count):
     return {name: numpy.broadcast_to(numpy.asarray(value, float), (count,)) for name, value in values.items()}
 
 
-def evaluate(vdd, points, widths, length, sigmas=None, ramp=None, skip=False):
+def evaluate(vdd, points, widths, length, sigmas=None, ramp=None, skip=False, static=False):
     """Figures in mV at each point, a list of (label, nmos, pmos, temp); sigmas maps MN1..MP3 to sigma VT in V.
 
     Without sigmas only the thresholds and the hysteresis are found. ramp is (time from 0 to VDD in s, load in F)
     of the bench; without it the thresholds are the static folds. widths and sigmas hold a number for each
     device, or an array with one entry per point, so that several candidates are solved together. With skip, a
-    point whose transfer curve has no fold gives None; without it, that is an error.
+    point whose transfer curve has no fold gives None; without it, that is an error. With static and a ramp,
+    each point's figures at the static folds come under the key "static".
     """
     count = len(points)
     shifts = [None] + list(NAMES) if sigmas else [None]
@@ -243,17 +267,24 @@ def evaluate(vdd, points, widths, length, sigmas=None, ramp=None, skip=False):
         chosen = numpy.flatnonzero(good)
         rest = evaluate(vdd, [points[index] for index in chosen], {name: width[chosen] for name, width in widths.items()},
                         length, sigmas and {name: value[chosen] for name, value in per_point(sigmas, count).items()},
-                        ramp, skip) if chosen.size else []
+                        ramp, skip, static) if chosen.size else []
         solved = iter(rest)
         return [next(solved) if held else None for held in good]
 
     edges = None if ramp is None else (vdd / ramp[0], output_capacitance(rows_widths, length, ramp[1]))
-    v_hl, v_lh = (values.reshape(len(shifts), count) for values in thresholds(trigger, where, edges))
+    found = [values.reshape(len(shifts), count) for values in thresholds(trigger, where, edges, static)]
+    rows = figures(*found[:2], sigmas and per_point(sigmas, count))
+    for row, folded in zip(rows, figures(*found[2:], sigmas and per_point(sigmas, count)) if found[2:] else []):
+        row["static"] = folded
+    return rows
 
+
+def figures(v_hl, v_lh, sigmas):
+    """Rows of figures in mV from thresholds in V, a block of rows for each VT shift after the nominal one."""
     rows = [{"v_hl_mv": 1e3 * high, "v_lh_mv": 1e3 * low, "hysteresis_mv": 1e3 * (high - low)}
             for high, low in zip(v_hl[0], v_lh[0])]
     if sigmas:
-        spread = numpy.array([per_point(sigmas, count)[name] for name in NAMES])
+        spread = numpy.array([sigmas[name] for name in NAMES])
         sigma_hl = numpy.sqrt((((v_hl[1:] - v_hl[0]) / STEP * spread) ** 2).sum(axis=0))
         sigma_lh = numpy.sqrt((((v_lh[1:] - v_lh[0]) / STEP * spread) ** 2).sum(axis=0))
         for row, high, low in zip(rows, sigma_hl, sigma_lh):
@@ -391,13 +422,13 @@ def assess(vdd, points, candidates, length, sigmas, floor, sigma_max, ramp=None)
     """
     results = [(None, "hysteresis")] * len(candidates)
 
-    def solve(indices, chosen, conditions, with_sigmas):
+    def solve(indices, chosen, conditions, with_sigmas, static=False):
         """{candidate: rows at the chosen points, or None where a point has no fold}."""
         batch = [point for _ in indices for point in chosen]
         widths = {name: numpy.repeat([candidates[index][name] for index in indices], len(chosen)) for name in NAMES}
         spread = ({name: numpy.repeat([sigmas[index][name] for index in indices], len(chosen)) for name in NAMES}
                   if with_sigmas else None)
-        rows = evaluate(vdd, batch, widths, length, spread, conditions, skip=True)
+        rows = evaluate(vdd, batch, widths, length, spread, conditions, skip=True, static=static)
         found = {}
         for place, index in enumerate(indices):
             part = rows[place * len(chosen):(place + 1) * len(chosen)]
@@ -425,17 +456,25 @@ def assess(vdd, points, candidates, length, sigmas, floor, sigma_max, ramp=None)
     # Sigma at the coldest point first, where the ramp raises it most, then at every point. Each stage only
     # drops candidates, so their order sets the time and not the result; the static screen at every point
     # comes last, since few candidates reach it.
+    # The stages at every point judge the coldest one as well, so a lone candidate skips its screens there.
     coldest = [min(points, key=lambda point: point[3])]
     screen = sigma_max * (1 + SCREEN) if ramp is not None else sigma_max
-    stages = [(coldest, None, screen)]
+    stages = [(coldest, None, screen)] if len(live) > 1 else []
     if ramp is not None:
-        stages += [(coldest, ramp, sigma_max), (points, ramp, sigma_max)]
+        stages += [(coldest, ramp, sigma_max)] if len(live) > 1 else []
+        stages += [(points, ramp, sigma_max)]
     stages += [(points, None, screen)]
-    final = {}
+    # The ramp at every point solves the static folds on its way, which the last screen takes
+    final, folded = {}, {}
     for chosen, conditions, limit in stages:
         if not live:
             break
-        found = solve(live, chosen, conditions, True)
+        if chosen is points and conditions is None and folded:
+            found = {index: folded[index] for index in live}
+        else:
+            found = solve(live, chosen, conditions, True, static=chosen is points and conditions is not None)
+        if chosen is points and conditions is not None:
+            folded = {index: rows and [row.pop("static") for row in rows] for index, rows in found.items()}
         for index in live:
             if found[index] is None or max(max(row["sigma_v_hl_mv"], row["sigma_v_lh_mv"]) for row in found[index]) > limit:
                 results[index] = (None, "sigma")
