@@ -30,7 +30,8 @@ SIGNOFF_INPUTS := $(wildcard signoff/* benches/* tests/faults/* gila/*.py gila/*
 # The specification's name is recorded, so that sizing from another one counts as a change
 $(shell mkdir -p build && echo '$(SPEC)' | cmp -s - build/spec || echo '$(SPEC)' > build/spec)
 
-.PHONY: all help venv test build fit size render layout ringcheck pictures signoff oplog tables predict crosscheck mc500 clean FORCE
+.PHONY: all help venv test build fit size render layout ringcheck pictures signoff oplog tables predict predict-full crosscheck \
+	crosscheck-thresholds mc500 benchmark clean FORCE
 .DELETE_ON_ERROR:
 
 all: build signoff  ## virtual environment, fit, size, render, layout, then signoff; only what changed is made again
@@ -114,11 +115,17 @@ predict: venv  ## compare the predictions with the benches; writes doc/predictio
 predict-full: venv  ## the same, with the front-end cases at every corner and temperature; not part of CI
 	$(PY) -m gila predict --full
 
-crosscheck: venv  ## each threshold bench against a triangle sweep at tt and 27 C
+crosscheck: venv  ## every part of the cross-check: each threshold bench against a triangle sweep at tt and 27 C
 	$(PY) -m gila crosscheck
+
+crosscheck-thresholds: venv  ## the threshold part alone, as the fault threshold_swap runs it on its copies
+	$(PY) -m gila crosscheck --only thresholds
 
 mc500: venv  ## the mismatch benches over 500 samples; writes doc/mc500.md
 	$(PY) -m gila mc500 --cores $(shell nproc)
+
+benchmark: $(FITS) | $(VENV)/.installed  ## make size of the default against the ngspice check of its front end, one core each; writes doc/benchmark.md
+	$(PY) -m gila benchmark
 
 FORCE:
 

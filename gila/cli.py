@@ -14,6 +14,7 @@ VERBS = {
     "predict": ("gila.predict", "compare GILA's predictions with ngspice"),
     "crosscheck": ("gila.crosscheck", "check each threshold bench against an independent sweep"),
     "mc500": ("gila.mc500", "bench statistics over 500 mismatch samples"),
+    "benchmark": ("gila.benchmark", "time make size of the default against the ngspice check of its front end"),
     "oplog": ("gila.oplog", "look for fallback operating points in the runs of faults that cut a net"),
     "ringcheck": ("gila.ringcheck", "check the guard ring around every thick-oxide device of a GDS"),
     "picture": ("gila.picture", "draw a built layout into a PNG for the documents"),

@@ -17,6 +17,7 @@ PARAMETERS = ("vdd", "ramp", "step", "load")  # the .param lines that the sweep 
 NETS = {"input": "in", "output": "out", "power": "vdd", "ground": "vss"}
 TOLERANCE_MV = 10.0
 TOLERANCE_RELATIVE = 0.10
+PARTS = ("thresholds",)  # each threshold bench against a triangle sweep
 
 ROW_LINE = re.compile(r"^row (\S+), ([^:]*):", re.MULTILINE)
 
@@ -258,6 +259,7 @@ def table(setup, verdict):
 
 def add_arguments(parser):
     parser.add_argument("--out", default="build/crosscheck", help="folder of the runs, one per cell (default build/crosscheck)")
+    parser.add_argument("--only", choices=PARTS, help="run this part alone; by default every part runs")
 
 
 def check(setup, out):
@@ -277,6 +279,8 @@ def check(setup, out):
 
 def run(args):
     start = time.monotonic()
+    parts = [args.only] if args.only else list(PARTS)
+    print(f"crosscheck: {', '.join(parts)}")
     verdicts = {item.cell: check(item, Path(args.out, item.cell)) for item in crosschecked()}
     print(f"crosscheck took {time.monotonic() - start:.0f} s")
     if failed := [f"{cell} ({verdict.reason})" for cell, verdict in verdicts.items() if not verdict.passed]:

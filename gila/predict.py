@@ -19,6 +19,7 @@ REPORT = Path("doc/predictions.md")
 CASES = Path("tests/cases")
 DEFAULT = "default"
 ROW = re.compile(r"^miss:predict/(\S+)")
+FULL_ROW = re.compile(r"^miss:predict-full/(\S+)")  # a miss seen only at points that make predict does not run
 ATTEMPTS = "## Attempts"  # a heading of the report from which on the text is written, not generated
 TIMEOUT = 3600  # s, for one signoff sim of a study
 
@@ -66,9 +67,11 @@ def misses(rows):
     return {figure: row for figure, row in worst(rows).items() if abs(row[4]) > LIMIT}
 
 
-def listed(text):
-    """Figures that signoff/pending lists as prediction misses."""
-    return {match[1] for line in text.splitlines() if (match := ROW.match(line.strip()))}
+def listed(text, full=False):
+    """Figures that signoff/pending lists as prediction misses; with full, also those that only make predict-full
+    sees."""
+    patterns = (ROW, FULL_ROW) if full else (ROW,)
+    return {match[1] for line in text.splitlines() for pattern in patterns if (match := pattern.match(line.strip()))}
 
 
 def judge(missed, rows_listed, known):
@@ -593,26 +596,33 @@ def size_case(path, fits_folder, folder, needed, committed=()):
 
 # SIMULATION
 
-def gather(study, predicted, config, folder, cell_table, rows, first=None):
+def gather(study, predicted, config, folder, cell_table, rows, first=None, asked=None):
     """{('STUDY/FIGURE', point): value}, the netlist sources, the commands, all that was measured of one study, and
     signoff's verdicts on the rows of a case, none here.
 
-    What no earlier run measured is simulated, in one signoff sim for the benches that are asked for alike.
+    What no earlier run measured is simulated, in one signoff sim for the benches that are asked for alike, or
+    with asked, one for each of those (corner, temperature) pairs, since one signoff sim runs every pair of its
+    corners and temperatures.
     """
     have, commands = dict(first or {}), []
     wants = {(name.split("/", 1)[1], where) for name, where in predicted}
-    alike = {}
-    for bench, (corners, params) in wanted(cell_table, wants - set(have)).items():
-        statistics = {figure for figure, _ in wants - set(have) if figure.startswith(f"{bench}.") and "/" in figure}
-        samples = max((samples_of(rows, figure) for figure in statistics), default=0)
-        asked = (tuple(sorted(corners)), tuple((key, tuple(sorted(values))) for key, values in sorted(params.items())), samples)
-        alike.setdefault(asked, []).append(bench)
-    for (corners, params, samples), benches in alike.items():
-        out = Path(folder, study, "signoff", "+".join(sorted(benches)))
-        commands.append(simulate(config, sorted(benches), set(corners), {key: set(values) for key, values in params},
-                                 samples, out, schematic=study != DEFAULT))
-        for key, value in measured(out, cell_table, rows).items():
-            have.setdefault(key, value)
+    groups = [(None, wants - set(have))] if asked is None else \
+        [(point, {key for key in wants - set(have) if asked_at(key[1], [point])}) for point in asked]
+    for point, group in groups:
+        alike = {}
+        for bench, (corners, params) in wanted(cell_table, group).items():
+            statistics = {figure for figure, _ in group if figure.startswith(f"{bench}.") and "/" in figure}
+            samples = max((samples_of(rows, figure) for figure in statistics), default=0)
+            key = (tuple(sorted(corners)), tuple((name, tuple(sorted(values))) for name, values in sorted(params.items())),
+                   samples)
+            alike.setdefault(key, []).append(bench)
+        for (corners, params, samples), benches in alike.items():
+            out = Path(folder, study, "signoff", "+".join(sorted(benches)))
+            out = out if point is None else out / f"{point[0]}_temp_{point[1]:g}"
+            commands.append(simulate(config, sorted(benches), set(corners), {key: set(values) for key, values in params},
+                                     samples, out, schematic=study != DEFAULT))
+            for key, value in measured(out, cell_table, rows).items():
+                have.setdefault(key, value)
     found = {(f"{study}/{figure}", where): value for (figure, where), (value, _) in have.items() if (figure, where) in wants}
     return found, {have[key][1] for key in wants if key in have}, commands, have, []
 
@@ -687,12 +697,12 @@ def run_studies(found, args, cell_table, rows, first, clock):
                 study = sizes[future]
                 study.sized = future.result()
                 print(f"predict: {study.name} sized at {clock():.0f} s", flush=True)
-                mine = predicted_by(study, cell_table)
+                compared = {key: value for key, value in predicted_by(study, cell_table).items() if asked_at(key[1], asked)}
                 if study.front_end:
-                    compared = {key: value for key, value in mine.items() if asked_at(key[1], asked)}
                     jobs[study.name] = runs.submit(gather_front_end, study, compared, args.runs, cell_table, asked)
                 else:
-                    jobs[study.name] = runs.submit(gather, study.name, mine, study.config, args.runs, cell_table, rows)
+                    jobs[study.name] = runs.submit(gather, study.name, compared, study.config, args.runs, cell_table, rows,
+                                                   None, asked)
                 jobs[study.name].add_done_callback(lambda job, name=study.name: done(name, job))
             outcomes = {name: job.result() for name, job in jobs.items()}
         except BaseException:
@@ -713,8 +723,9 @@ def report(found, rows, missed, checked, judged, problems, notes, written=""):
     points_run = ("every corner and temperature of the specification table (`python -m gila predict --full`)"
                   if notes["full"] else
                   "three points, " + ", ".join(f"{corner} at {temp:g} C" for corner, temp in CI_POINTS[:-1]) +
-                  f" and {CI_POINTS[-1][0]} at {CI_POINTS[-1][1]:g} C, each at every VCR setting of its rows "
-                  "(`python -m gila predict --full` runs every corner and temperature)")
+                  f" and {CI_POINTS[-1][0]} at {CI_POINTS[-1][1]:g} C, a front-end case at every VCR setting of its "
+                  "rows (`python -m gila predict --full` runs every corner and temperature, and also reads the "
+                  "`miss:predict-full/` rows of misses that only it sees)")
     lines = ["# Predictions against ngspice", "",
              f"Generated by `make predict` (`python -m gila predict`) on {notes['revision']}. It compares every figure that "
              f"GILA predicts with what the benches measure, at each corner and temperature. The committed design "
@@ -722,8 +733,8 @@ def report(found, rows, missed, checked, judged, problems, notes, written=""):
              f"netlists, or on the schematic of a cell that has no layout yet, and what no row of that run measures is "
              f"simulated by `signoff sim` on the same netlists. Each "
              f"specification in `{CASES}` is sized afresh from the fits in `build/fit`, rendered, and simulated by "
-             f"`signoff sim` on its schematic. A case that studies the front end runs on a configuration written from "
-             f"the specification table with the case's SPAD, supply and VCR settings, at {points_run}, and "
+             f"`signoff sim` on its schematic at {points_run}. A case that studies the front end runs on a "
+             f"configuration written from the specification table with the case's SPAD, supply and VCR settings, and "
              f"`signoff sim` must find every row of its benches met. Benches: {', '.join(f'`{deck}`' for deck in notes['benches'])}. A sigma "
              f"is taken over the samples of the specification row that gives it, with signoff's draws. The area that "
              f"`make size` estimates for a drawn cell is set beside the bounding box that signoff measured of its "
@@ -807,7 +818,7 @@ def run(args):
             estimated, drawn = areas(study.sized, signoff_report)
             compared = mine | estimated
             values |= drawn
-        elif study.front_end:
+        else:
             # A point without a value, of a row that signoff did not find met, is left to that row's miss
             unmet = {verdict.figure for verdict in verdicts_of if not verdict.holds}
             asked_keys = {key for key in mine if asked_at(key[1], asked)}
@@ -833,7 +844,7 @@ def run(args):
     failed = accounts(missed) | {figure: f"misses its sized target ({extreme:.4g} against {target:.4g})"
                                  for figure, target, extreme, holds in checked if not holds} | verdict_accounts(judged)
     known = {figure for figure, *_ in rows_compared} | {figure for figure, *_ in checked} | {verdict.key for verdict in judged}
-    problems = judge(failed, listed(PENDING.read_text()), known) + unpredicted(predicted, first) + unmeasured + unkept
+    problems = judge(failed, listed(PENDING.read_text(), args.full), known) + unpredicted(predicted, first) + unmeasured + unkept
     notes = {"revision": results.revision(), "signoff": signoff_commit, "sources": sources, "runs": runs,
              "benches": sorted({os.path.relpath(deck) for cell in cell_table.values() for deck in cell.benches.values()}),
              "full": args.full, "seconds": time.monotonic() - start}

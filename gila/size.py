@@ -36,26 +36,37 @@ def size_cell(cell, table, fits, sized=None):
     return {"generated": GENERATED, "cell": cell.name} | point | ({"notes": notes} if notes else {})
 
 
-def size_all(table, fits, cell_table=None):
-    """{cell: design point} of every cell in the table; nothing is written here."""
+def size_all(table, fits, cell_table=None, only=None):
+    """{cell: design point} of every cell in the table, or of the cells in only and those that they come after;
+    nothing is written here."""
     cell_table = cells.load() if cell_table is None else cell_table
+    needed, waiting = set(), list(cell_table if only is None else only)
+    while waiting:
+        name = waiting.pop()
+        if name not in cell_table:
+            raise GilaError(f"no cell {name} in the cell table")
+        if name not in needed:
+            needed.add(name)
+            waiting += cell_table[name].after
     sized = {}
     for name in cells.order(cell_table):
-        sized[name] = size_cell(cell_table[name], table, fits, sized)
-    return {name: sized[name] for name in cell_table}
+        if name in needed:
+            sized[name] = size_cell(cell_table[name], table, fits, sized)
+    return {name: sized[name] for name in cell_table if name in sized}
 
 
 def add_arguments(parser):
     parser.add_argument("spec", nargs="?", default="specs/default.toml", help="GILA specification (TOML)")
     parser.add_argument("--fits", default="build/fit", help="folder of the device fits")
     parser.add_argument("--out", default="design", help="folder for the design points")
+    parser.add_argument("--cell", action="append", help="size only this cell and those it comes after (repeatable)")
 
 
 def run(args):
     cell_table = cells.load()
     table = spec.load(args.spec, cell_table)
     fits = Fits(args.fits, table["corners"])
-    sized = size_all(table, fits, cell_table)
+    sized = size_all(table, fits, cell_table, args.cell)
     for name, point in sized.items():
         path = Path(args.out, f"{name}.json")
         design.save(path, point)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from gila import cells, crosscheck
+from gila import cells, cli, crosscheck
 from gila.errors import GilaError
 
 ROOT = Path(__file__).parent.parent
@@ -279,12 +279,13 @@ def test_missing_extracted_netlist_fails(tmp_path, monkeypatch):
 
 # COMMAND
 
+@pytest.mark.parametrize("only", [None, "thresholds"])
 @pytest.mark.parametrize("bench, passes", [((1122.2, 515.1), True), ((515.1, 1122.2), False)])
-def test_command_judges_every_crosschecked_cell(tmp_path, monkeypatch, capsys, bench, passes):
+def test_command_judges_every_crosschecked_cell(tmp_path, monkeypatch, capsys, bench, passes, only):
     monkeypatch.setattr(crosscheck, "extract", lambda cell, out: out / f"{cell}.spice")
     monkeypatch.setattr(crosscheck, "bench_thresholds", lambda setup, out: bench)
     monkeypatch.setattr(crosscheck, "sweep_thresholds", lambda setup, netlist, out: (1122.2, 514.6))
-    args = type("Args", (), {"out": str(tmp_path)})
+    args = type("Args", (), {"out": str(tmp_path), "only": only})
     if passes:
         crosscheck.run(args)
         assert "agree: worst V_LH, -0.5 mV of 10.0 mV allowed" in capsys.readouterr().out
@@ -292,3 +293,9 @@ def test_command_judges_every_crosschecked_cell(tmp_path, monkeypatch, capsys, b
         with pytest.raises(GilaError, match=r"disagree for gila_schmitt \(swapped\)"):
             crosscheck.run(args)
         assert "\nswapped: the bench's V_HL 515.1 mV" in capsys.readouterr().out
+
+
+def test_a_part_that_the_cross_check_lacks_is_refused(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["crosscheck", "--only", "dead_times"])
+    assert "invalid choice: 'dead_times'" in capsys.readouterr().err

@@ -97,6 +97,13 @@ def test_pending_rows_are_read():
     assert predict.listed(text) == {"default/hyst.v_lh_mv/sigma", "case/sized/hyst.hysteresis_mv"}
 
 
+# A miss at a point that only the full run simulates is listed for it alone
+def test_rows_of_the_full_run_are_read_by_it_alone():
+    text = "miss:predict/case/hyst.v_lh_mv/sigma  at tt 27 C\nmiss:predict-full/case/sized/hyst.v_lh_mv/sigma  at ss -40 C\n"
+    assert predict.listed(text) == {"case/hyst.v_lh_mv/sigma"}
+    assert predict.listed(text, full=True) == {"case/hyst.v_lh_mv/sigma", "case/sized/hyst.v_lh_mv/sigma"}
+
+
 # MISSING OR GARBLED
 def test_missing_simulated_figure_fails():
     with pytest.raises(GilaError, match="ngspice gave no default/hyst.v_hl_mv at tt temp=27"):
@@ -165,6 +172,25 @@ def test_points_that_no_run_measured_are_simulated(monkeypatch, tmp_path):
     assert found == {("default/hyst.hysteresis_mv", "ff temp=125"): pytest.approx(554.19),
                      ("default/hyst.v_hl_mv/sigma", "tt temp=27"): 6.0}
     assert sources == {"extracted"}
+
+
+def test_a_schmitt_case_draws_its_samples_at_each_of_the_three_points_alone(monkeypatch, tmp_path):
+    rows = results.rows(ROOT / "signoff/gila.toml")
+    calls = []
+
+    def simulate(config, bench, corners, params, samples, out, schematic):
+        calls.append((bench, corners, params, samples, schematic))
+        (corner,), (temp,) = corners, params["temp"]
+        (out / "spec").mkdir(parents=True)
+        (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
+                                             f'v_lh_sigma,"{corner} temp={temp}, sigma of 40 samples",6.0,mV,schematic\n')
+
+    monkeypatch.setattr(predict, "simulate", simulate)
+    asked = {("case/hyst.v_lh_mv/sigma", f"{corner} temp={temp:g}"): 5.0 for corner, temp in predict.CI_POINTS}
+    found, _, commands, _, _ = predict.gather("case", asked, "c", tmp_path, cells.load(), rows, asked=predict.CI_POINTS)
+    assert calls == [(["hyst"], {corner}, {"temp": {temp}}, 40, True) for corner, temp in predict.CI_POINTS]
+    assert found == {key: 6.0 for key in asked} and len(commands) == 3
+    assert predict.asked_at("tt temp=-40", predict.CI_POINTS) is False
 
 
 def test_nothing_is_simulated_where_the_run_measured_all(monkeypatch, tmp_path):

@@ -1,5 +1,4 @@
-"""Specifications just outside the region that the front end can serve, each refused with its condition named."""
-
+import re
 import shutil
 import subprocess
 import sys
@@ -62,3 +61,45 @@ def test_an_unmeetable_target_stops_make_size_and_writes_nothing(tmp_path):
     assert done.returncode == 1
     assert "pulse.dead_time_ns is predicted" in done.stderr and "over front_end.dead_time_max_ns = 5 ns" in done.stderr
     assert {path.name: path.read_bytes() for path in out.iterdir()} == before
+
+
+# WIDE TRIGGERS
+# The timing model follows any trigger that the Schmitt sizer writes; what stops the sizing is the circuit
+
+WIDE = ROOT / "tests" / "cases" / "wide"
+MODEL_FAULTS = ("could not follow", "took more than", "has not settled", "is read", "windows")
+
+
+def front_end_from(name):
+    table = spec.load(WIDE / f"{name}.toml", TABLE)
+    fits = size.Fits(FITS, table["corners"])
+    sized = {"gila_schmitt": design.load(WIDE / f"{name}.gila_schmitt.json")}
+    for cell in ("gila_hv", "gila_control", "gila_fe"):
+        sized[cell] = size.size_cell(TABLE[cell], table, fits, sized)
+    return table, sized
+
+
+def test_a_trigger_of_8_um_devices_for_a_tight_sigma_is_sized_through_the_front_end():
+    table, sized = front_end_from("wide_sigma")
+    assert {device["w"] for device in sized["gila_schmitt"]["devices"].values()} >= {8.0}
+    rows = [row for row in sized["gila_fe"]["predictions"].values() if "pulse.quench_delay_ns" in row]
+    assert len(rows) == 18
+    assert max(row["pulse.quench_delay_ns"] for row in rows) <= table["front_end"]["quench_delay_max_ns"]
+    assert max(row["pulse.dead_time_ns"] for row in rows) <= table["front_end"]["dead_time_max_ns"]
+
+
+def test_a_slow_wide_hysteresis_trigger_is_refused_by_its_quench_delay():
+    with pytest.raises(GilaError) as refused:
+        front_end_from("wide_hysteresis")
+    message = str(refused.value)
+    assert re.match(r"no size of gila_fe meets its targets: pulse\.quench_delay_ns is predicted 3\.\d+ ns at \w+ "
+                    r"rvcr=\d+ temp=-?\d+, over front_end\.quench_delay_max_ns = 3 ns", message)
+    assert not any(words in message for words in MODEL_FAULTS)
+
+
+def test_a_cell_is_sized_with_the_cells_it_comes_after_and_no_others():
+    table = spec.load(ROOT / "specs" / "default.toml", TABLE)
+    sized = size.size_all(table, size.Fits(FITS, table["corners"]), TABLE, ["gila_schmitt"])
+    assert list(sized) == ["gila_schmitt"]
+    with pytest.raises(GilaError, match="no cell gila_ldo in the cell table"):
+        size.size_all(table, size.Fits(FITS, table["corners"]), TABLE, ["gila_ldo"])

@@ -588,7 +588,7 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True
 def unended(nodes, waves, done, what, window, limit, finished):
     """Why a stage did not end: its nodes stalled short of the event, still moving, or not yet settled."""
     ran = 1e9 * float(next(iter(waves.values())).end[0] - next(iter(waves.values())).start[0])
-    bound = f", the longest that {limit[1]} allows" if limit else ""
+    bound = f", the longest that {limit[1]} allows" if limit and limit[0] >= WINDOWS * float(window[0]) else ""
 
     def moved(index, span):
         return {net: float(wave.last[index] - wave.at(wave.end - span)[index]) for net, wave in waves.items()}

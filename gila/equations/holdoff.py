@@ -114,7 +114,10 @@ def size_length(slack_of, least, label):
     The slack grows with the length.
     """
     def worst(length):
-        return float(numpy.min(slack_of(length)))
+        found = float(numpy.min(slack_of(length)))
+        if not math.isfinite(found):
+            raise GilaError(f"{label}: the slack at L = {length:g} um is {found}")
+        return found
 
     at_low = worst(least)
     if at_low >= 0:
