@@ -36,15 +36,21 @@ class Channel:
         self.device = device
         self.ut, self.n = thermal_voltage(temp), device["n"]
         self.scale = 2 * self.n * self.ut
-        surface = numpy.maximum(device["phi"] + numpy.asarray(vsb, float), SURFACE_FLOOR)
-        self.vt = device["vt"] + device["gamma"] * (numpy.sqrt(surface) - numpy.sqrt(device["phi"]))
+        self.vt = self.body(vsb)
         self.specific = 2 * self.n * device["ucox"] * w / l * self.ut**2
 
-    def __call__(self, vgs, vds):
-        """Drain current for VDS >= 0, magnitudes, in A."""
+    def body(self, vsb):
+        """VT without DIBL at a body bias."""
+        device = self.device
+        surface = numpy.maximum(device["phi"] + numpy.asarray(vsb, float), SURFACE_FLOOR)
+        return device["vt"] + device["gamma"] * (numpy.sqrt(surface) - numpy.sqrt(device["phi"]))
+
+    def __call__(self, vgs, vds, vsb=None):
+        """Drain current for VDS >= 0, magnitudes, in A, at the body bias given here or when it was made."""
         device, n, ut, scale = self.device, self.n, self.ut, self.scale
         vgs, vds = (numpy.asarray(value, float) for value in (vgs, vds))
-        drive = vgs - (self.vt - device["dibl"] * vds)
+        vt = self.vt if vsb is None else self.body(vsb)
+        drive = vgs - (vt - device["dibl"] * vds)
         inverted = softplus(drive / scale)
         forward = inverted**2
         reverse = softplus((drive - n * vds) / scale) ** 2
@@ -58,6 +64,14 @@ class Channel:
         degradation = numpy.maximum(1 + device["theta"] * overdrive + device["theta_vds"] * effective, 0.2)
         return self.specific * (forward - reverse) / degradation * (1 + device["clm"] * (vds - effective))
 
+    def terminal(self, gate, drain, source):
+        """Current into the drain terminal, terminal voltages from the bulk, n-type sense (a PMOS passes its
+        voltages negated and takes the current negated); the terminal at the lower voltage acts as source."""
+        gate, drain, source = numpy.broadcast_arrays(*(numpy.asarray(value, float) for value in (gate, drain, source)))
+        low, high = numpy.minimum(drain, source), numpy.maximum(drain, source)
+        magnitude = self(gate - low, high - low, low)
+        return numpy.where(drain >= source, magnitude, -magnitude)
+
 
 def channel(device, vgs, vds, vsb, w, l, temp):
     """Drain current for VDS >= 0, magnitudes, in A."""
@@ -65,9 +79,5 @@ def channel(device, vgs, vds, vsb, w, l, temp):
 
 
 def current(device, gate, drain, source, w, l, temp):
-    """Current into the drain terminal, terminal voltages from the bulk, n-type sense (a PMOS passes its
-    voltages negated and takes the current negated); the terminal at the lower voltage acts as source."""
-    gate, drain, source = numpy.broadcast_arrays(*(numpy.asarray(value, float) for value in (gate, drain, source)))
-    low, high = numpy.minimum(drain, source), numpy.maximum(drain, source)
-    magnitude = channel(device, gate - low, high - low, low, w, l, temp)
-    return numpy.where(drain >= source, magnitude, -magnitude)
+    """Current into the drain terminal; see Channel.terminal."""
+    return Channel(device, 0.0, w, l, temp).terminal(gate, drain, source)

@@ -85,6 +85,12 @@ class Trigger:
             self.devices[name] = fitted
         columns = [numpy.asarray(value) for value in (temp, *offsets.values(), *nmos.values(), *pmos.values())]
         self.rows = max((column.shape[0] for column in columns if column.ndim), default=1)
+        self.channels = self.made()
+
+    def made(self):
+        """Each device's channel, made once; its body bias is given at each call."""
+        return {name: model.Channel(fitted, 0.0, self.widths[name], self.length, self.temp)
+                for name, fitted in self.devices.items()}
 
     def doubled(self):
         """The same trigger with its rows taken twice, one block after the other."""
@@ -97,15 +103,16 @@ class Trigger:
         other.widths = {name: twice(numpy.asarray(width, float)) for name, width in self.widths.items()}
         other.devices = {name: {key: twice(numpy.asarray(value, float)) for key, value in fitted.items()}
                          for name, fitted in self.devices.items()}
+        other.channels = other.made()
         return other
 
     def current(self, name, nodes):
         """Current into the drain and out of the source of one device."""
         drain, gate, source = (nodes[terminal] for terminal in DEVICES[name])
-        fitted, w = self.devices[name], self.widths[name]
+        channel = self.channels[name]
         if name[1] == "N":
-            return model.current(fitted, gate, drain, source, w, self.length, self.temp)
-        return -model.current(fitted, self.vdd - gate, self.vdd - drain, self.vdd - source, w, self.length, self.temp)
+            return channel.terminal(gate, drain, source)
+        return -channel.terminal(self.vdd - gate, self.vdd - drain, self.vdd - source)
 
     def node(self, name, nodes):
         contributions = []
