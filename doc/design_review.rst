@@ -284,3 +284,28 @@ Measurements of the front end on the schematic with SPADs other than the default
      - minor
      - In CI each front-end case runs at three points (tt 27 C, ss 125 C, ff -40 C, at each VCR setting). ``make predict-full`` runs every point outside CI and its report names its run.
      - ``make predict`` and its time in ``doc/predictions.md``
+
+Fourth round: the sizer in seconds
+----------------------------------
+
+An audit of the any-SPAD sizer (six SPADs across the box, sized and simulated on the schematic) and the CI runs on record led to the plan's paragraphs on the timing model and on CI. One reviewer who had no part in them got the requirements and the revised plan. The rows below are those that the timing model and CI's share of ``make predict`` take up. R33, R34, R36 and the rest of R35 are taken up with the sizing of the quench chain and the hold level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The CI budget closed only on the quietest run: 39 minutes from a run of 1728 s, while the runs on record took up to 49 min 18 s and ``make predict`` alone 1111 to 1524 s. The own Schmitt cases spent about 800 s of CPU on mismatch at every point, and the fault threshold_swap ran the whole cross-check on both of its copies.
+     - serious
+     - The timing model integrates every point at once, so ``make size`` of the default takes seconds. The own Schmitt cases run their mismatch at the three CI points in ``make predict`` and at every point in ``make predict-full``, which also reads the ``miss:predict-full/`` rows of misses that only it sees. threshold_swap runs ``make crosscheck-thresholds``.
+     - ``make benchmark`` (``doc/benchmark.md``), the times that ``.ci/run`` prints, ``tests/test_predict.py`` (a Schmitt case's samples at each of the three points alone, the rows of the full run), ``tests/test_crosscheck.py``
+   * - R35 (loops)
+     - A width loop that waits for exact equality can fail to settle, and a stage integration that does not settle stopped ``make size`` with a message about the integrator: ``SOUT rising has not settled after 12 windows`` for hysteresis_wide and ``DET rising has not settled after 12 windows`` for sigma_tight and sigma_wide, sized through the whole front end.
+     - minor
+     - The widths on ANODE end once no width moves by more than a drawing step. A stage runs for twelve windows of time, or up to the dead time that the specification allows, and then stops with the stage, the point and the nets' levels. The quench stage counts ANODE as stalled only once QN has fallen.
+     - ``tests/test_region.py`` (a trigger of 8 um devices for 2 mV of sigma sized through the front end, one for 480 mV of hysteresis refused for its quench delay), ``tests/test_timing.py``

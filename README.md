@@ -25,7 +25,7 @@ make         # virtual environment, fit, size, render, layout, then signoff
 make test    # the unit tests (pytest), one worker per core
 ```
 
-The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout`, `make ringcheck` and `make signoff`. `make help` lists every target.
+The steps can also be run one at a time: `make fit`, `make size` (with `SPEC=specs/NAME.toml` for another specification), `make render`, `make layout`, `make ringcheck` and `make signoff`. `make help` lists every target. `python -m gila size SPEC --cell NAME` sizes one cell and the cells that it comes after, and writes only their design points.
 
 The fits, design points, netlists, SPAD model, GDS files and the sign-off report are real targets, so `make` remakes only what is older than its sources, and says `Nothing to be done` when nothing changed:
 
@@ -49,10 +49,11 @@ Our own steps after a sign-off:
 | `make pictures` | draws the built GDS of `gila_hv` with the kit's KLayout colours into `doc/gila_hv.png`, the picture in `doc/layout.md`. It is not part of CI |
 | `make oplog` | reads the runs of every planted fault that cuts a net (today recharge_open) in the last `make signoff`, and fails where ngspice reached an operating point only after gmin stepping failed (source stepping or its transient operating point), because such a fault would be caught for the wrong reason. Dynamic gmin stepping that completes is ngspice's usual path to the same solution, and the clean runs take it too at cold points |
 | `make tables` | writes the generated result tables of each cell's document (`doc/schmitt.md`, `doc/front_end.md`) from the last `make signoff`: every row of the cell with its limit and the prediction beside it, or signoff's reason where it measured none, the layout figures and the planted faults. It fails on a missing or garbled `values.csv`, a row with no value, a report made from other sources than the tree's, or a run with no commit recorded |
-| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics. A case that changes `gila_fe`, `gila_hv` or `gila_control` runs every bench of the front end on a configuration that `make predict` writes from `signoff/gila.limits.toml`, with the case's SPAD, supply and VCR settings in place of each corner's params and of the rows' `rvcr`, our power-up row and the SPAD model. It runs at tt 27 C, ss 125 C and ff -40 C, each at every VCR setting, and `signoff sim` must find every row met there; a row that it misses or does not judge is listed as `miss:predict/CASE/spec/ROW`. A configuration with a bench that instantiates a subcircuit that neither a cell nor a `[spice]` include defines, such as the SPAD model, fails before any run. The cases are sized in worker processes, one per core, and each is simulated as soon as it is sized. It also checks that each of them meets the targets it was sized for, in its own predictions (a miss there is a fault of the sizer and fails) and in ngspice. It compares the area that `make size` estimates for each drawn cell (today `gila_hv`) with the bounding box that signoff measured of its layout. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
-| `make predict-full` | runs `make predict` with the front-end cases at every corner and temperature of the specification table. It is not part of CI |
-| `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH |
+| `make predict` | compares every figure that GILA predicts with the bench figure of the same name at each corner and temperature, for the committed design and for each specification in `tests/cases/`, which it sizes afresh and compares only in the cells whose section differs from `specs/default.toml`. For the committed design it reads what the last `make signoff` measured on the extracted netlists and runs `signoff sim` only for the points that no row measures. The own cases run through `signoff sim` on their schematics at tt 27 C, ss 125 C and ff -40 C, one run for each point, a case of the trigger with the samples of the sigma rows at each. A case that changes `gila_fe`, `gila_hv` or `gila_control` runs every bench of the front end on a configuration that `make predict` writes from `signoff/gila.limits.toml`, with the case's SPAD, supply and VCR settings in place of each corner's params and of the rows' `rvcr`, our power-up row and the SPAD model. It runs at each of the three points at every VCR setting, and `signoff sim` must find every row met there; a row that it misses or does not judge is listed as `miss:predict/CASE/spec/ROW`. A configuration with a bench that instantiates a subcircuit that neither a cell nor a `[spice]` include defines, such as the SPAD model, fails before any run. The cases are sized in worker processes, one per core, and each is simulated as soon as it is sized. It also checks that each of them meets the targets it was sized for, in its own predictions (a miss there is a fault of the sizer and fails) and in ngspice. It compares the area that `make size` estimates for each drawn cell (today `gila_hv`) with the bounding box that signoff measured of its layout. It writes `doc/predictions.md`, and fails when a miss over 20 % or a missed sizing target has no `miss:predict/` row on `signoff/pending`, when such a row names a figure that agrees, or when signoff measured a predicted figure at a point that the design point does not predict |
+| `make predict-full` | runs `make predict` with every own case at every corner and temperature of the specification table. It also reads the `miss:predict-full/` rows of `signoff/pending`, which list the misses that only this run sees, at points that `make predict` does not run. It is not part of CI |
+| `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH. `make crosscheck-thresholds` runs this part alone, and the fault `threshold_swap` runs it on its two copies, so that a later part of the cross-check runs once in CI |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
+| `make benchmark` | runs `python -m gila size` of the default and the ngspice check of the same front end (`signoff sim signoff/gila.toml` with every bench of `gila_fe` on its schematic at every point, on one core) side by side, each pinned to a core of its own, and writes both times and their ratio to `doc/benchmark.md` with the commit. It is a benchmark and not part of CI |
 
 | Path | Contents |
 |---|---|

@@ -66,7 +66,7 @@ Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pf
 | MCDL | 2/0.27 | a SENSE low time of at least `sense_low_min_ns` (1 ns) before the latch can set again |
 | logic | 0.42/0.15 and 0.84/0.25 | NMOS and PMOS of every gate; the set and quench stacks' NMOS 0.84/0.15, the SENSE, QON and RCH drivers 1/0.15 and 2/0.25 |
 
-The timing figures come from `gila/equations/control.py`, which integrates the front end's nets stage by stage through one event (set, hold-off, release, recharge and the latch setting again) with the fitted currents, the devices' gate and junction capacitances and the trigger's own output current. `gila/equations/leakage.py` sums the current of every device that is off at rest at each corner and temperature against `iq_max_ua`. `make size` also estimates the front end's bounding box from Magic-generated device boxes (`gila/area.py`): one p+ ring around the thick NMOS, one VDDH well with its ring around the thick PMOS, the 2.0 um moats, the thin devices in rows and a routing allowance of half the bare row height. The estimate is 650 um2 against the row's 900 um2 (`design/gila_fe.json`, key `area_um2`).
+The timing figures come from `gila/equations/control.py`, which integrates the front end's nets stage by stage through one event (set, hold-off, release, recharge and the latch setting again) with the fitted currents, the devices' gate and junction capacitances and the trigger's own output current. Every corner, temperature and VCR setting is one row of numpy arrays, and each step of a stage takes every device on its nets in one model call, at the nets' levels and again with each net nudged, which gives each node its own conductance. A stage that stalls short of its event, or has not ended once the dead time that the specification allows has passed, stops `make size` with the stage, the point and the nets' levels. The control's three sizing rounds share the trigger's table and the stages up to the quench, which no delay capacitor loads. Triggers of 8 um devices are followed through the whole front end (`tests/cases/wide`): one sized for 2 mV of sigma needs an RCH pulse of 21 ns at ss and 27 C, because the always-on pull-up returns DET slowly across the trigger's input gates, and one sized for 480 mV of hysteresis is refused for a quench delay of up to 3.2 ns. `gila/equations/leakage.py` sums the current of every device that is off at rest at each corner and temperature against `iq_max_ua`. `make size` also estimates the front end's bounding box from Magic-generated device boxes (`gila/area.py`): one p+ ring around the thick NMOS, one VDDH well with its ring around the thick PMOS, the 2.0 um moats, the thin devices in rows and a routing allowance of half the bare row height. The estimate is 650 um2 against the row's 900 um2 (`design/gila_fe.json`, key `area_um2`).
 
 ## Any SPAD
 
