@@ -15,6 +15,7 @@ SPEC = "specs/default.toml"
 CELL = "gila_fe"  # whose benches the check runs
 REPORT = Path("doc/benchmark.md")
 ONE_THREAD = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1", "MKL_NUM_THREADS": "1"}
+SIZINGS = 3  # runs of make size back to back beside the one check; the least counts
 
 
 @dataclass(frozen=True)
@@ -23,13 +24,22 @@ class Job:
     command: list
     log: Path
     exits: tuple = (0,)  # exit codes that still time a complete run
+    runs: int = 1  # back to back on the same core; the least time counts
 
 
 @dataclass(frozen=True)
 class Timing:
-    wall: float  # s
-    cpu: float  # s, user and system of the process and the children it waited for
+    walls: tuple  # s, of each run
+    cpus: tuple  # s, user and system of the process and the children it waited for, of each run
     core: int
+
+    @property
+    def wall(self):
+        return min(self.walls)
+
+    @property
+    def cpu(self):
+        return min(self.cpus)
 
 
 def jobs(out, table=None):
@@ -39,7 +49,7 @@ def jobs(out, table=None):
     if not benches:
         raise GilaError(f"cell {CELL} lists no benches to check")
     size = Job("make size", [sys.executable, "-m", "gila", "size", SPEC, "--out", str(Path(out, "design"))],
-               Path(out, "size.log"))
+               Path(out, "size.log"), runs=SIZINGS)
 
     # signoff sim exits 1 where a row misses its limit; every bench has then still run at every point
     check = Job("ngspice check", ["signoff", "sim", CONFIG, *benches, "--schematic", "-j", "1", "--out",
@@ -48,35 +58,46 @@ def jobs(out, table=None):
 
 
 def side_by_side(found, cores):
-    """{job name: Timing}: the jobs started together, each pinned to a core of its own, or one after the other
-    on the one core where only one is given. Affinity is set on each started process before it starts its own."""
+    """{job name: Timing}: the jobs started together, each pinned to a core of its own and run its runs back to
+    back there, or one after the other on the one core where only one is given. Affinity is set on each started
+    process before it starts its own."""
     cores = sorted(cores)
     if not cores:
         raise GilaError("no core to run the benchmark on")
     batches = [found] if len(cores) >= len(found) else [[job] for job in found]
-    timings = {}
+    for job in found:
+        job.log.parent.mkdir(parents=True, exist_ok=True)
+        job.log.write_text("")
+    walls, cpus, placed = {}, {}, {}
     for batch in batches:
         running = {}
         for job, core in zip(batch, cores):
-            job.log.parent.mkdir(parents=True, exist_ok=True)
-            with open(job.log, "w") as log:
-                try:
-                    process = subprocess.Popen(job.command, stdout=log, stderr=subprocess.STDOUT,
-                                               env=os.environ | ONE_THREAD)
-                except FileNotFoundError:
-                    raise GilaError(f"{job.name}: {job.command[0]} is not on the PATH") from None
-            os.sched_setaffinity(process.pid, {core})
-            running[process.pid] = (job, core, time.monotonic(), process)
+            placed[job.name] = core
+            running |= start(job, core)
         while running:
             pid, status, usage = os.wait4(-1, 0)
             if pid not in running:
                 continue
-            job, core, start, process = running.pop(pid)
+            job, core, begun, process = running.pop(pid)
             process.returncode = os.waitstatus_to_exitcode(status)
             if process.returncode not in job.exits:
                 raise GilaError(f"{job.name} exited with {process.returncode}; see {job.log}")
-            timings[job.name] = Timing(time.monotonic() - start, usage.ru_utime + usage.ru_stime, core)
-    return timings
+            walls.setdefault(job.name, []).append(time.monotonic() - begun)
+            cpus.setdefault(job.name, []).append(usage.ru_utime + usage.ru_stime)
+            if len(walls[job.name]) < job.runs:
+                running |= start(job, core)
+    return {name: Timing(tuple(walls[name]), tuple(cpus[name]), placed[name]) for name in walls}
+
+
+def start(job, core):
+    """{pid: (job, core, start, process)} of one run of a job, pinned to core, its output appended to its log."""
+    with open(job.log, "a") as log:
+        try:
+            process = subprocess.Popen(job.command, stdout=log, stderr=subprocess.STDOUT, env=os.environ | ONE_THREAD)
+        except FileNotFoundError:
+            raise GilaError(f"{job.name}: {job.command[0]} is not on the PATH") from None
+    os.sched_setaffinity(process.pid, {core})
+    return {process.pid: (job, core, time.monotonic(), process)}
 
 
 def report(found, timings, revision, same, started, cores):
@@ -89,12 +110,13 @@ def report(found, timings, revision, same, started, cores):
              + ("side by side, each pinned to a core of its own. " if len(cores) > 1 else
                 "one after the other on the one core that it was given. ")
              + f"The sized design points {'are identical to' if same else 'differ from'} the committed ones. "
-             "CPU time counts the process and every child that it waited for. This is a benchmark, and CI does not "
-             "run it.", "",
+             f"`make size` ran {found[0].runs} times back to back beside the one check, and the least of its times "
+             "counts, because the host slowed a short run by up to half in some of our runs. CPU time counts the process and "
+             "every child that it waited for. This is a benchmark, and CI does not run it.", "",
              "| Run | Command | Core | Wall time | CPU time |", "|---|---|---|---|---|"]
     lines += [f"| {job.name} | `{' '.join(Path(word).name if word == sys.executable else word for word in job.command)}` "
-              f"| {timings[job.name].core} | {timings[job.name].wall:.1f} s | {timings[job.name].cpu:.1f} s |"
-              for job in found]
+              f"| {timings[job.name].core} | {', '.join(f'{wall:.1f}' for wall in timings[job.name].walls)} s "
+              f"| {', '.join(f'{cpu:.1f}' for cpu in timings[job.name].cpus)} s |" for job in found]
     lines += ["", f"`make size` is {check.wall / size.wall:.1f} times faster than the check in wall time and "
               f"{check.cpu / size.cpu:.1f} times in CPU time."]
     return "\n".join(lines) + "\n"

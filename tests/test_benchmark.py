@@ -45,6 +45,18 @@ def test_a_failed_job_names_its_log_and_an_allowed_exit_is_timed(tmp_path):
     assert timings["missed"].wall >= 0
 
 
+# The least of the runs counts, wherever it falls among them
+@pytest.mark.parametrize("seconds", [(0.3, 0.1, 0.2), (0.1, 0.3, 0.2)])
+def test_a_job_runs_its_runs_back_to_back_and_its_least_time_counts(tmp_path, seconds):
+    command = [sys.executable, "-c", f"import sys, time; time.sleep({seconds}[int(open(sys.argv[1]).read().count('x'))]); "
+                                     "open(sys.argv[1], 'a').write('x')", str(tmp_path / "count")]
+    (tmp_path / "count").write_text("")
+    job = benchmark.Job("repeated", command, tmp_path / "repeated.log", runs=3)
+    timing = benchmark.side_by_side([job, sleeper("beside", 0.0, tmp_path)], sorted(os.sched_getaffinity(0))[:2])["repeated"]
+    assert len(timing.walls) == 3 and [round(wall, 1) >= shortest for wall, shortest in zip(timing.walls, seconds)] == [True] * 3
+    assert 0.1 <= timing.wall < 0.2 and timing.wall == min(timing.walls)
+
+
 def test_a_missing_program_or_no_core_fails(tmp_path):
     job = benchmark.Job("gone", ["no-such-program-here"], tmp_path / "gone.log")
     with pytest.raises(GilaError, match="no-such-program-here is not on the PATH"):
@@ -66,8 +78,10 @@ def test_the_check_runs_every_bench_of_the_front_end(tmp_path):
 @pytest.mark.parametrize("size, check, ratio", [(10.0, 220.0, "22.0 times"), (220.0, 10.0, "0.0 times")])
 def test_the_report_gives_the_check_over_the_sizing(tmp_path, size, check, ratio):
     found = benchmark.jobs(tmp_path)
-    timings = {found[0].name: benchmark.Timing(size, size, 2), found[1].name: benchmark.Timing(check, 2 * check, 3)}
+    timings = {found[0].name: benchmark.Timing((size + 1, size, size + 2), (size,) * 3, 2),
+               found[1].name: benchmark.Timing((check,), (2 * check,), 3)}
     text = benchmark.report(found, timings, "commit abc1234", True, "2026-12-24 10:00 UTC", [2, 3])
     assert f"`make size` is {ratio} faster than the check in wall time" in text
     assert "on commit abc1234" in text and "side by side" in text and "are identical to" in text
     assert f"| make size | `{Path(sys.executable).name} -m gila size specs/default.toml" in text
+    assert f"| 2 | {size + 1:.1f}, {size:.1f}, {size + 2:.1f} s |" in text and "ran 3 times back to back" in text

@@ -564,8 +564,7 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True
             rates, gains = nodes.rates(time, state)
             fastest = numpy.max(numpy.abs(rates), axis=0)
             widest = window / count * (TAIL if finished else 1)
-            step = numpy.minimum(numpy.minimum(widest, remaining), MOVE / numpy.maximum(fastest, 1.0))
-            step = numpy.where(remaining > 0, step, 0.0)
+            step = numpy.minimum(numpy.minimum(widest, numpy.maximum(remaining, 0.0)), MOVE / numpy.maximum(fastest, 1.0))
             state = state + step * rates / (1 - step * gains)
             time = time + step
             times.append(time)
