@@ -66,15 +66,18 @@ def charge_time(current, capacitance, start, stop, steps=STEPS):
     start, stop = numpy.broadcast_arrays(numpy.asarray(start, float), numpy.asarray(stop, float))
     weights = numpy.ones(steps + 1)
     weights[1:-1:2], weights[2:-1:2] = 4.0, 2.0
-    total = 0.0
-    for index, weight in enumerate(weights):
-        level = start + (stop - start) * index / steps
-        flowing = current(level)
-        if not numpy.all(flowing > 0):
-            stalled = level[numpy.logical_not(numpy.broadcast_to(flowing > 0, level.shape))]
-            raise GilaError(f"a node stalls at {float(stalled[0]):.3f} V on its way from {float(start.flat[0]):.3f} V "
-                            f"to {float(stop.flat[0]):.3f} V")
-        total = total + weight * capacitance(level) / flowing
+
+    # Every level of the way at once, one row of levels for each
+    share = (numpy.arange(steps + 1) / steps).reshape((steps + 1,) + (1,) * max(start.ndim, 1))
+    levels = start + (stop - start) * share
+    flowing, loaded = current(levels), capacitance(levels)
+    shape = numpy.broadcast_shapes(levels.shape, numpy.shape(flowing), numpy.shape(loaded))
+    levels, flowing = numpy.broadcast_to(levels, shape), numpy.broadcast_to(flowing, shape)
+    if not numpy.all(flowing > 0):
+        stalled = levels[numpy.logical_not(flowing > 0)]
+        raise GilaError(f"a node stalls at {float(stalled[0]):.3f} V on its way from {float(start.flat[0]):.3f} V "
+                        f"to {float(stop.flat[0]):.3f} V")
+    total = numpy.tensordot(weights, numpy.broadcast_to(loaded, shape) / flowing, axes=1)
     return numpy.abs(stop - start) / (3 * steps) * total
 
 
