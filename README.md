@@ -53,7 +53,7 @@ Our own steps after a sign-off:
 | `make predict-full` | runs `make predict` with every own case at every corner and temperature of the specification table. It also reads the `miss:predict-full/` rows of `signoff/pending`, which list the misses that only this run sees, at points that `make predict` does not run. It is not part of CI |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH. `make crosscheck-thresholds` runs this part alone, and the fault `threshold_swap` runs it on its two copies, so that a later part of the cross-check runs once in CI |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
-| `make benchmark` | runs `python -m gila size` of the default and the ngspice check of the same front end (`signoff sim signoff/gila.toml` with every bench of `gila_fe` on its schematic at every point, on one core) side by side, each pinned to a core of its own, and writes both times and their ratio to `doc/benchmark.md` with the commit. It is a benchmark and not part of CI |
+| `make benchmark` | runs `python -m gila size` of the default and the ngspice check of the same front end (`signoff sim signoff/gila.toml` with every bench of `gila_fe` on its schematic at every point, on one core) side by side, each pinned to a core of its own, and writes both times and their ratio to `doc/benchmark.md` with the commit. `make size` runs three times back to back beside the check, and the least time counts. Our run at commit cbbd240 on cores 2 and 3 took 10.3 s against 231.4 s, 22.5 times faster (`doc/benchmark.md`). It is a benchmark and not part of CI |
 
 | Path | Contents |
 |---|---|
