@@ -8,14 +8,10 @@ from gila import design, model, size, spec
 from gila.equations import control, front_end, holdoff
 from gila.errors import GilaError
 from gila.points import name as point_name
+from test_control_equations import NMOS, PMOS, TEMP
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-NMOS = {"vt": 0.63, "n": 1.41, "ucox": 3.3e-4, "theta": 0.8, "theta_vds": -0.5, "gamma": 0.43, "phi": 0.842,
-        "dibl": 0.005, "clm": 0.1, "ioff_per_um": 2e-11}
-PMOS = {"vt": 0.90, "n": 1.80, "ucox": 8.6e-5, "theta": 0.6, "theta_vds": -1.4, "gamma": 0.42, "phi": 0.842,
-        "dibl": 0.0, "clm": 0.14, "ioff_per_um": 1e-11}
-TEMP = 27.0
 LEVELS = {"VDD": 1.8, "VSS": 0.0}
 BUFFER = {"cbuf": """* Two inverters in a row
 .subckt cbuf A Y VDD VSS

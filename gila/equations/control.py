@@ -542,7 +542,8 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True
     whose nodes are still moving when it ends (a delay node, ANODE stalled on its way) is run without.
     initial maps each net to its level at start. Each node takes a linearly implicit Euler step, with its own
     conductance taken by a small difference so that a node much faster than the step stays stable. A step is
-    at most a count-th of the window and moves no node by more than MOVE. Whole windows run until done holds,
+    at most a count-th of the window, or TAIL of them once done holds and the nodes only settle, and moves no
+    node by more than MOVE. Whole windows run until done holds,
     then quarters until the nodes have settled, for at most WINDOWS windows or, where limit is given as (time
     in s, what sets it), up to that time. A stage that has not ended by then is a fault of the circuit at that
     point, and the error names the nets' levels there.
