@@ -37,7 +37,7 @@ The fits, design points, netlists, SPAD model, GDS files and the sign-off report
 | `gila/netlist.py` | layout onwards |
 | a bench, `signoff/`, a planted fault or any other GILA source | signoff only |
 
-On a clean clone at commit 5a98aaf, pinned to two cores (`taskset -c 0,1`), `make test` took 322 s with two workers and `.ci/run` 49 min 18 s; a second `make` with nothing changed took 0.03 s on a clean clone of 9b609c5. A missing file of a step makes the whole step again. The sizer reads each template's connections, but a changed template is rendered and not sized again, so that a fault planted in a netlist keeps the sizes of the design. A command line that holds only `make render` and `make layout` takes `design/` as it stands and never sizes or fits, so that a planted fault can patch a design point and build from it. A missing design point then stops it with a message that names `make size`. `tests/test_make.py` holds this table and that rule to `make -n`. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
+On a clean clone at commit f4b6d25, pinned to two cores (`taskset -c 0,1`) with an empty HOME, `make test` took 103 s with two workers and `.ci/run` 17 min 50 s, `make predict` 411 s of it; a second `make` with nothing changed took 0.03 s on a clean clone of 9b609c5. A missing file of a step makes the whole step again. The sizer reads each template's connections, but a changed template is rendered and not sized again, so that a fault planted in a netlist keeps the sizes of the design. A command line that holds only `make render` and `make layout` takes `design/` as it stands and never sizes or fits, so that a planted fault can patch a design point and build from it. A missing design point then stops it with a message that names `make size`. `tests/test_make.py` holds this table and that rule to `make -n`. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
 
 A cell is added by one descriptor in `gila/cells/` and its own files (equations module, template, layout module and benches). `make size`, `make render`, `make layout`, `make predict`, `make crosscheck` and `make mc500` read the cells from there, and the device models from `gila/devices.py`.
 
