@@ -111,8 +111,8 @@ def report(found, timings, revision, same, started, cores):
                 "one after the other on the one core that it was given. ")
              + f"The sized design points {'are identical to' if same else 'differ from'} the committed ones. "
              f"`make size` ran {found[0].runs} times back to back beside the one check, and the least of its times "
-             "counts, because the host slowed a short run by up to half in some of our runs. CPU time counts the process and "
-             "every child that it waited for. This is a benchmark, and CI does not run it.", "",
+             "counts, since a short run is the more exposed to a busy host. CPU time counts the process and every child "
+             "that it waited for. This is a benchmark, and CI does not run it.", "",
              "| Run | Command | Core | Wall time | CPU time |", "|---|---|---|---|---|"]
     lines += [f"| {job.name} | `{' '.join(Path(word).name if word == sys.executable else word for word in job.command)}` "
               f"| {timings[job.name].core} | {', '.join(f'{wall:.1f}' for wall in timings[job.name].walls)} s "
