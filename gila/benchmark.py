@@ -59,8 +59,8 @@ def jobs(out, table=None):
 
 def side_by_side(found, cores):
     """{job name: Timing}: the jobs started together, each pinned to a core of its own and run its runs back to
-    back there, or one after the other on the one core where only one is given. Affinity is set on each started
-    process before it starts its own."""
+    back there, or one after the other on the one core where only one is given. Each started process is pinned
+    before it runs."""
     cores = sorted(cores)
     if not cores:
         raise GilaError("no core to run the benchmark on")
@@ -93,10 +93,11 @@ def start(job, core):
     """{pid: (job, core, start, process)} of one run of a job, pinned to core, its output appended to its log."""
     with open(job.log, "a") as log:
         try:
-            process = subprocess.Popen(job.command, stdout=log, stderr=subprocess.STDOUT, env=os.environ | ONE_THREAD)
+            # pinned in the child before exec, so that no child of its own starts elsewhere
+            process = subprocess.Popen(job.command, stdout=log, stderr=subprocess.STDOUT, env=os.environ | ONE_THREAD,
+                                       preexec_fn=lambda: os.sched_setaffinity(0, {core}))
         except FileNotFoundError:
             raise GilaError(f"{job.name}: {job.command[0]} is not on the PATH") from None
-    os.sched_setaffinity(process.pid, {core})
     return {process.pid: (job, core, time.monotonic(), process)}
 
 

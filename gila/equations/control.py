@@ -544,8 +544,8 @@ def simulate(nodes, start, window, initial, done, what, count=COUNT, settle=True
     conductance taken by a small difference so that a node much faster than the step stays stable. A step is
     at most a count-th of the window, or TAIL of them once done holds and the nodes only settle, and moves no
     node by more than MOVE. Whole windows run until done holds, then quarters until the nodes have settled, for
-    at most WINDOWS windows or, where limit is given as (time in s, what sets it), up to that time. A stage that has not ended by then is a fault of the circuit at that
-    point, and the error names the nets' levels there.
+    at most WINDOWS windows or, where limit is given as (time in s, what sets it), up to that time. A stage that
+    has not ended by then is a fault of the circuit at that point, and the error names the nets' levels there.
     """
     start = numpy.broadcast_to(numpy.asarray(start, float), (len(nodes.rows),)).copy()
     window = numpy.broadcast_to(numpy.asarray(window, float), start.shape).copy()
