@@ -1,3 +1,5 @@
+"""Specifications at the edge of what the front end can serve: sized, or refused with the circuit condition named."""
+
 import re
 import shutil
 import subprocess

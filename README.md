@@ -37,7 +37,7 @@ The fits, design points, netlists, SPAD model, GDS files and the sign-off report
 | `gila/netlist.py` | layout onwards |
 | a bench, `signoff/`, a planted fault or any other GILA source | signoff only |
 
-On a clean clone at commit f4b6d25, pinned to two cores (`taskset -c 0,1`) with an empty HOME, `make test` took 103 s with two workers and `.ci/run` 17 min 50 s, `make predict` 411 s of it; a second `make` with nothing changed took 0.03 s on a clean clone of 9b609c5. A missing file of a step makes the whole step again. The sizer reads each template's connections, but a changed template is rendered and not sized again, so that a fault planted in a netlist keeps the sizes of the design. A command line that holds only `make render` and `make layout` takes `design/` as it stands and never sizes or fits, so that a planted fault can patch a design point and build from it. A missing design point then stops it with a message that names `make size`. `tests/test_make.py` holds this table and that rule to `make -n`. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
+On a clean clone at commit c683dda, pinned to two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` took 16 min 19 s, `make predict` 408 s of it, and `make test` with two workers 91 s on its own after that run; a second `make` with nothing changed took 0.03 s on a clean clone of 9b609c5. A missing file of a step makes the whole step again. The sizer reads each template's connections, but a changed template is rendered and not sized again, so that a fault planted in a netlist keeps the sizes of the design. A command line that holds only `make render` and `make layout` takes `design/` as it stands and never sizes or fits, so that a planted fault can patch a design point and build from it. A missing design point then stops it with a message that names `make size`. `tests/test_make.py` holds this table and that rule to `make -n`. `make signoff` runs `signoff run signoff/gila.toml` and then records the commit of the tree beside its report, so that every table made from the run can name it.
 
 A cell is added by one descriptor in `gila/cells/` and its own files (equations module, template, layout module and benches). `make size`, `make render`, `make layout`, `make predict`, `make crosscheck` and `make mc500` read the cells from there, and the device models from `gila/devices.py`.
 
@@ -53,7 +53,7 @@ Our own steps after a sign-off:
 | `make predict-full` | runs `make predict` with every own case at every corner and temperature of the specification table. It also reads the `miss:predict-full/` rows of `signoff/pending`, which list the misses that only this run sees, at points that `make predict` does not run. It is not part of CI |
 | `make crosscheck` | extracts each cell whose descriptor in `gila/cells/` has a `crosscheck` table (today `gila_schmitt`), runs that bench through `signoff sim`, and compares its V_HL and V_LH with an independent triangle sweep at tt and 27 C. The sweep takes the bench's supply, ramp, step and load from its `.param` lines and the cell's ports from the descriptor. It fails when either threshold differs by more than 10 mV or by more than 10 %, and prints `swapped` when the bench's V_HL lies below its V_LH. `make crosscheck-thresholds` runs this part alone, and the fault `threshold_swap` runs it on its two copies, so that a later part of the cross-check runs once in CI |
 | `make mc500` | runs each bench whose cell lists a figure with a statistic (today the hysteresis bench) over 500 mismatch samples at every corner, and writes `doc/mc500.md`. Our run at commit 22008f5 took 3 min 15 s on 8 cores with a CI run beside it (`doc/mc500.md`). It is not part of CI |
-| `make benchmark` | runs `python -m gila size` of the default and the ngspice check of the same front end (`signoff sim signoff/gila.toml` with every bench of `gila_fe` on its schematic at every point, on one core) side by side, each pinned to a core of its own, and writes both times and their ratio to `doc/benchmark.md` with the commit. `make size` runs three times back to back beside the check, and the least time counts. Our run at commit cbbd240 on cores 2 and 3 took 10.3 s against 231.4 s, 22.5 times faster (`doc/benchmark.md`). It is a benchmark and not part of CI |
+| `make benchmark` | runs `python -m gila size` of the default and the ngspice check of the same front end (`signoff sim signoff/gila.toml` with every bench of `gila_fe` on its schematic at every point, on one core) side by side, each pinned to a core of its own, and writes both times and their ratio to `doc/benchmark.md` with the commit. `make size` runs three times back to back beside the check, and the least time counts. Our run at commit c3363cd on cores 2 and 3 took 9.8 s against 228.0 s, 23.2 times faster (`doc/benchmark.md`). It is a benchmark and not part of CI |
 
 | Path | Contents |
 |---|---|
