@@ -252,6 +252,11 @@ The front end was built with a NAND latch, an arming delay for the minimum SENSE
      - minor
      - MSP's gate moved from QONB to QN, so MS and MSP form an inverter on QN and QS is always driven.
      - The template ``gila/templates/gila_hv.spice.j2`` and the pulse bench at every point
+   * - F5
+     - After extraction of gila_hv and the trigger the RCH pulse can last under twice the return; the documents omitted the rows' supply and VTUNE conditions and SENSE rising at power-up.
+     - minor
+     - Both documents state them.
+     - README, front-end note
 
 The reviewer also worked through these cases, which held on the rebuild: one SENSE rise for a single event at every point, the latch's set race with up to 30 fF on L, QOFF rising only with QN at 3.28 V or more, an event in the arming delay, the second hold-off after a retrigger, HOLD_EXT high at the event or pulsed during RCH, the power-up ramp from either latch state, 0.2 to 2.9 nA at rest, and the up shifter at ss and -40 C. On the rebuild the RCH pulse outlasted the trigger's return by a factor of 1.57 at ff and 125 C, which about 28 fF of extra wiring on DET would use up. We then sized the pulse for twice the return (``rch_margin``), and the sized design's pulse lasts 1.89 times the return or more at every point (``rch_width_ns`` and ``return_ns`` in the logs of ``make signoff``). DET's capacitance must still be checked after extraction.
 

@@ -12,6 +12,8 @@
 | VDD | supply | | 1.8 V, trigger and control |
 | VSS | supply | | ground, one substrate tap net |
 
+The rows are met at VDD = 1.8 V and VDDH = 3.3 V, those of the pulse and retrigger benches with VTUNE set for 10 to 100 kOhm, and the benches run at no other supply or setting. With `gila_hv` and the trigger extracted, the quench delay fails its row at ss with VDD a few percent low, and at ss and 125 C with VTUNE at VDDH.
+
 It contains three cells of our own, each with its own template, design point and layout module:
 
 - `gila_hv` holds every thick-oxide device (`nfet_g5v0d10v5`, `pfet_g5v0d10v5`). It is drawn with its guard rings (`doc/layout.md`).
@@ -40,9 +42,9 @@ The hold-off delay DH starts when the latch sets. It is a weak PMOS of the same 
 
 RCH waits for the quench device to be sensed off. MS is a small copy of MQ with the same gate and source, and MSP pulls its drain QS down only after the quench has been released. QS falls once MS's current is smaller than MSP's, which is when MQ carries a few tens of microamperes at most, and MSD then lets QOFF rise. A fixed gate delay from QN would let MQ and MR conduct together, because QN rises in 0.5 to 1.2 ns.
 
-With E and QOFF high, RCH rises and MR pulls ANODE to VSS. The recharge delay DR ends the pulse. It is charged by the same weak PMOS as DET's pull-up, so its width tracks the time that the pull-up takes to return DET and SOUT after the recharge, and its capacitor is sized so that the pulse lasts twice that return at every corner and temperature (`rch_margin`). At the end of the pulse RCH falls and the latch resets, so SENSE falls. The VCR then holds ANODE at VSS until the next avalanche.
+With E and QOFF high, RCH rises and MR pulls ANODE to VSS. The recharge delay DR ends the pulse. It is charged by the same weak PMOS as DET's pull-up, so its width tracks the time that the pull-up takes to return DET and SOUT after the recharge, and its capacitor is sized on the schematic so that the pulse lasts twice that return at every corner and temperature (`rch_margin`). After extraction of `gila_hv` and the trigger the return is longer, and the ratio falls below 2 at 125 C with the VCR at 100 kOhm. At the end of the pulse RCH falls and the latch resets, so SENSE falls. The VCR then holds ANODE at VSS until the next avalanche.
 
-After SENSE falls, the arming delay DL keeps the set gate closed for a minimum SENSE low time. An avalanche that arrives during the recharge holds ANODE against MR, near 1.5 V for the default SPAD, which is above the detection threshold, so SOUT is still high when the pulse ends. With a SPAD of higher rs the held level can lie under the threshold, and the avalanche is then detected when the pulse ends and MR lets go. Either way the latch resets, and once ARM rises it sets again: SENSE rises a second time and the avalanche is quenched and counted. A latch that wakes up set runs the same chain from its own level and resets itself, so no state outlives one cycle.
+After SENSE falls, the arming delay DL keeps the set gate closed for a minimum SENSE low time. An avalanche that arrives during the recharge holds ANODE against MR, near 1.5 V for the default SPAD, which is above the detection threshold, so SOUT is still high when the pulse ends. With a SPAD of higher rs the held level can lie under the threshold, and the avalanche is then detected when the pulse ends and MR lets go. Either way the latch resets, and once ARM rises it sets again: SENSE rises a second time and the avalanche is quenched and counted. A latch that wakes up set runs the same chain from its own level and resets itself, so no state outlives one cycle. SENSE can rise once while the supplies come up, with no event, so the counter is cleared after power-up.
 
 Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pfet_01v8` at L = 0.15 um leaks 160 nA per micron at ff and 125 C and only 39 pA per micron at L = 0.25 um. Every template passes the drain and source areas and perimeters as Magic draws them (0.29 um of diffusion along the channel for all four device kinds).
 
@@ -62,7 +64,7 @@ Every thin PMOS that is off at rest has L of 0.25 um or more, because an off `pf
 | MSP | 0.42/2 | weak, so that QS falls only once MS is nearly off |
 | MPUD, MPUQ and the three delay chargers | 1/2 | weak and fitted exactly; a 0.42 um PMOS carries 0.95 to 1.33 times the current of the 1 um fit per micron, which the fits cannot follow |
 | MCDH | 2/4.43 | a hold-off of at least `holdoff_min_ns` (5 ns) at the fastest point (`holdoff.py`) |
-| MCDR | 2/4.35 | an RCH pulse of `rch_margin` (2.0) times the trigger's return, or of the time to bring ANODE below 0.1 vex if that is longer, at every point (`recharge.py`) |
+| MCDR | 2/4.35 | an RCH pulse of `rch_margin` (2.0) times the trigger's return as timed on the schematic, or of the time to bring ANODE below 0.1 vex if that is longer, at every point (`recharge.py`) |
 | MCDL | 2/0.27 | a SENSE low time of at least `sense_low_min_ns` (1 ns) before the latch can set again |
 | logic | 0.42/0.15 and 0.84/0.25 | NMOS and PMOS of every gate; the set and quench stacks' NMOS 0.84/0.15, the SENSE, QON and RCH drivers 1/0.15 and 2/0.25 |
 
