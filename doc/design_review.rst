@@ -253,7 +253,7 @@ The front end was built with a NAND latch, an arming delay for the minimum SENSE
      - MSP's gate moved from QONB to QN, so MS and MSP form an inverter on QN and QS is always driven.
      - The template ``gila/templates/gila_hv.spice.j2`` and the pulse bench at every point
    * - F5
-     - After extraction of gila_hv and the trigger the RCH pulse can last under twice the return; the documents omitted the rows' supply and VTUNE conditions and SENSE rising at power-up.
+     - Later runs with gila_hv and the trigger extracted: the RCH pulse can last under twice the return; documents omitted the rows' supply and VTUNE conditions and SENSE rising at power-up.
      - minor
      - Both documents state them.
      - README, front-end note

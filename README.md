@@ -14,7 +14,7 @@ The front end `gila_fe` is built as a schematic. It holds three cells of our own
 | VDD | supply | | 1.8 V |
 | VSS | supply | | ground and substrate |
 
-The rows are met at VDD = 1.8 V and VDDH = 3.3 V, those of the pulse and retrigger benches with VTUNE set for 10 to 100 kOhm, and the benches run at no other supply or setting. With `gila_hv` and the trigger extracted, the quench delay fails its row at ss with VDD a few percent low, and at ss and 125 C with VTUNE at VDDH. SENSE can rise once while the supplies come up, with no event, so the counter is cleared after power-up.
+The rows are met at VDD = 1.8 V and VDDH = 3.3 V, those of the pulse and retrigger benches with VTUNE set for 10 to 100 kOhm. The benches run at those supplies alone, and the pulse and retrigger benches at the two ends of that range. With `gila_hv` and the trigger extracted, the quench delay fails its row at ss with VDD a few percent low, and at ss and 125 C with VTUNE at VDDH. SENSE can rise once while the supplies come up, with no event, so the counter is cleared after power-up.
 
 The front end's circuit, its SPAD model, benches and figures are in `doc/front_end.md`, the trigger's in `doc/schmitt.md`, and the floorplan and guard rings of `gila_hv` in `doc/layout.md`. The design review and what covers each finding are in `doc/design_review.rst`.
 

@@ -12,7 +12,7 @@
 | VDD | supply | | 1.8 V, trigger and control |
 | VSS | supply | | ground, one substrate tap net |
 
-The rows are met at VDD = 1.8 V and VDDH = 3.3 V, those of the pulse and retrigger benches with VTUNE set for 10 to 100 kOhm, and the benches run at no other supply or setting. With `gila_hv` and the trigger extracted, the quench delay fails its row at ss with VDD a few percent low, and at ss and 125 C with VTUNE at VDDH.
+The rows are met at VDD = 1.8 V and VDDH = 3.3 V, those of the pulse and retrigger benches with VTUNE set for 10 to 100 kOhm. The benches run at those supplies alone, and the pulse and retrigger benches at the two ends of that range. With `gila_hv` and the trigger extracted, the quench delay fails its row at ss with VDD a few percent low, and at ss and 125 C with VTUNE at VDDH.
 
 It contains three cells of our own, each with its own template, design point and layout module:
 
